@@ -1,0 +1,77 @@
+progdiff loop stability, Tian's double injection at the OTA feedback input
+
+.option reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear
+
+* SUPPLY AND REFERENCE
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 10
+vreference vref_source 0 {vref}
+rreference vref_source vref 1k
+
+* BIAS
+xbias vbp vbn vdd 0 biasgen
+
+* LOOP, BROKEN BETWEEN R1 AND THE OTA INPUT
+xdivider vref ref cascode 0 progdiff_divider
+xota ref cascode fb_in gate vbp vdd 0 progdiff_ota
+xoutput gate fb_out a b vdd 0 progdiff_output
+vinject fb_in fb_out dc 0 ac 1
+iinject 0 fb_in dc 0 ac 0
+
+* REPLICA FOLLOWERS ON A AND B
+.subckt follower_load IN OUT VBN VDD VSS
+xf1 VDD IN OUT VSS sg13_lv_nmos w=0.3u l=7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xf2 VDD IN OUT VSS sg13_lv_nmos w=0.3u l=7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xf3 VDD IN OUT VSS sg13_lv_nmos w=0.3u l=7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xf4 VDD IN OUT VSS sg13_lv_nmos w=0.3u l=7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xl1 OUT VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xl2 OUT VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xl3 OUT VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xl4 OUT VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends follower_load
+xfollower_a a follower_a vbn vdd 0 follower_load
+xfollower_b b follower_b vbn vdd 0 follower_load
+
+* The bias generator has a zero-current state, so the operating point is steered to the running one.
+.nodeset v(xbias.pg)={vdd-0.4} v(xbias.n1)=0.2 v(xbias.nc)=0.45 v(vbp)={vdd-0.4} v(vbn)=0.2 v(xbias.kick)=0 v(xbias.run)={vdd}
+
+.control
+set num_threads=1
+op
+let closed_error = abs(v(ref) - v(fb_out))
+let dvp_mv = 1000*(v(a) - v(b))
+
+* VOLTAGE INJECTION
+ac dec 20 0.1 1g
+* CURRENT INJECTION
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 20 0.1 1g
+
+* Tian's return ratio from the two runs
+let va = ac1.v(fb_in)
+let ia = -ac1.vinject#branch
+let vb = v(fb_in)
+let ib = -vinject#branch
+let loop = va*(-ib - va)/(va*va + ia*vb)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac unity_hz when loop_db=0 fall=1
+meas ac phase_at_unity find loop_phase when loop_db=0 fall=1
+meas ac gain_low find loop_db at=1
+
+* a loop that is not regulating prints nothing
+if op1.closed_error < 10m
+  let pm_deg = 180 + phase_at_unity
+  let loop_gain_db = gain_low
+  let unity_khz = unity_hz/1000
+  print pm_deg
+  print loop_gain_db
+  print unity_khz
+  let dvp_mv = op1.dvp_mv
+  print dvp_mv
+else
+  echo "loop not regulating: no figures"
+end
+.endc
+.end

@@ -1,0 +1,26 @@
+* Delbruck bump: PMOS pair, NMOS mirror diodes, series correlator
+
+.subckt bump IN1 IN2 COR EN_N VBP VDD VSS
+
+* tail, the bias unit device so VBP mirrors it 1:1
+XMT TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* enable switch, on with EN_N low; its drop is a few mV at 0.3 uA
+XMEN CS EN_N TAIL VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* keep-alive, about 4 nA so that idle mirror diodes stay near their level
+XMKA CS VBP VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* input pair, 4 um^2 each; wide for a low VSG at the top of the range
+XMI1 D1 IN1 CS VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMI2 D2 IN2 CS VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* mirror diodes, 8 um^2 each because their error moves the sech^2 centre twice
+XMD1 D1 D1 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMD2 D2 D2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* correlator, same unit as the diodes so that Iout = I1 I2 / (I1 + I2)
+XMC1 COR D1 MID VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMC2 MID D2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+.ends bump

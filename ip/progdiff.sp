@@ -1,0 +1,96 @@
+* VREF DIVIDER
+.subckt progdiff_divider VREF REF CAS VSS
+* twenty 60 kohm units, REF at 1/2 and CAS at 3/10 of VREF
+XR11 VREF t1 VSS rppd w=0.5u l=115.5u
+XR12 t1 t2 VSS rppd w=0.5u l=115.5u
+XR13 t2 t3 VSS rppd w=0.5u l=115.5u
+XR14 t3 t4 VSS rppd w=0.5u l=115.5u
+XR15 t4 t5 VSS rppd w=0.5u l=115.5u
+XR16 t5 t6 VSS rppd w=0.5u l=115.5u
+XR17 t6 t7 VSS rppd w=0.5u l=115.5u
+XR18 t7 t8 VSS rppd w=0.5u l=115.5u
+XR19 t8 t9 VSS rppd w=0.5u l=115.5u
+XR110 t9 REF VSS rppd w=0.5u l=115.5u
+XR21 REF m1 VSS rppd w=0.5u l=115.5u
+XR22 m1 m2 VSS rppd w=0.5u l=115.5u
+XR23 m2 m3 VSS rppd w=0.5u l=115.5u
+XR24 m3 CAS VSS rppd w=0.5u l=115.5u
+XR31 CAS b1 VSS rppd w=0.5u l=115.5u
+XR32 b1 b2 VSS rppd w=0.5u l=115.5u
+XR33 b2 b3 VSS rppd w=0.5u l=115.5u
+XR34 b3 b4 VSS rppd w=0.5u l=115.5u
+XR35 b4 b5 VSS rppd w=0.5u l=115.5u
+XR36 b5 VSS VSS rppd w=0.5u l=115.5u
+Cw1 REF VSS 5f
+Cw2 CAS VSS 5f
+.ends progdiff_divider
+
+* OTA
+.subckt progdiff_ota REF CAS FB GATE VBP VDD VSS
+* interface tail device, 300 nA
+XMT1 tail VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 64 um^2 inputs, weak inversion and low offset
+XMA p1 REF tail VDD sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMB p2 FB tail VDD sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* CAS sits 120 mV under REF, so the inputs keep about 120 mV of VSD at every corner
+XMC1 x CAS p1 VDD sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMC2 GATE CAS p2 VDD sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 16 um^2 mirror, long to lift x above the cascode drop
+XMN1 y x VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN2 z x VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* NMOS cascodes, because a bare lv NMOS gives a gain under 100
+XMN3 x VC y VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4 GATE VC z VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cascode bias, 300 nA into a narrow diode
+XMT2 VC VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN5 VC VC VSS VSS sg13_lv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 2 pF dominant pole
+XC1 GATE VSS cap_cmim w=36.5u l=36.5u
+Cw1 GATE VSS 5f
+Cw2 FB VSS 5f
+.ends progdiff_ota
+
+* OUTPUT BRANCH
+.subckt progdiff_output GATE FB A B VDD VSS
+* wide for a low VGS, keeps GATE inside the OTA output range
+XMP B GATE FB VSS sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* R1, 15 units of 40 kohm, 500 nA at 0.3 V
+XR11 FB r1 VSS rppd w=0.5u l=77u
+XR12 r1 r2 VSS rppd w=0.5u l=77u
+XR13 r2 r3 VSS rppd w=0.5u l=77u
+XR14 r3 r4 VSS rppd w=0.5u l=77u
+XR15 r4 r5 VSS rppd w=0.5u l=77u
+XR16 r5 r6 VSS rppd w=0.5u l=77u
+XR17 r6 r7 VSS rppd w=0.5u l=77u
+XR18 r7 r8 VSS rppd w=0.5u l=77u
+XR19 r8 r9 VSS rppd w=0.5u l=77u
+XR110 r9 r10 VSS rppd w=0.5u l=77u
+XR111 r10 r11 VSS rppd w=0.5u l=77u
+XR112 r11 r12 VSS rppd w=0.5u l=77u
+XR113 r12 r13 VSS rppd w=0.5u l=77u
+XR114 r13 r14 VSS rppd w=0.5u l=77u
+XR115 r14 VSS VSS rppd w=0.5u l=77u
+* R2, 6 units, 120 mV
+XR21 A d1 VSS rppd w=0.5u l=77u
+XR22 d1 d2 VSS rppd w=0.5u l=77u
+XR23 d2 d3 VSS rppd w=0.5u l=77u
+XR24 d3 d4 VSS rppd w=0.5u l=77u
+XR25 d4 d5 VSS rppd w=0.5u l=77u
+XR26 d5 B VSS rppd w=0.5u l=77u
+* R3, 5 units, 100 mV
+XR31 VDD u1 VSS rppd w=0.5u l=77u
+XR32 u1 u2 VSS rppd w=0.5u l=77u
+XR33 u2 u3 VSS rppd w=0.5u l=77u
+XR34 u3 u4 VSS rppd w=0.5u l=77u
+XR35 u4 A VSS rppd w=0.5u l=77u
+* wire estimates, lines to the replica
+Cw1 A VSS 20f
+Cw2 B VSS 20f
+.ends progdiff_output
+
+* PROGRAMMED DIFFERENCE
+.subckt progdiff VREF A B VBP VDD VSS
+xdivider VREF REF CAS VSS progdiff_divider
+xota REF CAS FB GATE VBP VDD VSS progdiff_ota
+xoutput GATE FB A B VDD VSS progdiff_output
+.ends progdiff

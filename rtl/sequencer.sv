@@ -1,0 +1,90 @@
+// Row sequencer that releases, reads and resets two pixel rows per step.
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    output logic [15:0] word,
+    output logic [15:0] en,
+    output logic [15:0] rst_row_n,
+    output logic        eq,
+    output logic        comp_clk,
+    // edge is a reserved word, so the port is an escaped identifier
+    input  logic        \edge ,
+    output logic [15:1] edge_bits
+);
+
+  // STEP TIMING, IN CLOCK CYCLES
+  localparam int unsigned StepCycles  = 200;
+  localparam int unsigned ReadStart   = 160;
+  localparam int unsigned CompStart   = 177;
+  localparam int unsigned SampleCycle = 179;
+  localparam int unsigned ReadEnd     = 180;
+
+  logic [3:0] row;                 // target row k of the current step
+  logic [7:0] cycle;               // cycle within the step
+  logic [3:0] next_row;
+  logic [7:0] next_cycle;
+
+  logic       integrate;
+  logic       read;
+  logic       compare;
+  logic [15:0] target;
+  logic [15:0] upper;
+
+  // STEP COUNTER
+  always_comb begin
+    if (cycle == 8'(StepCycles - 1)) begin
+      next_cycle = '0;
+      next_row   = row + 4'd1;
+    end else begin
+      next_cycle = cycle + 8'd1;
+      next_row   = row;
+    end
+  end
+
+  // ROW DECODE OF THE NEXT CYCLE
+  // Outputs are registered from the next state, so every line changes on the
+  // clock edge that starts its cycle and never glitches.
+  always_comb begin
+    integrate = next_cycle < 8'(ReadEnd);
+    read      = next_cycle >= 8'(ReadStart) && next_cycle < 8'(ReadEnd);
+    compare   = next_cycle >= 8'(CompStart) && next_cycle < 8'(ReadEnd);
+    target    = 16'd1 << next_row;
+    upper     = (next_row == 4'd0) ? 16'd0 : (16'd1 << (next_row - 4'd1));
+  end
+
+  // The reset state is the last cycle of row 15, so the first edge after
+  // rst_n is released starts step 0 of a new frame.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      row       <= 4'd15;
+      cycle     <= 8'(StepCycles - 1);
+      word      <= '0;
+      en        <= '0;
+      rst_row_n <= '0;
+      eq        <= 1'b1;
+      comp_clk  <= 1'b0;
+    end else begin
+      row       <= next_row;
+      cycle     <= next_cycle;
+      word      <= read ? (target | upper) : '0;
+      en        <= read ? target : '0;
+      rst_row_n <= integrate ? (target | upper) : '0;
+      eq        <= !read;
+      comp_clk  <= compare;
+    end
+  end
+
+  // EDGE SAMPLE
+  // The bit of row k is taken on the edge that starts cycle 179, two cycles
+  // after the comparator clock rose. Row 0 is not judged.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      edge_bits <= '0;
+    end else if (next_cycle == 8'(SampleCycle) && next_row != 4'd0) begin
+      edge_bits[next_row] <= \edge ;
+    end
+  end
+
+endmodule
