@@ -27,6 +27,10 @@ SIGNS = {
     "mp": {"T": 1, "U": 0, "L": 2},
 }
 
+# The bias generator has a zero-current state as well, and its start-up acts only in a transient,
+# so the operating point is steered into the running state.
+NODESET = (".nodeset v(xs.xbias.pg)={vdd-0.4} v(xs.xbias.n1)=0.2 v(xs.xbias.nc)=0.45 v(xs.vbp)={vdd-0.4} "
+           "v(xs.vbn)=0.2 v(xs.xbias.kick)=0 v(xs.xbias.run)={vdd}")
 OPTIONS = ".option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear maxord=2 rshunt=1e13"
 
 
@@ -46,7 +50,7 @@ class Slice:
     def _common(self, title):
         root = Path(__file__).resolve().parent.parent
         return [title, f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{root}/ip/slice.sp"', OPTIONS,
-                "VDD VDD 0 {vdd}", "VREFS VREFS 0 {vref}", "RREF VREFS VREF 1k", self._nodes()]
+                "VDD VDD 0 {vdd}", "VREFS VREFS 0 {vref}", "RREF VREFS VREF 1k", self._nodes(), NODESET]
 
     def _rows(self, clocked):
         """Row, reset and comparator controls; in a clocked read they switch at T_WORD through 2 kohm."""
@@ -101,6 +105,8 @@ class Slice:
         if done.returncode or bad:
             print(f"ngspice failed in {name}: {bad[:2] or done.returncode}", file=sys.stderr)
             sys.exit(1)
+        if "Transient op started" in done.stdout + done.stderr:
+            raise MeasureError(f"the operating point of {name} needed the transient fallback, which drops the start state")
 
     @staticmethod
     def target_nodes(sign, high):
@@ -202,14 +208,25 @@ def main(mode):
             print(f"{label} not measured: {error}")
 
     if mode == "threshold":
+        # All four sign cases or none, so that a row is never judged on the cases that happened to resolve
+        found, tail = {}, None
         for sign in SIGNS:
-            def one(sign=sign):
+            try:
                 value, data, dc = threshold(bench, f"thr_{sign}", sign)
-                lines = [f"thr_mv = {value * 1e3:.2f}"]
+                found[sign] = value
                 if sign == "pp":
-                    lines.append(f"tail_vds_mv = {level_at(data[0], data[3], dc) * 1e3:.1f}")
-                return lines
-            figure(f"thr_mv ({sign})", one)
+                    tail = level_at(data[0], data[3], dc)
+            except MeasureError as error:
+                print(f"thr_mv ({sign}) not measured: {error}")
+        if len(found) == len(SIGNS):
+            for sign in SIGNS:
+                print(f"thr_mv = {found[sign] * 1e3:.2f}")
+        else:
+            failed = True
+            for sign, value in found.items():
+                print(f"{sign}: thr_partial_mv = {value * 1e3:.2f}")
+        if tail is not None:
+            print(f"tail_vds_mv = {tail * 1e3:.1f}")
     elif mode == "sigma":
         bench.limits = {"dc": 1, "tran": 5}
         figure("thr_mv", lambda: [f"thr_mv = {threshold(bench, 'sigma', 'pp')[0] * 1e3:.2f}"])

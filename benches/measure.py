@@ -130,3 +130,18 @@ def bit_errors(expected, measured, vdd):
         elif (level > vdd / 2) != bool(want):
             errors += 1
     return errors
+
+
+def moved_bits(first, second, vdd):
+    """Bits that differ between two runs of the same read, each level taken against half the supply.
+
+    An undecided level (within 10% of the supply around the middle) in either run counts as moved.
+    """
+    if len(first) != len(second) or not first:
+        raise MeasureError(f"{len(first)} bits against {len(second)}")
+    moved = 0
+    for one, other in zip(first, second):
+        undecided = abs(one - vdd / 2) < 0.1 * vdd or abs(other - vdd / 2) < 0.1 * vdd
+        if undecided or (one > vdd / 2) != (other > vdd / 2):
+            moved += 1
+    return moved

@@ -1,7 +1,7 @@
 * SEQUENCER LOGIC
 * Icarus runs the compiled RTL. Vector bits enter and leave d_cosim most
 * significant first, in the order of the module's ports.
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=100p
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1n
 Aseq [seq_clk seq_rst_n seq_edge]
 + [seq_word15 seq_word14 seq_word13 seq_word12 seq_word11 seq_word10 seq_word9 seq_word8 seq_word7 seq_word6 seq_word5 seq_word4 seq_word3 seq_word2 seq_word1 seq_word0
 + seq_en15 seq_en14 seq_en13 seq_en12 seq_en11 seq_en10 seq_en9 seq_en8 seq_en7 seq_en6 seq_en5 seq_en4 seq_en3 seq_en2 seq_en1 seq_en0

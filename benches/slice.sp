@@ -25,6 +25,11 @@ XS SNA0 SNA1 SNA2 SNA3 SNA4 SNA5 SNA6 SNA7 SNA8 SNA9 SNA10 SNA11 SNA12 SNA13 SNA
 * the left column's bit goes to a sequencer input of the array, here its bridge load
 CEDGEA EDGEA 0 5f
 
+* The bias generator has a zero-current state as well, and its start-up acts only in a
+* transient, so the operating point is steered into the running state.
+.nodeset v(xs.xbias.pg)={vdd-0.4} v(xs.xbias.n1)=0.2 v(xs.xbias.nc)=0.45 v(xs.vbp)={vdd-0.4}
++ v(xs.vbn)=0.2 v(xs.xbias.kick)=0 v(xs.xbias.run)={vdd}
+
 * hold latches start in a known state
 .ic v(xs.xcmpa.q)=0 v(xs.xcmpa.qb)={vdd} v(xs.xcmpb.q)=0 v(xs.xcmpb.qb)={vdd}
 

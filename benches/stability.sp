@@ -1,4 +1,4 @@
-progdiff loop stability, Tian's double injection at the OTA feedback input
+progdiff loop stability, Middlebrook's double injection at the OTA feedback input
 
 .option reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear
 
@@ -18,6 +18,11 @@ xoutput gate fb_out a b vdd 0 progdiff_output
 vinject fb_in fb_out dc 0 ac 1
 iinject 0 fb_in dc 0 ac 0
 
+* CLOSED-LOOP CELL FOR A - B
+vreference_cell vref_cell_source 0 {vref}
+rreference_cell vref_cell_source vref_cell 1k
+xpd vref_cell a_cell b_cell vbp vdd 0 progdiff
+
 * REPLICA FOLLOWERS ON A AND B
 .subckt follower_load IN OUT VBN VDD VSS
 xf1 VDD IN OUT VSS sg13_lv_nmos w=0.3u l=7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -31,6 +36,8 @@ xl4 OUT VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 .ends follower_load
 xfollower_a a follower_a vbn vdd 0 follower_load
 xfollower_b b follower_b vbn vdd 0 follower_load
+xfollower_a_cell a_cell follower_a_cell vbn vdd 0 follower_load
+xfollower_b_cell b_cell follower_b_cell vbn vdd 0 follower_load
 
 * The bias generator has a zero-current state, so the operating point is steered to the running one.
 .nodeset v(xbias.pg)={vdd-0.4} v(xbias.n1)=0.2 v(xbias.nc)=0.45 v(vbp)={vdd-0.4} v(vbn)=0.2 v(xbias.kick)=0 v(xbias.run)={vdd}
@@ -39,7 +46,7 @@ xfollower_b b follower_b vbn vdd 0 follower_load
 set num_threads=1
 op
 let closed_error = abs(v(ref) - v(fb_out))
-let dvp_mv = 1000*(v(a) - v(b))
+let dvp_mv = 1000*(v(a_cell) - v(b_cell))
 
 * VOLTAGE INJECTION
 ac dec 20 0.1 1g
@@ -48,12 +55,11 @@ alter @vinject[acmag] = 0
 alter @iinject[acmag] = 1
 ac dec 20 0.1 1g
 
-* Tian's return ratio from the two runs
-let va = ac1.v(fb_in)
-let ia = -ac1.vinject#branch
-let vb = v(fb_in)
-let ib = -vinject#branch
-let loop = va*(-ib - va)/(va*va + ia*vb)
+* Tv from the voltage run, Ti = (current into fb_out)/(current into fb_in) from the current run
+* 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti)
+let tv = -ac1.v(fb_out)/ac1.v(fb_in)
+let ti = vinject#branch/(1 - vinject#branch)
+let loop = 1/(1/(1 + tv) + 1/(1 + ti)) - 1
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 meas ac unity_hz when loop_db=0 fall=1
@@ -61,7 +67,7 @@ meas ac phase_at_unity find loop_phase when loop_db=0 fall=1
 meas ac gain_low find loop_db at=1
 
 * a loop that is not regulating prints nothing
-if op1.closed_error < 10m
+if op1.closed_error lt 10m
   let pm_deg = 180 + phase_at_unity
   let loop_gain_db = gain_low
   let unity_khz = unity_hz/1000

@@ -3,8 +3,9 @@ biasgen and progdiff start-up from a 1 us and a 1 ms supply ramp
 .option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear
 
 * COLUMN LOADS ON VBP AND VBN
-* Tails and loads are drawn with drain on source, which gives the most gate capacitance.
+* Drains are tied to sources, which gives the most gate capacitance.
 .subckt column_bias_load VBP VBN VDD VSS
+* bump tails of two columns and the replica
 xtail1 VDD VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtail2 VDD VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtail3 VDD VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -73,6 +74,7 @@ xtail65 VDD VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xtail66 VDD VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtail67 VDD VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtail68 VDD VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* follower loads and preamp tails
 xload1 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xload2 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xload3 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -128,31 +130,35 @@ xl4 OUT VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 .ends follower_load
 
 * BIAS SYSTEM WITH ITS LOADS
-* The tail copy drains into a node held 0.5 V under VDD, near the working level of a bump tail.
-.subckt bias_system VDD VREF VBP VBN A B TAIL_SENSE VSS
+.subckt bias_system VDD VREF VBP VBN A B TAIL VSS
 xbias VBP VBN VDD VSS biasgen
 xpd VREF A B VBP VDD VSS progdiff
 xcolumn VBP VBN VDD VSS column_bias_load
 xfollower_a A follower_a VBN VDD VSS follower_load
 xfollower_b B follower_b VBN VDD VSS follower_load
-xtail tail_drain VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-vtail tail_drain TAIL_SENSE dc -0.5
-ehold TAIL_SENSE VSS VDD VSS 1
+* copy of a bump tail
+xtail TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends bias_system
+
+* The tail copy of each system drains into a node held 0.5 V under its VDD, near the working level of a bump tail.
 
 * 1 US RAMP
 vsupply_fast supply_fast 0 pwl(0 0 1u {vdd})
 rsupply_fast supply_fast vdd_fast 10
 vref_fast ref_fast 0 pwl(0 0 1u {vref})
 rref_fast ref_fast vref_fast 1k
-xfast vdd_fast vref_fast vbp_fast vbn_fast a_fast b_fast sense_fast 0 bias_system
+xfast vdd_fast vref_fast vbp_fast vbn_fast a_fast b_fast tail_fast 0 bias_system
+vtail_fast tail_fast hold_fast dc -0.5
+ehold_fast hold_fast 0 vdd_fast 0 1
 
 * 1 MS RAMP
 vsupply_slow supply_slow 0 pwl(0 0 1m {vdd})
 rsupply_slow supply_slow vdd_slow 10
 vref_slow ref_slow 0 pwl(0 0 1m {vref})
 rref_slow ref_slow vref_slow 1k
-xslow vdd_slow vref_slow vbp_slow vbn_slow a_slow b_slow sense_slow 0 bias_system
+xslow vdd_slow vref_slow vbp_slow vbn_slow a_slow b_slow tail_slow 0 bias_system
+vtail_slow tail_slow hold_slow dc -0.5
+ehold_slow hold_slow 0 vdd_slow 0 1
 
 * RUNNING REFERENCE
 * This copy is steered into its running state and gives the final values that the ramps must reach.
@@ -160,53 +166,54 @@ vsupply_run supply_run 0 {vdd}
 rsupply_run supply_run vdd_run 10
 vref_run ref_run 0 {vref}
 rref_run ref_run vref_run 1k
-xrun vdd_run vref_run vbp_run vbn_run a_run b_run sense_run 0 bias_system
+xrun vdd_run vref_run vbp_run vbn_run a_run b_run tail_run 0 bias_system
+vtail_run tail_run hold_run dc -0.5
+ehold_run hold_run 0 vdd_run 0 1
 .nodeset v(xrun.xbias.pg)={vdd-0.4} v(xrun.xbias.n1)=0.2 v(xrun.xbias.nc)=0.45 v(vbp_run)={vdd-0.4} v(vbn_run)=0.2 v(xrun.xbias.kick)=0 v(xrun.xbias.run)={vdd}
 
 .control
 set num_threads=1
-save i(v.xfast.vtail) i(v.xslow.vtail) i(v.xrun.vtail) a_fast b_fast a_slow b_slow a_run b_run vbn_fast vbn_slow vbn_run
+save i(vtail_fast) i(vtail_slow) i(vtail_run) a_fast b_fast a_slow b_slow a_run b_run
 
 * RUNNING VALUES
 op
-let tail_run = i(v.xrun.vtail)
-let dvp_run = v(a_run) - v(b_run)
-let vbn_run_op = v(vbn_run)
+let tail_running = i(vtail_run)
+let dvp_running = v(a_run) - v(b_run)
 
 * RAMPS
 tran 5n 1.1m 0 1u
 
 * error against the running values, the larger of tail current and A-B
-let tail_error_fast = abs(i(v.xfast.vtail)/op1.tail_run - 1)
-let dvp_error_fast = abs((v(a_fast) - v(b_fast))/op1.dvp_run - 1)
+let tail_error_fast = abs(i(vtail_fast)/op1.tail_running - 1)
+let dvp_error_fast = abs((v(a_fast) - v(b_fast))/op1.dvp_running - 1)
 let error_fast = 0.5*(tail_error_fast + dvp_error_fast + abs(tail_error_fast - dvp_error_fast))
-let tail_error_slow = abs(i(v.xslow.vtail)/op1.tail_run - 1)
-let dvp_error_slow = abs((v(a_slow) - v(b_slow))/op1.dvp_run - 1)
+let tail_error_slow = abs(i(vtail_slow)/op1.tail_running - 1)
+let dvp_error_slow = abs((v(a_slow) - v(b_slow))/op1.dvp_running - 1)
 let error_slow = 0.5*(tail_error_slow + dvp_error_slow + abs(tail_error_slow - dvp_error_slow))
 let last = length(error_fast) - 1
 let end_fast = error_fast[last]
 let end_slow = error_slow[last]
 
 * a dead reference or a ramp that ends away from it prints nothing
-let running = (op1.tail_run gt 50n) & (op1.dvp_run gt 50m)
+let running = (op1.tail_running gt 50n) & (op1.dvp_running gt 50m)
 let ended = (end_fast lt 0.02) & (end_slow lt 0.02)
 if running & ended
   meas tran cross_fast when error_fast=0.02 cross=last
   meas tran cross_slow when error_slow=0.02 cross=last
+  * a ramp that has settled before its own end counts as zero
   let settle_fast_us = 1e6*(cross_fast - 1u)
+  let settle_fast_us = 0.5*(settle_fast_us + abs(settle_fast_us))
   let settle_slow_us = 1e6*(cross_slow - 1m)
+  let settle_slow_us = 0.5*(settle_slow_us + abs(settle_slow_us))
   let settle_us = 0.5*(settle_fast_us + settle_slow_us + abs(settle_fast_us - settle_slow_us))
-  if settle_us lt 0
-    let settle_us = 0
-  end
   print settle_us
   print settle_fast_us
   print settle_slow_us
 else
   echo "no start-up: tail or A-B away from the running values"
 end
-let tail_run_na = 1e9*op1.tail_run
-let dvp_run_mv = 1e3*op1.dvp_run
+let tail_run_na = 1e9*op1.tail_running
+let dvp_run_mv = 1e3*op1.dvp_running
 print tail_run_na
 print dvp_run_mv
 .endc

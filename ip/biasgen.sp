@@ -65,18 +65,18 @@ XMP4 VBP VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XC2 VDD VBP cap_cmim w=36.5u l=36.5u
 
 * START-UP
-* kick pulls pg down until run flips
+* kick pulls pg down until run flips, narrow so the kick stays near 3 uA
 XMS1 pg kick VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * two units sense the running core
 XMS2a run pg VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS2b run pg VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * weak hold of run, loses to XMS2 once pg falls
 XMS3 run kick VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* hold of kick while run is low
+* hold of kick while run is low, off once run is high
 XMS4 kick run VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* ends the kick once VBN is up
+* ends the kick once VBN is up, small so its leakage loses to XMS4 at ff_hot
 XMS5 kick VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* power-up state of the latch: kick with VDD, run with VSS
+* at power-up kick follows VDD and run stays at VSS
 XC3 VDD kick cap_cmim w=8u l=8u
 XC4 run VSS cap_cmim w=8u l=8u
 

@@ -19,8 +19,12 @@ XMI2 D2 IN2 CS VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=
 XMD1 D1 D1 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMD2 D2 D2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* correlator, same unit as the diodes so that Iout = I1 I2 / (I1 + I2)
-XMC1 COR D1 MID VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMC2 MID D2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* correlator, two half-width series pairs in opposite order so that I1 and I2 enter alike
+* The top device of a series pair carries drain-induced barrier lowering that the bottom one does not,
+* which alone shifted the threshold by 10 mV between the signs of T-U.
+XMC1 COR D1 MID1 VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC2 MID1 D2 VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC3 COR D2 MID2 VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC4 MID2 D1 VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends bump

@@ -193,3 +193,28 @@ def test_pattern_follows_the_rule():
     assert pattern.check() == []
     assert pattern.rule(0, 200, 200) == 1 and pattern.rule(0, 200, 0) == 0
     assert pattern.rule(0, 120, 120) is None
+
+
+# TOLERANCE RUNS
+
+import slice_tol  # noqa: E402
+from measure import moved_bits  # noqa: E402
+
+
+def test_moved_bits_known_answer():
+    assert moved_bits([1.2, 0.0, 1.2], [1.2, 0.0, 1.2], 1.2) == 0
+    assert moved_bits([1.2, 0.0, 1.2], [0.0, 0.0, 1.2], 1.2) == 1
+    assert moved_bits([0.0, 0.0, 1.2], [1.2, 0.0, 1.2], 1.2) == 1
+
+
+def test_moved_bits_undecided_and_garbled():
+    assert moved_bits([0.6], [0.6], 1.2) == 1
+    with pytest.raises(MeasureError):
+        moved_bits([1.2], [1.2, 0.0], 1.2)
+
+
+def test_tightened_options():
+    line = slice_tol.tightened("reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear", 10)
+    assert "reltol=0.0001" in line and "abstol=1e-13" in line and "vntol=1e-07" in line and "method=gear" in line
+    with pytest.raises(MeasureError):
+        slice_tol.tightened("abstol=1e-12 vntol=1e-6", 10)

@@ -1,0 +1,86 @@
+Design failures
+===============
+
+Each failure met while building the first-cut slice, with its cause and the fix
+now in the design.
+
+Supply node renamed in large subcircuit calls
+---------------------------------------------
+
+The first slice had a column level with 121 ports. Every device under it ran
+from a floating supply near 0.4 V, so the bitline sat at 0.28 V and no bump
+conducted. ngspice replaced the node VDD by the parameter ``{vdd}`` in any
+subcircuit call of more than about 100 nodes, because the sign-off header and
+the decks define a parameter of that name. We found the limit between 98 and
+101 nodes with a resistor divider. The slice now places its pixels, bump
+columns and comparators directly, and every subcircuit has fewer than 90
+ports.
+
+Bump response depended on the sign of the difference
+----------------------------------------------------
+
+With one series correlator a bump, the current at +120 mV was 0.61 times the
+current at -120 mV, and the threshold moved from 108 mV to 130 mV between the
+sign cases. The top device of the series pair has a drain-source voltage of
+about 0.8 V and the bottom one of a few UT, so drain-induced barrier lowering
+made the top device stronger and broke the symmetry of I1 I2 / (I1 + I2). The
+correlator is now two half-width series pairs in opposite order. The ratio is
+1.008.
+
+Reads started on the edge side
+------------------------------
+
+While EQ joined BL and BLR, three diode loads shared the replica current, so
+the joined level was two thirds of the threshold current per load. Every read
+then started on the edge side, and near the threshold a no-edge read had not
+settled at the clock at -40 C. The BL load is now switched off while EQ is
+high, so the two BLR loads set the joined level at the threshold current.
+Each BLR load has an always-on copy of the switch.
+
+Sense node dominated by the follower gate
+-----------------------------------------
+
+With a 3 um by 3 um photodiode junction the follower's gate was most of the
+sense-node capacitance. A dark pixel lost 90 mV to the follower's gate
+leakage over the integration and 250 mV more by coupling when its load turned
+on. The bench photodiode is now 8 um by 8 um, and the dark pixel loses 90 mV
+in all.
+
+Comparator preamp gain at ff_hot
+--------------------------------
+
+The preamp gain fell to 2 to 5 at ff_hot, where BL sits only 0.14 V below VDD
+and the input pair had 50 to 90 mV across it. Wide weak-inversion load units
+in a 14 to 13 ratio of diode to cross-coupled devices and 2 um long inputs
+brought it to 10.0 at ff_hot and 11.7 at tt.
+
+Latch hysteresis
+----------------
+
+The first hold stage was a NAND latch driven straight from the latch outputs,
+whose load on them depended on the held state, so the comparator kept its
+previous decision for inputs up to 3.8 mV. An inverter on each latch output
+before a NOR latch gives equal loads.
+
+Row driver leakage from VBN
+---------------------------
+
+A 0.5 um long WB pass device leaked 2.9 nA from VBN per idle row at ff_hot,
+because the halo implant gives the 0.13 um device the highest threshold. The
+pass device is 0.13 um long, and leaks 0.24 nA at ff_hot.
+
+Sequencer start and port name
+-----------------------------
+
+Icarus under ngspice missed a reset level that was already low at time zero,
+so the outputs were undefined until the first clock edge. The reset now
+starts high for 1 ns. The port ``edge`` is a reserved word in Verilog and is
+written as an escaped identifier.
+
+Slice run time
+--------------
+
+An analog clock through a bridge into the logic made the 320 us frame take
+598 s for the sequencer hook-up alone, because every clock edge forced analog
+time points. The logic clock is now a digital oscillator and the hook-up takes
+65 s; the row lines still reach the slice through the kit's buffers.

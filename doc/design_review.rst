@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+specification and working concrete cases through it. A second reading added
+two cases about the benches (S1 and S2). Each fault below is listed with the
+fix now in the circuit or bench and the figure or run that covers it. No limit
+of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pixel load gated straight by WORD sits in triode at ss_cold, so the
+       follower gain falls 11 to 17% at the bottom of the range.
+     - serious
+     - The load is a saturated NMOS (W=4u L=1u) whose gate is the row line WB,
+       switched between VBN and VSS by rowdrv.
+     - range (span_mv at ss_cold); threshold at 1.08 V
+   * - R2
+     - An NMOS-input preamp under PMOS diode loads has little tail headroom at
+       ss_cold, so its gain and the decision time collapse.
+     - serious
+     - Wide diode loads (W/L 4), a weak-inversion input pair (W=8u L=2u). The
+       decision bench prints the preamp tail's drain-source voltage and gain.
+     - decision (time_ns, ptail_vds_mv, preamp_gain) at every corner
+   * - R3
+     - A replica at a fixed common mode does not share the pixels' tail
+       headroom, so a dark one-axis step can read as an edge at 85 C.
+     - serious
+     - progdiff makes A and B from VDD, and they pass through followers built
+       as the pixel's. The follower is 0.3u by 7u so that its VGS leaves the
+       bump tail more than 4 UT. The pattern holds the dark one-axis case.
+     - threshold (tail_vds_mv); slice (row 1 of the pattern) at every corner
+   * - R4
+     - With mixed signs of T-U and T-L the three nodes span twice the
+       difference, and a mid-range sweep runs a node into the rail.
+     - serious
+     - The highest node of the triple sits at the reset level, every node
+       within 340 mV of it, and the difference is swept from 60 to 170 mV. A
+       sweep that brackets no crossing prints no figure.
+     - threshold (four values), unit test of the crossing search
+   * - R5
+     - The bump unit needs EN_N and the sequencer made only EN, so idle units
+       would float half on the bitline.
+     - serious
+     - rowdrv makes EN_OUT and EN_N from EN, with WB and the reset buffer.
+     - slice (15 idle units on BL); threshold at ff_hot
+   * - R6
+     - The span was budgeted down to T alone, but U and L sit lower still.
+     - serious
+     - The span runs from the reset level to the lowest node of the last good
+       triple; the bump mirror diodes are wide (W=4u L=2u).
+     - range at ss_cold
+   * - R7
+     - At 1 um^2 gates the mismatch sum came to 12.4 mV before any
+       systematic term.
+     - serious
+     - Follower 2.1 um^2, bump devices 4 to 8 um^2, preamp inputs 16 um^2.
+       The replica is two unit bumps a bump and the BLR load two unit
+       instances, never m=.
+     - sigma (40 seeds at tt)
+   * - R8
+     - A fixed replica common mode fits neither ss_cold nor ff_hot, and its
+       own tail lost headroom at ss_cold.
+     - serious
+     - As R3; the replica's tails sit behind always-on copies of the EN
+       switch.
+     - threshold at every corner; startup; stability
+   * - R9
+     - One WORD line both turns on a follower and joins its bump unit, so
+       row k-1 would add its own unit to the bitline.
+     - serious
+     - WORD goes to rows k and k-1, EN to row k alone. EQ joins BL and BLR
+       between reads.
+     - slice (pattern bits); decision (time from WORD)
+   * - R10
+     - The mismatch split left out the mirror diodes, the follower load and
+       the latch.
+     - serious
+     - Every device is in the split and sized for it; the preamp gain is at
+       least 10.
+     - sigma; decision prints preamp_gain
+   * - R11
+     - The plan's count of transients came to 5 to 10 hours of CPU, and the
+       range bench alone would pass the 30-minute time-out.
+     - serious
+     - Counts per bench run: a DC sweep of the slice finds each crossing and
+       clocked reads confirm it, with a fixed cap on reads a run. The slice's
+       logic clock is a digital oscillator, which cut the frame from 598 s to
+       65 s for the hook-up alone.
+     - the CI run's own time, recorded in the README
+   * - R12
+     - An idle bump's mirror diodes decay between reads, so the no-edge side
+       is late at ss_cold.
+     - serious
+     - A keep-alive PMOS of about 5 nA a bump (W=0.15u L=10u at VBP); the
+       output switch is a stack of two.
+     - decision at ss_cold (thr-20 mV); threshold at ff_hot
+   * - R13
+     - A single-stage OTA at 1 uA leaves a 1 to 2% loop error in dVp.
+     - moderate
+     - Loop gain of at least 50 dB; the stability bench prints it.
+     - stability (pm_deg, loop_gain_db) at every corner
+   * - S1
+     - The start-up row passes a bias generator that never starts: a dead
+       circuit is within 2% of its own final values at once.
+     - serious
+     - The startup bench takes its final values from the running operating
+       point at the same corner and prints no figure unless both the tail
+       current and A-B end within 2% of them.
+     - startup at every corner
+   * - S2
+     - The clocked and DC thresholds can disagree at ss_cold, and two
+       confirming reads cannot bisect, so a DC figure inside the limits
+       could stand for a clocked threshold outside them.
+     - serious
+     - The confirming reads are clocked 1.7 us after WORD, as the sequencer
+       does. Where they disagree with DC, the search widens by 12 mV and
+       bisects to 3 mV with at most five reads a sign case, and prints the
+       clocked threshold. An unresolved search prints no figure. The
+       comparator's BL load is also switched off while EQ is high, so every
+       read starts at the decision point.
+     - threshold and sigma at every corner; unit tests of the search

@@ -1,0 +1,55 @@
+# sawgrass-edge
+
+sawgrass-edge is the in-pixel edge-detection column of a CMOS vision sensor on IHP SG13G2 at 1.2 V. Each 3T pixel feeds a subthreshold bump unit that compares the target pixel T with its upper neighbour U and its left neighbour L. The two bump currents of the selected pixel sum on the column bitline, and a clocked comparator declares an edge when that sum falls below the current of a replica bump pair. The replica sees a programmed difference, a ratio of rppd resistors applied to a 0.6 V reference, so the 120 mV edge threshold follows UT and process without trim.
+
+```
+ VREF --> progdiff --A,B--> replica (2 followers, 4 unit bumps) --BLR--+
+                                                                       |       CCLK
+ pixel(r-1) --OUT--+                                                   v        |
+ pixel(r)   --OUT--+--> bump unit(r) --BL (16 units)--------------> comparator --> EDGE
+ left col(r) -OUT--+                                     (loads, EQ, preamp, latch, hold)
+ biasgen --VBP,VBN--> tails, loads, progdiff       sequencer --> rowdrv --> WB, EN, EN_N, RST_N
+```
+
+The edge rule is that of the bump circuit edge detector ("Image Edge Detector Based on a Bump Circuit and the Neighbor Pixels", Oh, Lee and Cho, Journal of the Institute of Electronics and Information Engineers, vol. 50, no. 7, 2013, section II.2): a pixel is an edge when both of its differences are large, so a step along one axis alone is never an edge.
+
+## Blocks
+
+| block | file | ports | content |
+|---|---|---|---|
+| pixel | ip/pixel.sp | SN OUT RST_N WB VDD VSS | PMOS hard reset, NMOS follower (0.3u/7u), NMOS load (4u/1u) on the row line WB |
+| rowdrv | ip/rowdrv.sp | WORD EN RST_IN WB EN_OUT EN_N RST_N VBN VDD VSS | WB switched between VBN and VSS, EN and its complement, reset buffer |
+| bump | ip/bump.sp | IN1 IN2 COR EN_N VBP VDD VSS | Delbruck bump: gated tail, keep-alive, PMOS pair, NMOS mirror diodes, split correlator |
+| bumpunit | ip/bumpunit.sp | T U L EN EN_N BL VBP VDD VSS | two bumps (T-U, T-L) and a stacked output switch |
+| replica | ip/replica.sp | A B BLR VBP VBN VDD VSS | two pixel followers on each of A and B, two bumps of two unit bumps each |
+| bumpcol | ip/bumpcol.sp | OUT[0:15] LIN[0:15] EN[0:15] EN_N[0:15] A B BL BLR VBP VBN VDD VSS | 16 bump units and the replica at the foot |
+| comparator | ip/comparator.sp | BL BLR EQ CLK EDGE VBN VDD VSS | diode loads (one on BL, two on BLR), EQ switch, preamp, StrongARM latch, SR hold |
+| biasgen | ip/biasgen.sp | VBP VBN VDD VSS | rppd beta multiplier in weak inversion with start-up, cascoded mirrors |
+| progdiff | ip/progdiff.sp | VREF A B VBP VDD VSS | VREF divider, telescopic OTA, A = VDD - I R3, B = A - I R2 |
+| slice | ip/slice.sp | SNA[0:15] SNB[0:15] WORD[0:15] EN[0:15] RSTIN[0:15] EQ CLK VREF EDGEA EDGEB VDD VSS | two columns, 16 row drivers, biasgen and progdiff |
+| sequencer | rtl/sequencer.sv | clk rst_n word en rst_row_n eq comp_clk edge edge_bits | row sequencer, run in the slice bench through d_cosim and Icarus |
+
+The bias lines are defined by their unit devices: VBP is the gate of a diode PMOS W=2u L=2u carrying 0.3 uA at typical, and VBN the gate of a diode NMOS W=4u L=1u carrying 0.25 uA. Ratios are separate instances of the unit device.
+
+## Timing
+
+The sequencer runs from a 10 MHz clock, 200 cycles a row. At step k it releases the reset of rows k and k-1, lets them integrate for 16 us, asserts WORD on both rows and EN on row k alone, drops EQ, clocks the comparator 1.7 us later, samples EDGE 200 ns after that, and then resets both rows. A frame is 16 steps (320 us). Row 0 has no upper neighbour, so its bit is not judged, and the left column of the slice has L tied to its own T.
+
+## Quick start
+
+The project needs the kit in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with XSPICE and the Icarus shim, Icarus Verilog, Python 3 with pytest, and the sign-off command `signoff`. On a fresh machine:
+
+```
+make slice      # the whole slice at typical, with its edge bits and power
+make test       # unit tests of the benches' measurements
+```
+
+`make bench BENCH=decision CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `bash .ci/run` is what CI runs.
+
+## Sign-off
+
+`signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row not yet met and every part not yet built, each with its reason.
+
+## Results
+
+RESULTS_TABLE
