@@ -31,7 +31,7 @@ SIGNS = {
 # so the operating point is steered into the running state.
 NODESET = (".nodeset v(xs.xbias.pg)={vdd-0.4} v(xs.xbias.n1)=0.2 v(xs.xbias.nc)=0.45 v(xs.vbp)={vdd-0.4} "
            "v(xs.vbn)=0.2 v(xs.xbias.kick)=0 v(xs.xbias.run)={vdd}")
-OPTIONS = ".option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear maxord=2 rshunt=1e13"
+OPTIONS = ".option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16 method=gear maxord=2 rshunt=1e13"
 
 
 class Slice:

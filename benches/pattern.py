@@ -13,31 +13,32 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROWS = 16
 
-# Drops below a dark pixel at the comparator clock, in mV: (left column A, target column B).
-# Rows 1 to 15 of column B are judged; every difference is 0 or at least 160 mV.
+# Drops below a dark pixel at the comparator clock at typical, in mV: (left column A, target column B).
+# Rows 1 to 15 of column B are judged; every difference is 0, 140 or 210 mV. The conversion gain is
+# 0.84 of typical at ff_hot, so an edge keeps 175 mV there.
 DROPS = [
-    (0, 200),      # 0: not judged, bright U for row 1
-    (0, 0),        # 1: T and L dark, U 200 mV brighter: one axis, dark
+    (0, 210),      # 0: not judged, bright U for row 1
+    (0, 0),        # 1: T and L dark, U 210 mV brighter: one axis, dark
     (0, 0),        # 2: flat at the top
-    (200, 0),      # 3: horizontal step only
-    (200, 200),    # 4: vertical step only, bright side
-    (200, 200),    # 5: flat at 200 mV
-    (200, 0),      # 6: corner, T darker than both
-    (0, 200),      # 7: corner, T brighter than both
-    (340, 340),    # 8: vertical step only, T-L zero
-    (0, 170),      # 9: mixed, T-U positive, T-L negative
-    (0, 0),        # 10: vertical step only
-    (340, 170),    # 11: mixed, T-U negative, T-L positive
-    (170, 170),    # 12: flat at mid range
-    (170, 340),    # 13: corner, T brighter than both
-    (340, 340),    # 14: flat at the bottom of the range
-    (340, 170),    # 15: corner, T darker than both
+    (210, 0),      # 3: horizontal step only
+    (210, 210),    # 4: vertical step only, bright side
+    (210, 210),    # 5: flat at 210 mV
+    (210, 0),      # 6: corner, T darker than both
+    (0, 210),      # 7: corner, T brighter than both
+    (0, 0),        # 8: vertical step only, dark side
+    (0, 210),      # 9: corner, T brighter than both
+    (350, 350),    # 10: vertical step only, T-L zero
+    (350, 350),    # 11: flat at the bottom of the range
+    (350, 140),    # 12: corner, T darker than both
+    (140, 350),    # 13: corner, T brighter than both
+    (350, 140),    # 14: corner, T darker than both
+    (350, 350),    # 15: vertical step only, bright side
 ]
 
-EXPECTED = [None, 0, 0, 0, 0, 0, 1, 1, 0, 1, 0, 1, 0, 1, 0, 1]
+EXPECTED = [None, 0, 0, 0, 0, 0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0]
 
 CONTOUR_MV = 90   # a difference below this never makes an edge alone
-EDGE_MV = 160     # both differences at least this make an edge
+EDGE_MV = 200     # both differences at least this make an edge, at typical
 
 
 def rule(t, u, l):
@@ -63,6 +64,7 @@ def check():
 CALIBRATION_DECK = """pixel photocurrent calibration
 .lib {pdk}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib {pdk}/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+.lib {pdk}/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include {root}/ip/pixel.sp
 .include {root}/benches/photodiode.inc
 VDD VDD 0 1.2
@@ -83,7 +85,7 @@ meas tran level find v(SN) at=18.7u
 
 def calibrate():
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
-    currents = [n * 20e-12 for n in range(0, 61)]
+    currents = [n * 100e-12 for n in range(0, 51)]
     levels = []
     with tempfile.TemporaryDirectory() as folder:
         init = Path(pdk, "libs.tech/ngspice/.spiceinit")

@@ -33,7 +33,9 @@ CEDGEA EDGEA 0 5f
 * hold latches start in a known state
 .ic v(xs.xcmpa.q)=0 v(xs.xcmpa.qb)={vdd} v(xs.xcmpb.q)=0 v(xs.xcmpb.qb)={vdd}
 
-.tran 10n 320.2u 0 50n
+* A 25 ns step limit keeps the analog solver from rejecting a step after the logic has moved on,
+* which Icarus under d_cosim cannot undo.
+.tran 5n 320.2u 0 25n
 
 * EDGE BITS AT THE END OF THE FRAME
 .meas tran bit1 find v(BIT1) at=320.1u

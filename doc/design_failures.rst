@@ -84,3 +84,58 @@ An analog clock through a bridge into the logic made the 320 us frame take
 598 s for the sequencer hook-up alone, because every clock edge forced analog
 time points. The logic clock is now a digital oscillator and the hook-up takes
 65 s; the row lines still reach the slice through the kit's buffers.
+
+Idle bump units leaked onto the bitline at ff_hot
+-------------------------------------------------
+
+At ff_hot the threshold read 158 mV, beyond the 150 mV limit. An idle unit's
+output switch, whatever its width and length, passed 1.9 nA from BL into the
+correlator, whose drain sat near ground, and 15 idle units added about 29 nA to
+a threshold current of a few tens of nA. Each unit now pulls its correlator
+drain to VDD through a long PMOS while EN is low, so the switch sees BL as its
+source with its gate 1 V below it. An idle unit leaks 2.6 pA at ff_hot. The
+replica carries an always-off copy of the pull-up on each line.
+
+Threshold sigma over the limit
+------------------------------
+
+The first 40-seed run gave 13.1 mV against the 12 mV limit. Runs with the
+kit's mismatch switched off block by block (mm_ok=0) put most of it in the
+pixel: the load's current error reaches OUT multiplied by gm(load)/gm(follower),
+about 2.6, because the load is in weak inversion and the narrow follower is
+not. The load is now 8u by 2u (16 um^2), the follower 0.45u by 10.5u, the
+replica has four followers on each input and the comparator loads are 9 um^2.
+The 40-seed run then gave 8.2 mV.
+
+Pattern lost at ff_hot
+----------------------
+
+With a 3T sense node made of the photodiode junction and the follower gate,
+the conversion gain at ff_hot was half of typical and the reset device's off
+current fought the photocurrent, so every edge of the step pattern was read as
+flat. A 100 fF MIM capacitor now sets the sense-node capacitance, which holds
+the conversion gain at ff_hot to 0.84 of typical, and the reset device is
+0.15u by 1u.
+
+Operating point at ss_cold
+--------------------------
+
+At ss_cold and -40 C the operating point of the slice failed in every
+stepping method and fell back to the transient one, which drops the hold
+latch's start state, and a read stopped with 'timestep too small' at the
+latch's clock edge. The bias generator's zero-current state made the first
+failure: the column benches now steer the operating point into the running
+state with .nodeset. The second went away with an absolute current tolerance
+of 1 pA and a voltage tolerance of 1 uV; the currents of interest are a few
+nA. A bench whose operating point still needs the transient fallback prints
+no figure.
+
+Logic time reversal in the slice run
+------------------------------------
+
+The slice run at the tighter tolerances stopped with 'time reversal in Icarus
+Shim VPI' at the first clock edge, and once at typical at the last sample of
+the frame. The analog solver rejected a step after d_cosim had already run
+the logic to the edge, and Icarus cannot run backwards. The slice deck now
+limits the analog step to 25 ns, and the full frame ran at both tolerances
+with no reversal; the d_cosim output delay is 1 ns.

@@ -20,7 +20,7 @@ of the specification was eased.
      - A pixel load gated straight by WORD sits in triode at ss_cold, so the
        follower gain falls 11 to 17% at the bottom of the range.
      - serious
-     - The load is a saturated NMOS (W=4u L=1u) whose gate is the row line WB,
+     - The load is a saturated NMOS (W=8u L=2u) whose gate is the row line WB,
        switched between VBN and VSS by rowdrv.
      - range (span_mv at ss_cold); threshold at 1.08 V
    * - R2
@@ -35,8 +35,8 @@ of the specification was eased.
        headroom, so a dark one-axis step can read as an edge at 85 C.
      - serious
      - progdiff makes A and B from VDD, and they pass through followers built
-       as the pixel's. The follower is 0.3u by 7u so that its VGS leaves the
-       bump tail more than 4 UT. The pattern holds the dark one-axis case.
+       as the pixel's. The follower is 0.45u by 10.5u so that its VGS leaves
+       the bump tail more than 4 UT. The pattern holds the dark one-axis case.
      - threshold (tail_vds_mv); slice (row 1 of the pattern) at every corner
    * - R4
      - With mixed signs of T-U and T-L the three nodes span twice the
@@ -62,7 +62,8 @@ of the specification was eased.
      - At 1 um^2 gates the mismatch sum came to 12.4 mV before any
        systematic term.
      - serious
-     - Follower 2.1 um^2, bump devices 4 to 8 um^2, preamp inputs 16 um^2.
+     - Follower 4.7 um^2 and load 16 um^2, bump devices 4 to 8 um^2,
+       comparator loads 9 um^2, preamp inputs 16 um^2.
        The replica is two unit bumps a bump and the BLR load two unit
        instances, never m=.
      - sigma (40 seeds at tt)
@@ -101,7 +102,8 @@ of the specification was eased.
        is late at ss_cold.
      - serious
      - A keep-alive PMOS of about 5 nA a bump (W=0.15u L=10u at VBP); the
-       output switch is a stack of two.
+       output switch is a stack of two, and an idle unit's correlator
+       drain is held at VDD so that the switch does not leak.
      - decision at ss_cold (thr-20 mV); threshold at ff_hot
    * - R13
      - A single-stage OTA at 1 uA leaves a 1 to 2% loop error in dVp.

@@ -3,11 +3,11 @@
 .subckt comparator BL BLR EQ CLK EDGE VBN VDD VSS
 
 * BITLINE LOADS
-* 4 um^2 and W/L 4, for matching and so that VSG stays near VTH
-XMLBL BL BL blsrc VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 9 um^2 and W/L 4, for matching and so that VSG stays near VTH
+XMLBL BL BL blsrc VDD sg13_lv_pmos w=6u l=1.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * two units on BLR to match the replica's current density
-XMLBR1 BLR BLR brsrc1 VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMLBR2 BLR BLR brsrc2 VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLBR1 BLR BLR brsrc1 VDD sg13_lv_pmos w=6u l=1.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMLBR2 BLR BLR brsrc2 VDD sg13_lv_pmos w=6u l=1.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * LOAD SWITCHES
 * The BL load is off while EQ joins the lines, so the two BLR loads alone set the joined level at the

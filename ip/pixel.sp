@@ -2,14 +2,25 @@
 
 .subckt pixel SN OUT RST_N WB VDD VSS
 
-* hard reset, small to keep SN capacitance and feedthrough low
-XMRST SN RST_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* hard reset, long and narrow because its off current fights the photocurrent at ff_hot
+XMRST SN RST_N VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* follower, 2.1 um^2 for matching; narrow and long so that its VGS leaves the bump tail 4 UT
-XMSF VDD SN OUT VSS sg13_lv_nmos w=0.3u l=7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* follower, 4.7 um^2 for matching
+* W/L of 1/23 keeps its VGS high enough to leave the bump tail 4 UT at the reset level.
+XMSF VDD SN OUT VSS sg13_lv_nmos w=0.45u l=10.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
-* load, 4 um^2 for matching; wide so VDS,sat stays under 100 mV at the bottom of the range
-XMLD OUT WB VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* load, two stacks of two bias units, so 16 um^2 carry one unit's current
+* Its current error reaches OUT multiplied by gm(load)/gm(follower), about 2.6. A single 8u by 2u
+* device has a lower threshold than the 4u by 1u unit that sets VBN, and drew three times the current.
+XMLD1 OUT WB LD1 VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLD2 LD1 WB VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLD3 OUT WB LD2 VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLD4 LD2 WB VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* sense-node capacitor, about 100 fF
+* It dominates the sense node, so the photodiode's junction corners and the follower's gate coupling
+* move the conversion gain by less than 20% between corners.
+XCSN SN VSS cap_cmim w=8u l=8u
 
 * wire estimate, OUT to the three bump inputs it feeds
 C_wire_out OUT VSS 8f

@@ -2,17 +2,49 @@
 
 .subckt replica A B BLR VBP VBN VDD VSS
 
-* followers, two pixel followers in parallel on each input
-XMFA1 VDD A RA VSS sg13_lv_nmos w=0.3u l=7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMFA2 VDD A RA VSS sg13_lv_nmos w=0.3u l=7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMFB1 VDD B RB VSS sg13_lv_nmos w=0.3u l=7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMFB2 VDD B RB VSS sg13_lv_nmos w=0.3u l=7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* followers, four pixel followers in parallel on each input, to halve their mismatch
+XMFA1 VDD A RA VSS sg13_lv_nmos w=0.45u l=10.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMFA2 VDD A RA VSS sg13_lv_nmos w=0.45u l=10.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMFA3 VDD A RA VSS sg13_lv_nmos w=0.45u l=10.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMFA4 VDD A RA VSS sg13_lv_nmos w=0.45u l=10.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMFB1 VDD B RB VSS sg13_lv_nmos w=0.45u l=10.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMFB2 VDD B RB VSS sg13_lv_nmos w=0.45u l=10.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMFB3 VDD B RB VSS sg13_lv_nmos w=0.45u l=10.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMFB4 VDD B RB VSS sg13_lv_nmos w=0.45u l=10.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
-* follower loads, the pixel load at VBN
-XMLA1 RA VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMLA2 RA VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMLB1 RB VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMLB2 RB VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* follower loads, the pixel's load at VBN, four on each input
+XMLA1A RA VBN LA1A VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLA1B LA1A VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLA1C RA VBN LA1B VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLA1D LA1B VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLA2A RA VBN LA2A VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLA2B LA2A VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLA2C RA VBN LA2B VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLA2D LA2B VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLA3A RA VBN LA3A VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLA3B LA3A VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLA3C RA VBN LA3B VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLA3D LA3B VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLA4A RA VBN LA4A VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLA4B LA4A VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLA4C RA VBN LA4B VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLA4D LA4B VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLB1A RB VBN LB1A VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLB1B LB1A VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLB1C RB VBN LB1B VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLB1D LB1B VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLB2A RB VBN LB2A VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLB2B LB2A VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLB2C RB VBN LB2B VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLB2D LB2B VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLB3A RB VBN LB3A VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLB3B LB3A VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLB3C RB VBN LB3B VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLB3D LB3B VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLB4A RB VBN LB4A VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLB4B LB4A VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLB4C RB VBN LB4B VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLB4D LB4B VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * two bumps of two unit bumps each, one per sign of A-B
 XB1 RA RB COR1 VSS VBP VDD VSS bump
@@ -25,6 +57,10 @@ XMO1 BLR VDD SW1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XMO2 SW1 VDD COR1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMO3 BLR VDD SW2 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMO4 SW2 VDD COR2 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* COR pull-ups, always off, so that each line carries the same leakage as a read unit
+XMPU1 COR1 VDD VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMPU2 COR2 VDD VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * wire estimates
 C_wire_ra RA VSS 4f

@@ -17,11 +17,11 @@ The edge rule is that of the bump circuit edge detector ("Image Edge Detector Ba
 
 | block | file | ports | content |
 |---|---|---|---|
-| pixel | ip/pixel.sp | SN OUT RST_N WB VDD VSS | PMOS hard reset, NMOS follower (0.3u/7u), NMOS load (4u/1u) on the row line WB |
+| pixel | ip/pixel.sp | SN OUT RST_N WB VDD VSS | PMOS hard reset, NMOS follower (0.45u/10.5u), NMOS load (two stacks of 4u/1u) on the row line WB, 100 fF MIM on the sense node |
 | rowdrv | ip/rowdrv.sp | WORD EN RST_IN WB EN_OUT EN_N RST_N VBN VDD VSS | WB switched between VBN and VSS, EN and its complement, reset buffer |
 | bump | ip/bump.sp | IN1 IN2 COR EN_N VBP VDD VSS | Delbruck bump: gated tail, keep-alive, PMOS pair, NMOS mirror diodes, split correlator |
-| bumpunit | ip/bumpunit.sp | T U L EN EN_N BL VBP VDD VSS | two bumps (T-U, T-L) and a stacked output switch |
-| replica | ip/replica.sp | A B BLR VBP VBN VDD VSS | two pixel followers on each of A and B, two bumps of two unit bumps each |
+| bumpunit | ip/bumpunit.sp | T U L EN EN_N BL VBP VDD VSS | two bumps (T-U, T-L), a stacked output switch and an idle pull-up of the correlator drain |
+| replica | ip/replica.sp | A B BLR VBP VBN VDD VSS | four pixel followers on each of A and B, two bumps of two unit bumps each |
 | bumpcol | ip/bumpcol.sp | OUT[0:15] LIN[0:15] EN[0:15] EN_N[0:15] A B BL BLR VBP VBN VDD VSS | 16 bump units and the replica at the foot |
 | comparator | ip/comparator.sp | BL BLR EQ CLK EDGE VBN VDD VSS | diode loads (one on BL, two on BLR), EQ switch, preamp, StrongARM latch, SR hold |
 | biasgen | ip/biasgen.sp | VBP VBN VDD VSS | rppd beta multiplier in weak inversion with start-up, cascoded mirrors |
