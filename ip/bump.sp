@@ -2,8 +2,10 @@
 
 .subckt bump IN1 IN2 COR EN_N VBP VDD VSS
 
-* tail, the bias unit device so VBP mirrors it 1:1
-XMT TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* tail, two bias units for 0.6 uA
+* At -40 C the threshold current is a few nA, and with one unit the bitline had not settled 1.7 us after WORD.
+XMT1 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMT2 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * enable switch, on with EN_N low; its drop is a few mV at 0.3 uA
 XMEN CS EN_N TAIL VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
