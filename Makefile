@@ -21,6 +21,7 @@ bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
+	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
 # photocurrents of the step pattern, regenerated from one pixel at typical

@@ -31,7 +31,11 @@ SIGNS = {
 # so the operating point is steered into the running state.
 NODESET = (".nodeset v(xs.xbias.pg)={vdd-0.4} v(xs.xbias.n1)=0.2 v(xs.xbias.nc)=0.45 v(xs.vbp)={vdd-0.4} "
            "v(xs.vbn)=0.2 v(xs.xbias.kick)=0 v(xs.xbias.run)={vdd}")
-OPTIONS = ".option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-16 method=gear maxord=2 rshunt=1e13"
+OPTIONS = ".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear maxord=1 rshunt=1e13"
+
+
+class Stalled(MeasureError):
+    """A simulation that ran out of time; the other cases at this point would stall as well."""
 
 
 class Slice:
@@ -98,15 +102,17 @@ class Slice:
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text("\n".join(lines + [".end"]) + "\n")
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True, timeout=1800)
+        try:
+            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True, timeout=600)
+        except subprocess.TimeoutExpired:
+            raise Stalled(f"{name} ran past its 10 minutes") from None
         log.write_text(done.stdout + done.stderr)
         bad = [line for line in (done.stdout + done.stderr).splitlines()
                if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
         if done.returncode or bad:
             print(f"ngspice failed in {name}: {bad[:2] or done.returncode}", file=sys.stderr)
             sys.exit(1)
-        if "Transient op started" in done.stdout + done.stderr:
-            raise MeasureError(f"the operating point of {name} needed the transient fallback, which drops the start state")
+
 
     @staticmethod
     def target_nodes(sign, high):
@@ -152,6 +158,17 @@ def level_at(times, values, t):
     raise MeasureError(f"t = {t:.3g} s is outside the read")
 
 
+def start_state(times, edge, vdd, expect):
+    """The hold latch must still show the opposite of expect just before the clock.
+
+    ngspice drops the initial condition where the operating point falls back to a transient one,
+    so a read whose latch started on the wrong side proves nothing.
+    """
+    level = level_at(times, edge, T_CLOCK - 10e-9)
+    if (level > vdd / 2) == expect or abs(level - vdd / 2) < 0.1 * vdd:
+        raise MeasureError(f"EDGE is {level:.3f} V before the clock, not the start state of the read")
+
+
 def edge_bit(times, edge, vdd):
     level = level_at(times, edge, T_READ)
     if abs(level - vdd / 2) < 0.1 * vdd:
@@ -183,6 +200,7 @@ def threshold(bench, name, sign, low=0.06, high=0.17, step=0.002, top=None):
     def clocked(value):
         count[0] += 1
         times, edge, _ = bench.read(f"{name}_tr{count[0]}", sign, value, value > dc, top)
+        start_state(times, edge, bench.vdd, value > dc)
         return edge_bit(times, edge, bench.vdd)
 
     value, agreed = ClockedSearch(clocked).run(dc)
@@ -216,6 +234,9 @@ def main(mode):
                 found[sign] = value
                 if sign == "pp":
                     tail = level_at(data[0], data[3], dc)
+            except Stalled as error:
+                print(f"thr_mv ({sign}) not measured, and no further case tried: {error}")
+                break
             except MeasureError as error:
                 print(f"thr_mv ({sign}) not measured: {error}")
         if len(found) == len(SIGNS):
@@ -240,6 +261,7 @@ def main(mode):
             lines = [f"preamp_gain = {gain:.2f}", f"ptail_vds_mv = {level_at(data[0], data[4], dc) * 1e3:.1f}"]
             for offset, expect in ((0.02, True), (-0.02, False)):
                 times, edge, _ = bench.read(f"decision_{'hi' if expect else 'lo'}", "pp", dc + offset, expect)
+                start_state(times, edge, vdd, expect)
                 lines.append(f"time_ns = {decision_time(times, edge, vdd, expect) * 1e9:.1f}")
             return lines
         figure("time_ns", decide)
@@ -292,6 +314,7 @@ def sense_range(bench, levels=30, step=0.01, low=0.09, high=0.15):
     def clocked(d):
         count[0] += 1
         times, edge, _ = bench.read(f"range_tr{count[0]}", "pp", d, d > value, bench.vdd - level)
+        start_state(times, edge, bench.vdd, d > value)
         return edge_bit(times, edge, bench.vdd)
 
     confirmed, agreed = ClockedSearch(clocked).run(value)

@@ -101,9 +101,12 @@ of the specification was eased.
      - An idle bump's mirror diodes decay between reads, so the no-edge side
        is late at ss_cold.
      - serious
-     - A keep-alive PMOS of about 5 nA a bump (W=0.15u L=10u at VBP); the
-       output switch is a stack of two, and an idle unit's correlator
-       drain is held at VDD so that the switch does not leak.
+     - A keep-alive PMOS of about 5 nA a bump (W=0.15u L=10u at VBP) and a
+       tail of two bias units (0.6 uA, the upper bound of the architecture
+       plan's starting sizes), because with
+       one unit the read had not settled at -40 C. The output switch is a
+       stack of two, and an idle unit's correlator drain is held at VDD so
+       that the switch does not leak.
      - decision at ss_cold (thr-20 mV); threshold at ff_hot
    * - R13
      - A single-stage OTA at 1 uA leaves a 1 to 2% loop error in dVp.

@@ -218,3 +218,10 @@ def test_tightened_options():
     assert "reltol=0.0001" in line and "abstol=1e-13" in line and "vntol=1e-07" in line and "method=gear" in line
     with pytest.raises(MeasureError):
         slice_tol.tightened("abstol=1e-12 vntol=1e-6", 10)
+
+
+def test_start_state_known_answer():
+    times, edge = edge_wave(True, column.T_CLOCK + 50e-9)
+    column.start_state(times, edge, 1.2, True)
+    with pytest.raises(MeasureError):
+        column.start_state(times, edge, 1.2, False)

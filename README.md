@@ -19,7 +19,7 @@ The edge rule is that of the bump circuit edge detector ("Image Edge Detector Ba
 |---|---|---|---|
 | pixel | ip/pixel.sp | SN OUT RST_N WB VDD VSS | PMOS hard reset, NMOS follower (0.45u/10.5u), NMOS load (two stacks of 4u/1u) on the row line WB, 100 fF MIM on the sense node |
 | rowdrv | ip/rowdrv.sp | WORD EN RST_IN WB EN_OUT EN_N RST_N VBN VDD VSS | WB switched between VBN and VSS, EN and its complement, reset buffer |
-| bump | ip/bump.sp | IN1 IN2 COR EN_N VBP VDD VSS | Delbruck bump: gated tail, keep-alive, PMOS pair, NMOS mirror diodes, split correlator |
+| bump | ip/bump.sp | IN1 IN2 COR EN_N VBP VDD VSS | Delbruck bump: gated tail of two bias units, keep-alive, PMOS pair, NMOS mirror diodes, split correlator |
 | bumpunit | ip/bumpunit.sp | T U L EN EN_N BL VBP VDD VSS | two bumps (T-U, T-L), a stacked output switch and an idle pull-up of the correlator drain |
 | replica | ip/replica.sp | A B BLR VBP VBN VDD VSS | four pixel followers on each of A and B, two bumps of two unit bumps each |
 | bumpcol | ip/bumpcol.sp | OUT[0:15] LIN[0:15] EN[0:15] EN_N[0:15] A B BL BLR VBP VBN VDD VSS | 16 bump units and the replica at the foot |
@@ -28,6 +28,8 @@ The edge rule is that of the bump circuit edge detector ("Image Edge Detector Ba
 | progdiff | ip/progdiff.sp | VREF A B VBP VDD VSS | VREF divider, telescopic OTA, A = VDD - I R3, B = A - I R2 |
 | slice | ip/slice.sp | SNA[0:15] SNB[0:15] WORD[0:15] EN[0:15] RSTIN[0:15] EQ CLK VREF EDGEA EDGEB VDD VSS | two columns, 16 row drivers, biasgen and progdiff |
 | sequencer | rtl/sequencer.sv | clk rst_n word en rst_row_n eq comp_clk edge edge_bits | row sequencer, run in the slice bench through d_cosim and Icarus |
+
+The slice places its pixels, bump columns and comparators directly, with no column level between them, because ngspice renames a supply node in subcircuit calls of more than about 100 nodes (see Design failures, 'Supply node renamed in large subcircuit calls').
 
 The bias lines are defined by their unit devices: VBP is the gate of a diode PMOS W=2u L=2u carrying 0.3 uA at typical, and VBN the gate of a diode NMOS W=4u L=1u carrying 0.25 uA. Ratios are separate instances of the unit device.
 
@@ -52,4 +54,31 @@ make test       # unit tests of the benches' measurements
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet), from the whole sign-off run `signoff run signoff/sawgrass.toml` started at commit 1ebf9a9. The column benches' solver settings changed while that run went on: its threshold runs used a charge tolerance of 1e-16 C and second-order gear, and the runs after them first-order gear, as in the commit that follows. Threshold figures are clocked thresholds at the sense nodes; where the DC crossing and the clocked reads disagreed, the clocked value is given.
+
+| figure | bench | corner | netlist | value | limit |
+|---|---|---|---|---|---|
+| edge bits wrong, 16-row pattern (function_tt, pattern) | slice | tt, ss_cold, ff_hot | schematic | 0, 0, 0 | 0 |
+| slice power | slice | tt | schematic | 18.8 uW | 25 uW |
+| threshold, 4 signs, 85 C at 1.08 and 1.32 V | threshold | tt, ss_cold, ff_hot | schematic | 119.0 to 119.7 mV | 90 to 150 mV |
+| threshold, 4 signs, -40 C at 1.08 and 1.32 V | threshold | tt, ff_hot | schematic | 108.7 to 119.8 mV | 90 to 150 mV |
+| threshold, -40 C | threshold | ss_cold | schematic | none: the operating point does not converge (pending) | 90 to 150 mV |
+| threshold sigma, 40 seeds | sigma | tt | schematic | 7.26 mV | 12 mV |
+| decision time at thr +20 and -20 mV | decision | tt, ff_hot | schematic | 1703 ns | 2000 ns |
+| preamp gain, preamp tail drain-source voltage | decision | tt, ff_hot | schematic | 11.9 and 664 mV, 10.4 and 881 mV | (design targets 10, 80 mV) |
+| bump tail drain-source voltage, T at the reset level | threshold | every point | schematic | 155 mV at tt, -40 C, 1.08 V and more elsewhere | (design target 4 UT) |
+| edge bits moved by tolerances ten times tighter | slice_tol | tt | schematic | 0 | 0 |
+| start-up settling, worst of 1 us and 1 ms ramps | startup | tt, ss_cold, ff_hot | schematic | 4.2, 5.1, 3.5 us | 20 us |
+| progdiff loop phase margin and DC gain | stability | tt, ss_cold, ff_hot | schematic | 78.2, 80.1, 74.7 deg and 64.4, 65.3, 58.3 dB | 60 deg (design target 50 dB) |
+
+The start-up and stability figures come from the first whole run (commit ad2421c); their blocks have not changed since.
+
+Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. At the time of writing they are:
+
+- threshold at ss_cold and -40 C, decision time at ss_cold and the sense-node range (ss_cold only): the slice's operating point at ss_cold and -40 C does not converge in ngspice, so these benches print no figure there.
+- the model's agreement with the transistors, the logic bench and reset test, and the flow's slack and violations: the model, the logic bench and the flow are not built yet.
+- the drawn bump column and the four planted faults: not built yet.
+
+The stretch row threshold_tight (105 to 135 mV) holds wherever a threshold was measured; the frames row waits for the model.
+
+CI (`bash .ci/run`) took CI_MINUTES minutes on 8 cores for its last run.
