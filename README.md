@@ -68,10 +68,10 @@ Every figure below comes from the schematic (no block is drawn yet), from the wh
 | preamp gain, preamp tail drain-source voltage | decision | tt, ff_hot | schematic | 11.9 and 664 mV, 10.4 and 881 mV | (design targets 10, 80 mV) |
 | bump tail drain-source voltage, T at the reset level | threshold | every point | schematic | 155 mV at tt, -40 C, 1.08 V and more elsewhere | (design target 4 UT) |
 | edge bits moved by tolerances ten times tighter | slice_tol | tt | schematic | 0 | 0 |
-| start-up settling, worst of 1 us and 1 ms ramps | startup | tt, ss_cold, ff_hot | schematic | 4.2, 5.1, 3.5 us | 20 us |
+| start-up settling, worst of 1 us and 1 ms ramps | startup | tt, ss_cold, ff_hot | schematic | 6.1, 7.1, 5.2 us | 20 us |
 | progdiff loop phase margin and DC gain | stability | tt, ss_cold, ff_hot | schematic | 78.2, 80.1, 74.7 deg and 64.4, 65.3, 58.3 dB | 60 deg (design target 50 dB) |
 
-The start-up and stability figures come from the first whole run (commit ad2421c); their blocks have not changed since.
+The start-up figures come from the CI run of commit bcfe932, after the bump tails were doubled; that run repeated every other figure in the table as well.
 
 Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. At the time of writing they are:
 
@@ -81,4 +81,4 @@ Rows not met stand in `signoff/pending` with their reasons, and CI prints that l
 
 The stretch row threshold_tight (105 to 135 mV) holds wherever a threshold was measured; the frames row waits for the model.
 
-CI (`bash .ci/run`) took CI_MINUTES minutes on 8 cores for its last run.
+CI (`bash .ci/run`) took 36 minutes on 8 cores for commit bcfe932, and ended SIGNOFF OPEN.
