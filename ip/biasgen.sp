@@ -70,8 +70,9 @@ XMS1 pg kick VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u
 * two units sense the running core
 XMS2a run pg VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS2b run pg VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* weak hold of run, loses to XMS2 once pg falls
-XMS3 run kick VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* weak hold of run, loses to XMS2 once pg falls; 20 um as a stack of two
+XMS3a run kick s3 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMS3b s3 kick VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * hold of kick while run is low, off once run is high
 XMS4 kick run VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * ends the kick once VBN is up, small so its leakage loses to XMS4 at ff_hot

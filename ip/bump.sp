@@ -10,8 +10,15 @@ XMT2 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * enable switch, on with EN_N low; its drop is a few mV at 0.3 uA
 XMEN CS EN_N TAIL VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* keep-alive, about 4 nA so that idle mirror diodes stay near their level
+* holds CS up while the tail is off
 XMKA CS VBP VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* keep-alive of each mirror diode, a few nA
+* An idle row's followers have no load, so their outputs float high and the input pair passes
+* nothing. Fed only through the pair, the idle diodes sat on femtoamps at ss_cold, which broke the
+* operating point and left them to recharge at every read. The replica has the same feed.
+XMKD1 D1 VBP VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKD2 D2 VBP VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * input pair, 4 um^2 each; wide for a low VSG at the top of the range
 XMI1 D1 IN1 CS VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u

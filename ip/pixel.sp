@@ -5,9 +5,9 @@
 * hard reset, long and narrow because its off current fights the photocurrent at ff_hot
 XMRST SN RST_N VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* follower, 4.7 um^2 for matching
+* follower, 4.3 um^2 for matching, at the kit's 10 um length limit
 * W/L of 1/23 keeps its VGS high enough to leave the bump tail 4 UT at the reset level.
-XMSF VDD SN OUT VSS sg13_lv_nmos w=0.45u l=10.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMSF VDD SN OUT VSS sg13_lv_nmos w=0.43u l=10u ng=1 as=0.146p ad=0.146p ps=1.54u pd=1.54u
 
 * load, two stacks of two bias units, so 16 um^2 carry one unit's current
 * Its current error reaches OUT multiplied by gm(load)/gm(follower), about 2.6. A single 8u by 2u

@@ -35,15 +35,18 @@ XMB p2 FB tail VDD sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16
 * CAS sits 120 mV under REF, so the inputs keep about 120 mV of VSD at every corner
 XMC1 x CAS p1 VDD sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC2 GATE CAS p2 VDD sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* 16 um^2 mirror, long to lift x above the cascode drop
-XMN1 y x VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN2 z x VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 16 um^2 mirror, long to lift x above the cascode drop; 16 um as stacks of two
+XMN1a y x y1 VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN1b y1 x VSS VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN2a z x z1 VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN2b z1 x VSS VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * NMOS cascodes, because a bare lv NMOS gives a gain under 100
 XMN3 x VC y VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN4 GATE VC z VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * cascode bias, 300 nA into a narrow diode
 XMT2 VC VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN5 VC VC VSS VSS sg13_lv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN5a VC VC vc1 VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN5b vc1 VC VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 2 pF dominant pole
 XC1 GATE VSS cap_cmim w=36.5u l=36.5u
 Cw1 GATE VSS 5f

@@ -3,14 +3,14 @@
 .subckt replica A B BLR VBP VBN VDD VSS
 
 * followers, four pixel followers in parallel on each input, to halve their mismatch
-XMFA1 VDD A RA VSS sg13_lv_nmos w=0.45u l=10.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMFA2 VDD A RA VSS sg13_lv_nmos w=0.45u l=10.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMFA3 VDD A RA VSS sg13_lv_nmos w=0.45u l=10.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMFA4 VDD A RA VSS sg13_lv_nmos w=0.45u l=10.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMFB1 VDD B RB VSS sg13_lv_nmos w=0.45u l=10.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMFB2 VDD B RB VSS sg13_lv_nmos w=0.45u l=10.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMFB3 VDD B RB VSS sg13_lv_nmos w=0.45u l=10.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMFB4 VDD B RB VSS sg13_lv_nmos w=0.45u l=10.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMFA1 VDD A RA VSS sg13_lv_nmos w=0.43u l=10u ng=1 as=0.146p ad=0.146p ps=1.54u pd=1.54u
+XMFA2 VDD A RA VSS sg13_lv_nmos w=0.43u l=10u ng=1 as=0.146p ad=0.146p ps=1.54u pd=1.54u
+XMFA3 VDD A RA VSS sg13_lv_nmos w=0.43u l=10u ng=1 as=0.146p ad=0.146p ps=1.54u pd=1.54u
+XMFA4 VDD A RA VSS sg13_lv_nmos w=0.43u l=10u ng=1 as=0.146p ad=0.146p ps=1.54u pd=1.54u
+XMFB1 VDD B RB VSS sg13_lv_nmos w=0.43u l=10u ng=1 as=0.146p ad=0.146p ps=1.54u pd=1.54u
+XMFB2 VDD B RB VSS sg13_lv_nmos w=0.43u l=10u ng=1 as=0.146p ad=0.146p ps=1.54u pd=1.54u
+XMFB3 VDD B RB VSS sg13_lv_nmos w=0.43u l=10u ng=1 as=0.146p ad=0.146p ps=1.54u pd=1.54u
+XMFB4 VDD B RB VSS sg13_lv_nmos w=0.43u l=10u ng=1 as=0.146p ad=0.146p ps=1.54u pd=1.54u
 
 * follower loads, the pixel's load at VBN, four on each input
 XMLA1A RA VBN LA1A VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -61,9 +61,5 @@ XMO4 SW2 VDD COR2 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u
 * COR pull-ups, always off, so that each line carries the same leakage as a read unit
 XMPU1 COR1 VDD VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMPU2 COR2 VDD VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* wire estimates
-C_wire_ra RA VSS 4f
-C_wire_rb RB VSS 4f
 
 .ends replica

@@ -17,6 +17,7 @@ module sequencer (
   // STEP TIMING, IN CLOCK CYCLES
   localparam int unsigned StepCycles  = 200;
   localparam int unsigned ReadStart   = 160;
+  localparam int unsigned EqEnd       = 164;   // EQ held across the unit's turn-on
   localparam int unsigned CompStart   = 177;
   localparam int unsigned SampleCycle = 179;
   localparam int unsigned ReadEnd     = 180;
@@ -29,6 +30,7 @@ module sequencer (
   logic       integrate;
   logic       read;
   logic       compare;
+  logic       equalize;
   logic [15:0] target;
   logic [15:0] upper;
 
@@ -50,6 +52,7 @@ module sequencer (
     integrate = next_cycle < 8'(ReadEnd);
     read      = next_cycle >= 8'(ReadStart) && next_cycle < 8'(ReadEnd);
     compare   = next_cycle >= 8'(CompStart) && next_cycle < 8'(ReadEnd);
+    equalize  = !(next_cycle >= 8'(EqEnd) && next_cycle < 8'(ReadEnd));
     target    = 16'd1 << next_row;
     upper     = (next_row == 4'd0) ? 16'd0 : (16'd1 << (next_row - 4'd1));
   end
@@ -71,7 +74,7 @@ module sequencer (
       word      <= read ? (target | upper) : '0;
       en        <= read ? target : '0;
       rst_row_n <= integrate ? (target | upper) : '0;
-      eq        <= !read;
+      eq        <= equalize;
       comp_clk  <= compare;
     end
   end
