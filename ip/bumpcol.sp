@@ -26,8 +26,4 @@ XU15 OUT15 OUT14 LIN15 EN15 EN_N15 BL VBP VDD VSS bumpunit
 
 XREP A B BLR VBP VBN VDD VSS replica
 
-* wire estimates, 16 rows at 20 um
-C_wire_bl BL VSS 20f
-C_wire_blr BLR VSS 5f
-
 .ends bumpcol

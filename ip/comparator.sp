@@ -10,10 +10,10 @@ XMLBR1 BLR BLR brsrc1 VDD sg13_lv_pmos w=6u l=1.5u ng=1 as=2.04p ad=2.04p ps=12.
 XMLBR2 BLR BLR brsrc2 VDD sg13_lv_pmos w=6u l=1.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * LOAD SWITCHES
-* The BL load is off while EQ joins the lines, so the two BLR loads alone set the joined level at the
-* threshold current and every read starts at the decision point instead of on the edge side.
-XMSLB blsrc EQ VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* always-on copies, so that each load sees the same drop
+* Always on, so that each load sees the same drop. EQ stays high until the read unit is on, so the
+* three joined loads carry the unit and replica currents at the level where the decision is taken.
+* A BL load switched by EQ kicked BL by 15 mV toward the edge side when it came back on.
+XMSLB blsrc VSS VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSLR1 brsrc1 VSS VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSLR2 brsrc2 VSS VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
