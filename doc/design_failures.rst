@@ -35,7 +35,9 @@ the joined level was two thirds of the threshold current per load. Every read
 then started on the edge side, and near the threshold a no-edge read had not
 settled at the clock at -40 C. The BL load is now switched off while EQ is
 high, so the two BLR loads set the joined level at the threshold current.
-Each BLR load has an always-on copy of the switch.
+Each BLR load has an always-on copy of the switch. This fix was later
+replaced (see 'Clocked read not settled at -40 C' and 'BL load switched by
+EQ').
 
 Sense node dominated by the follower gate
 -----------------------------------------
@@ -117,18 +119,69 @@ flat. A 100 fF MIM capacitor now sets the sense-node capacitance, which holds
 the conversion gain at ff_hot to 0.84 of typical, and the reset device is
 0.15u by 1u.
 
+Clocked read not settled at -40 C
+---------------------------------
+
+At tt and -40 C the clocked threshold lay 5 to 11 mV below the DC crossing.
+When WORD and EN rose, the read unit's correlator drain, held at VDD while
+idle, dumped its charge onto BL, and the diodes of its weak side had to
+recharge from near zero. BL swung toward the edge side, the preamp saturated
+and had not recovered at the clock. EQ now stays high for 400 ns after WORD
+and EN (cycle 164 of the step in the sequencer), so the turn-on lands on the
+joined lines as a common-mode step and the preamp starts the decision in its
+linear range. Together with the keep-alive and the PMOS output switch below,
+reads at the DC crossing plus and minus 3 mV gave the bit that DC predicts at
+tt, -40 C, 1.08 V (pp), at ss_cold at 1.08 V (pp) and 1.32 V (pm), and at
+ff_hot at 1.08 V (pm) and 1.32 V (mm), in hand runs of the threshold bench's
+own read deck on the schematic.
+
 Operating point at ss_cold
 --------------------------
 
 At ss_cold and -40 C the operating point of the slice failed in every
 stepping method and fell back to the transient one, which drops the hold
-latch's start state, and a read stopped with 'timestep too small' at the
-latch's clock edge. The bias generator's zero-current state made the first
-failure: the column benches now steer the operating point into the running
-state with .nodeset. The second went away with an absolute current tolerance
-of 1 pA and a voltage tolerance of 1 uV; the currents of interest are a few
-nA. A bench whose operating point still needs the transient fallback prints
-no figure.
+latch's start state. A nodeset of the bias generator, a current tolerance of
+1 pA and a shunt of 1e13 ohm on every node did not cure it, and a shunt of
+1e11 ohm only hid it. We took the slice apart at ss, -40 C and 1.08 V. With
+ideal bias lines, with ideal row drivers, and with the comparator reduced to
+its loads, it still failed. It converged at once with every pixel load on, or
+with the idle bump units removed, and at ss, 27 C or at tt, -40 C.
+
+The cause was the keep-alive of the idle bumps. An idle row's followers have
+no load, so their outputs float near 0.8 V and the bump's PMOS input pair
+cannot pass the keep-alive current from CS into the mirror diodes. The idle
+diodes and correlators then sat on femtoamps, which at ss and -40 C left
+about 250 nodes without a usable conductance, and the same diodes had to
+recharge from near zero at every read. Each mirror diode now has its own
+keep-alive device (W=0.15u L=10u at VBP, a few nA), and the replica's bumps
+have the same, so the threshold keeps its tracking. The operating point of
+every corner now converges by the first stepping method in about 10 s, and
+the column benches carry neither a nodeset nor a shunt.
+
+Correlator drain held the read at ss_cold
+-----------------------------------------
+
+With EQ held across the unit's turn-on, a read at ss_cold, 1.32 V, -40 C and
+sign pm still called an edge 3 mV below the DC crossing. BL rose 17 mV toward
+the edge side just after EQ fell and had not come back by the clock. The
+read unit's correlator drain starts at VDD, where the idle pull-up holds it,
+and the NMOS output switch, whose gate is at VDD and whose source is near
+VDD - 0.35 V, sat in weak inversion. The drain then came down only by the
+correlator's own current and took 0.7 us. The output switch is now a stacked
+PMOS pair on EN_N, which is fully on because BL is the higher side, so the
+drain reaches the bitline level while EQ still joins BL and BLR. The
+replica's switches follow as always-on PMOS copies.
+
+BL load switched by EQ
+----------------------
+
+The BL load was off while EQ joined the lines, so that the two BLR loads set
+the joined level at the threshold current. When EQ fell the switch turned the
+load on with its gate well below its source, and BL jumped 5 to 15 mV toward
+the edge side. Since EQ now stays high until the read unit is on, the joined
+line already carries the unit and replica currents in three loads, which is
+the level of the decision. The BL load is now always on, like the two BLR
+loads, and the kick is gone.
 
 Logic time reversal in the slice run
 ------------------------------------

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working concrete cases through it. A second reading added
-two cases about the benches (S1 and S2). Each fault below is listed with the
+two cases about the benches (S1 and S2). The first cut of the whole slice was
+then reviewed by reading its netlists, benches and notes and one read
+transient (R14 to R20). Each fault below is listed with the
 fix now in the circuit or bench and the figure or run that covers it. No limit
 of the specification was eased.
 
@@ -130,6 +132,71 @@ of the specification was eased.
        does. Where they disagree with DC, the search widens by 12 mV and
        bisects to 3 mV with at most five reads a sign case, and prints the
        clocked threshold. An unresolved search prints no figure. The
-       comparator's BL load is also switched off while EQ is high, so every
-       read starts at the decision point.
+       comparator's BL load was also switched off while EQ was high, which
+       R14 has since replaced.
      - threshold and sigma at every corner; unit tests of the search
+   * - R14
+     - At tt, -40 C the clocked threshold lay 5 to 11 mV below the DC
+       crossing, and 10 to 19 mV below it at ss_cold: the read unit's
+       correlator drain kicked BL when WORD and EN rose, the preamp
+       saturated, and the read had not settled at the clock.
+     - serious
+     - EQ stays high 400 ns after WORD and EN (sequencer cycle 164), so the
+       turn-on lands on the joined lines and the preamp starts linear. Each
+       mirror diode has its own keep-alive, the output switch is a PMOS pair
+       on EN_N, and the BL load is always on (design-failures notes 'Clocked
+       read not settled at -40 C', 'Correlator drain held the read at
+       ss_cold', 'BL load switched by EQ').
+     - threshold, which prints the clocked threshold, the DC crossing and
+       their difference for each sign at every corner point; decision
+   * - R15
+     - The decision figure was the fixed clock instant, with overdrive taken
+       about the DC crossing and sign pp alone.
+     - serious
+     - The overdrive is taken about the clocked threshold. The comparator is
+       clocked repeatedly in one read a side, and the earliest clock after
+       which every decision is right, plus the latch's resolution, is
+       time_ns, printed with its margin to the sequencer's clock instant.
+     - decision at every corner, ss_cold included
+   * - R16
+     - The slice's operating point at ss, -40 C failed every stepping
+       method, so threshold, decision and range printed nothing there.
+     - serious
+     - Cause found: idle bumps fed only through input pairs whose gates float
+       high sat on femtoamps. The keep-alive now feeds each mirror diode, and
+       the benches carry no nodeset and no shunt (design-failures note
+       'Operating point at ss_cold').
+     - threshold, decision and range at ss_cold
+   * - R17
+     - The step pattern could not see the threshold: every no-edge row had a
+       zero difference and every edge was 210 mV on both axes.
+     - serious
+     - The pattern has rows near the band on both axes and in both signs,
+       chosen against each corner's conversion gain, with the one-axis and
+       dark cases kept.
+     - slice (pattern at every corner, function_tt)
+   * - R18
+     - Followers of 10.5 um and mirrors of 16 and 20 um were longer than the
+       kit's PCells and model range.
+     - serious
+     - The pixel and replica followers are 0.43u by 10u; the longer progdiff
+       and start-up devices are series stacks of two.
+     - lvs of the drawn column; sigma and threshold rerun
+   * - R19
+     - Switching WB of two rows onto VBN dipped it 3.5 mV for 2 us at every
+       read, moving the preamp tails and replica loads.
+     - moderate
+     - The bias generator has a second output, VBNC, with its own diode and
+       2 pF, for the preamp tails and the replica's loads; only the row lines
+       switch onto VBN. For the 64-column array the row lines will need a
+       driver of their own, because the dip on VBN grows with the columns.
+     - decision prints the dip of the VBNC line during the read
+   * - R20
+     - The tail drain-source voltage was read at the pp crossing, not for a
+       flat dark pixel; startup and stability loaded A and B with followers
+       that were not the replica's; the README mixed runs.
+     - moderate
+     - threshold prints the flat dark pixel's tail VDS; startup and
+       stability instantiate the replica with its BLR load; every figure in
+       the README comes from one named run.
+     - threshold (tail_vds_mv); startup; stability; the README table
