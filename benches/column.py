@@ -1,7 +1,8 @@
 """Threshold, sigma, decision and range benches of the slice, run by signoff as commands.
 
 Each crossing comes from a DC sweep of the whole slice (latch in reset, preamp output read)
-and is confirmed by clocked transients at the crossing plus and minus 3 mV.
+and is confirmed by clocked reads at the crossing plus and minus 3 mV, timed as the sequencer
+times its own read.
 """
 
 import os
@@ -10,14 +11,17 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import ClockedSearch, MeasureError, read_table, rising_crossing, slope_at  # noqa: E402
+from measure import (ClockedSearch, MeasureError, dip, first_settled, latch_bit,  # noqa: E402
+                     level_at, localparams, range_levels, read_table, resolution, rising_crossing,
+                     slope_at, worst)
 
+ROOT = Path(__file__).resolve().parent.parent
 ROWS = 16
 TARGET = 8
-T_WORD = 0.2e-6
-T_CLOCK = T_WORD + 1.7e-6
-T_READ = T_CLOCK + 0.2e-6
-T_STOP = T_READ + 0.05e-6
+CYCLE = 100e-9                   # sequencer clock, 10 MHz
+EDGE_TIME = 5e-9                 # rise and fall of every control
+# a decision counts once the preamp output clears the latch's own offset, about 15 mV at its sizes
+LATCH_OFFSET = 0.015
 
 # Node offsets below the reset level, in units of the difference, for each sign of (T-U, T-L)
 SIGNS = {
@@ -26,194 +30,397 @@ SIGNS = {
     "pm": {"T": 1, "U": 2, "L": 0},
     "mp": {"T": 1, "U": 0, "L": 2},
 }
+WHERE = {"T": f"SNB{TARGET}", "U": f"SNB{TARGET - 1}", "L": f"SNA{TARGET}"}
 
-# The bias generator has a zero-current state as well, and its start-up acts only in a transient,
-# so the operating point is steered into the running state.
-NODESET = (".nodeset v(xs.xbias.pg)={vdd-0.4} v(xs.xbias.n1)=0.2 v(xs.xbias.nc)=0.45 v(xs.vbp)={vdd-0.4} "
-           "v(xs.vbn)=0.2 v(xs.xbias.kick)=0 v(xs.xbias.run)={vdd}")
-OPTIONS = ".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear maxord=1 rshunt=1e13"
+# DC sweep of the difference, coarse; the crossing is interpolated between its points
+SWEEP = (0.06, 0.17, 0.005)
+
+# The bias generator's start-up acts in DC as well, and every idle node now carries a defined
+# current, so the operating point needs neither a nodeset nor a shunt at any corner.
+NODESET = "* no nodeset"
+# Second-order gear with a 20 ns step limit gave the same bitline and preamp levels at the clock as
+# first order with 5 ns, to 0.02 mV, in half the time.
+OPTIONS = ".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear maxord=2"
+MAX_STEP = 20e-9
 
 
-class Stalled(MeasureError):
-    """A simulation that ran out of time; the other cases at this point would stall as well."""
+# READ TIMING
 
+def read_timing(path):
+    """Delays after WORD of the end of EQ, the comparator clock, the sample and the end of the read."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"no sequencer at {path}: {error}") from None
+    cycles = localparams(text, ("ReadStart", "EqEnd", "CompStart", "SampleCycle", "ReadEnd"))
+    order = [cycles[name] for name in ("ReadStart", "EqEnd", "CompStart", "SampleCycle", "ReadEnd")]
+    if any(later <= earlier for earlier, later in zip(order, order[1:])):
+        raise MeasureError(f"the sequencer's read cycles are out of order: {order}")
+    start = cycles["ReadStart"]
+    return {key: round((cycles[name] - start) * CYCLE, 12)
+            for key, name in (("eq", "EqEnd"), ("clock", "CompStart"), ("sample", "SampleCycle"), ("end", "ReadEnd"))}
+
+
+TIMING = read_timing(ROOT / "rtl" / "sequencer.sv")
+T_WORD = 50e-9                   # the run starts at rest, so little is needed before WORD
+T_EQ = T_WORD + TIMING["eq"]
+T_CLOCK = T_WORD + TIMING["clock"]
+T_SAMPLE = T_WORD + TIMING["sample"]
+T_STOP = T_SAMPLE + 5e-9
+
+
+# DECKS AND RUNS
 
 class Slice:
     """Decks of the slice with row TARGET read, and the ngspice runs that make their data."""
 
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, limits):
         self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
-        self.runs = {"dc": 0, "tran": 0}
-        self.limits = {"dc": 4, "tran": 20}
+        self.limits = dict(limits)
+        self.count = {"dc": 0, "op": 0, "tran": 0}
+        self.runs = 0
 
-    def _nodes(self):
-        sn = " ".join(f"SNA{r}" for r in range(ROWS)) + " " + " ".join(f"SNB{r}" for r in range(ROWS))
-        rows = " ".join(f"{name}{r}" for name in ("WORD", "EN", "RSTIN") for r in range(ROWS))
-        return f"XS {sn} {rows} EQ CLK VREF EDGEA EDGEB VDD 0 slice"
+        # the extracted column is flat, so its inner nets are named x1_n rather than x1.n
+        unit = f"xu{TARGET}"
+        flat = f"{unit}_xbu_tail" in Path(netlist).read_text().lower()
+        self.tails = {bump: f"xs.xbcb.{unit}{'_' if flat else '.'}{bump}{'_' if flat else '.'}tail" for bump in ("xbu", "xbl")}
 
     def _common(self, title):
-        root = Path(__file__).resolve().parent.parent
-        return [title, f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{root}/ip/slice.sp"', OPTIONS,
-                "VDD VDD 0 {vdd}", "VREFS VREFS 0 {vref}", "RREF VREFS VREF 1k", self._nodes(), NODESET]
+        sense = " ".join(f"SN{column}{r}" for column in "AB" for r in range(ROWS))
+        rows = " ".join(f"{name}{r}" for name in ("WORD", "EN", "RSTIN") for r in range(ROWS))
+        return [title, f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{ROOT}/ip/slice.sp"',
+                OPTIONS, "VDD VDD 0 {vdd}", "VREFS VREFS 0 {vref}", "RREF VREFS VREF 1k",
+                f"XS {sense} {rows} EQ CLK VREF EDGEA EDGEB VDD 0 slice", NODESET]
 
-    def _rows(self, clocked):
-        """Row, reset and comparator controls; in a clocked read they switch at T_WORD through 2 kohm."""
+    def _rows(self, clocked, clock):
+        """Row, reset, EQ and clock controls, each through 2 kohm; in a clocked read they follow the sequencer."""
         lines = []
+        top = "{vdd}"
 
-        def drive(name, node, on, level_before, level_after):
-            if clocked and level_before != level_after:
-                lines.append(f"V{name} {name}_s 0 PULSE({level_before} {level_after} {T_WORD} 5n 5n 1 2)")
+        def drive(name, node, before, after, at):
+            if clocked and before != after:
+                lines.append(f"V{name} {name}_s 0 PULSE({before} {after} {at:.6g} {EDGE_TIME:.3g} {EDGE_TIME:.3g} 1 2)")
             else:
-                lines.append(f"V{name} {name}_s 0 {level_after if on else level_before}")
+                lines.append(f"V{name} {name}_s 0 {after}")
             lines.append(f"R{name} {name}_s {node} 2k")
 
-        top = "{vdd}"
         for r in range(ROWS):
             read = r in (TARGET, TARGET - 1)
-            drive(f"W{r}", f"WORD{r}", True, 0, top if read else 0)
-            drive(f"E{r}", f"EN{r}", True, 0, top if r == TARGET else 0)
-            drive(f"R{r}", f"RSTIN{r}", True, top if read else 0, top if read else 0)
-        drive("EQ", "EQ", True, top, 0)
-        if clocked:
-            lines.append(f"VCK CLK_s 0 PULSE(0 {top} {T_CLOCK} 5n 5n 1 2)")
-        else:
-            lines.append("VCK CLK_s 0 0")
+            drive(f"W{r}", f"WORD{r}", 0, top if read else 0, T_WORD)
+            drive(f"E{r}", f"EN{r}", 0, top if r == TARGET else 0, T_WORD)
+            drive(f"R{r}", f"RSTIN{r}", top if read else 0, top if read else 0, T_WORD)
+        drive("EQ", "EQ", top, 0, T_EQ)
+        lines.append(f"VCK CLK_s 0 {clock}" if clocked else "VCK CLK_s 0 0")
         lines.append("RCK CLK_s CLK 2k")
         return lines
 
-    def _sense(self, levels):
-        """Sense nodes: the three of the read from levels (expressions), every other at the reset level."""
+    @staticmethod
+    def _sense(target):
+        """Sense nodes through 10 kohm: the triple from target (source lines), every other at the reset level."""
         lines = []
         for column in "AB":
             for r in range(ROWS):
                 name = f"SN{column}{r}"
-                level = levels.get(name, "{vdd}")
-                if level.startswith("v("):
-                    lines.append(f"B{name} {name}_s 0 V={level}")
-                else:
-                    lines.append(f"V{name} {name}_s 0 {level}")
+                lines.append(target.get(name, f"V{name} {name}_s 0 {{vdd}}"))
                 lines.append(f"R{name} {name}_s {name} 10k")
         return lines
 
-    def _run(self, kind, name, lines):
-        if self.runs[kind] >= self.limits[kind]:
-            raise MeasureError(f"no {kind} simulation left after {self.runs[kind]}")
-        self.runs[kind] += 1
+    def _run(self, name, lines, analyses):
+        for kind, number in analyses.items():
+            if self.count[kind] + number > self.limits.get(kind, 0):
+                raise MeasureError(f"{number} more {kind} analyses would pass this run's {self.limits.get(kind, 0)}")
+        for kind, number in analyses.items():
+            self.count[kind] += number
+        self.runs += 1
         deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
         deck.write_text("\n".join(lines + [".end"]) + "\n")
-        try:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True, timeout=600)
-        except subprocess.TimeoutExpired:
-            raise Stalled(f"{name} ran past its 10 minutes") from None
-        log.write_text(done.stdout + done.stderr)
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
+        (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
         bad = [line for line in (done.stdout + done.stderr).splitlines()
                if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
         if done.returncode or bad:
             print(f"ngspice failed in {name}: {bad[:2] or done.returncode}", file=sys.stderr)
             sys.exit(1)
 
+    def sweeps(self, name, cases, sweep=SWEEP, levels=None, flat=False):
+        """DC sweeps of the difference, one per (case, sign) with T stepped down by the case's level.
 
-    @staticmethod
-    def target_nodes(sign, high):
-        """The sense-node expressions of T, U and L for a sign case, below the level high."""
-        offsets = SIGNS[sign]
-        where = {"T": f"SNB{TARGET}", "U": f"SNB{TARGET - 1}", "L": f"SNA{TARGET}"}
-        return {where[key]: (offset, high) for key, offset in offsets.items()}
-
-    def sweep(self, name, sign, low, high, step):
-        """DC sweep of the difference; returns d, preamp output, bitline difference, tail VDS, preamp tail."""
-        levels = {node: f"v(top)-{offset}*v(dd)" for node, (offset, _) in self.target_nodes(sign, None).items()}
-        lines = self._common(f"{name} sweep") + self._rows(False) + self._sense(levels)
-        lines += ["ETOP top 0 VDD 0 1", "VDD_SWEEP dd 0 0.1"]
-        unit = f"xs.xbcb.xu{TARGET}.xbu"
-        lines += [".control", "set num_threads=1", f"dc VDD_SWEEP {low} {high} {step}",
-                  "let out = v(xs.xcmpb.pop) - v(xs.xcmpb.pon)", "let bitline = v(xs.blb) - v(xs.blrb)",
-                  f"let tail = v(VDD) - v({unit}.tail)", "let ptail = v(xs.xcmpb.ptail)",
-                  f"wrdata {name}.dat out bitline tail ptail", ".endc"]
-        self._run("dc", name, lines)
-        return read_table(self.folder / f"{name}.dat", 4)
-
-    def read(self, name, sign, d, expect, high=None):
-        """One clocked read at difference d; the hold latch starts at the opposite of expect.
-
-        Returns the time series of EDGE and of the preamp output.
+        Returns, per case, the difference and the preamp output, bitline difference and preamp tail.
+        levels (start, stop, step) makes each sweep a nested one over the level of T. flat adds the
+        operating point of a flat dark pixel, whose bump tail drain-source voltages come back as 'flat'.
         """
-        top = float(high if high is not None else self.vdd)
-        levels = {node: f"{top - offset * d:.6f}" for node, (offset, _) in self.target_nodes(sign, None).items()}
-        lines = self._common(f"{name} read") + self._rows(True) + self._sense(levels)
-        q, qb = ("0", "{vdd}") if expect else ("{vdd}", "0")
-        lines += [f".ic v(xs.xcmpb.q)={q} v(xs.xcmpb.qb)={qb}"]
-        lines += [".control", "set num_threads=1", f"tran 2n {T_STOP} 0 5n",
-                  "let out = v(xs.xcmpb.pop) - v(xs.xcmpb.pon)", f"wrdata {name}.dat v(EDGEB) out", ".endc"]
-        self._run("tran", name, lines)
-        return read_table(self.folder / f"{name}.dat", 2)
+        target = {WHERE[key]: f"B{WHERE[key]} {WHERE[key]}_s 0 V=v(top)-v(lv)-v(k{key})*v(dd)" for key in WHERE}
+        lines = self._common(f"{name} sweep") + self._rows(False, None) + self._sense(target)
+        lines += ["ETOP top 0 VDD 0 1", "VDD_SWEEP dd 0 0.1", "VLV lv 0 0"] + [f"VK{key} k{key} 0 0" for key in WHERE]
+        upper, left = self.tails["xbu"], self.tails["xbl"]
+        lines += [".control", "set num_threads=1",
+                  f"save v(xs.xcmpb.pop) v(xs.xcmpb.pon) v(xs.blb) v(xs.blrb) v(xs.xcmpb.ptail) v(vdd) "
+                  f"v({upper}) v({left})"]
+        files = {}
+        for label, (sign, level) in cases.items():
+            for key, offset in SIGNS[sign].items():
+                lines.append(f"alter @vk{key}[dc] = {offset}")
+            lines.append(f"alter @vlv[dc] = {level:.6f}")
+            outer = f" VLV {levels[0]:.4f} {levels[1]:.4f} {levels[2]:.4f}" if levels else ""
+            lines += [f"dc VDD_SWEEP {sweep[0]} {sweep[1]} {sweep[2]}{outer}",
+                      "let out = v(xs.xcmpb.pop) - v(xs.xcmpb.pon)", "let bitline = v(xs.blb) - v(xs.blrb)",
+                      "let ptail = v(xs.xcmpb.ptail)", f"wrdata {name}_{label}.dat out bitline ptail"]
+            files[label] = f"{name}_{label}.dat"
+        if flat:
+            lines += [f"alter @vk{key}[dc] = 0" for key in WHERE] + ["alter @vlv[dc] = 0", "op",
+                      f"let upper = v(vdd) - v({upper})", f"let left = v(vdd) - v({left})",
+                      f"wrdata {name}_flat.dat upper left"]
+        lines.append(".endc")
+        self._run(name, lines, {"dc": len(cases), "op": 1 if flat else 0})
+        data = {label: read_table(self.folder / path, 3) for label, path in files.items()}
+        if flat:
+            table = read_table(self.folder / f"{name}_flat.dat", 2)
+            data["flat"] = {"upper": table[1][-1], "left": table[2][-1]}
+        return data
+
+    def reads(self, name, reads):
+        """Clocked reads, one transient each, in one ngspice run; the hold latch starts at no edge.
+
+        Each read is a dict of sign, d (the difference), level (of T below the reset level), clock
+        (the clock's delay after WORD, None for none) and stop (after WORD). Returns per read the
+        times and EDGE, the clock, the latch outputs ln and lp, VBN and the preamp output.
+        """
+        target = {WHERE[key]: f"V{WHERE[key]} {WHERE[key]}_s 0 {{vdd}}" for key in WHERE}
+        idle = f"PULSE(0 {{vdd}} 1 {EDGE_TIME:.3g} {EDGE_TIME:.3g} 1 2)"
+        lines = self._common(f"{name} reads") + self._rows(True, idle) + self._sense(target)
+        lines += [".ic v(xs.xcmpb.q)=0 v(xs.xcmpb.qb)={vdd}", ".control", "set num_threads=1",
+                  "save v(edgeb) v(clk) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbn) v(xs.xcmpb.pop) v(xs.xcmpb.pon)"]
+        high = TIMING["end"] - TIMING["clock"] - EDGE_TIME
+        for index, read in enumerate(reads):
+            for key, offset in SIGNS[read["sign"]].items():
+                lines.append(f"alter @v{WHERE[key].lower()}[dc] = {self.vdd - read['level'] - offset * read['d']:.6f}")
+            delay = T_WORD + read["clock"] if read["clock"] is not None else 1.0
+            lines += [f"alter @vck[pulse] = [ 0 {self.vdd} {delay:.6g} {EDGE_TIME:.3g} {EDGE_TIME:.3g} {high:.6g} 2 ]",
+                      f"tran 2n {T_WORD + read['stop']:.6g} 0 {MAX_STEP:.3g}",
+                      "let out = v(xs.xcmpb.pop) - v(xs.xcmpb.pon)",
+                      f"wrdata {name}_{index}.dat v(edgeb) v(clk) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbn) out"]
+        lines.append(".endc")
+        self._run(name, lines, {"tran": len(reads)})
+        return [read_table(self.folder / f"{name}_{index}.dat", 6) for index in range(len(reads))]
 
 
-def level_at(times, values, t):
-    for index in range(1, len(times)):
-        if times[index - 1] <= t <= times[index]:
-            span = times[index] - times[index - 1]
-            return values[index - 1] + (values[index] - values[index - 1]) * ((t - times[index - 1]) / span if span else 0)
-    raise MeasureError(f"t = {t:.3g} s is outside the read")
+def sequencer_read(sign, d, level=0.0):
+    """A read clocked and sampled as the sequencer does it."""
+    return {"sign": sign, "d": d, "level": level, "clock": TIMING["clock"], "stop": TIMING["sample"] + 5e-9}
 
 
-def start_state(times, edge, vdd, expect):
-    """The hold latch must still show the opposite of expect just before the clock.
+def read_bit(wave, vdd, t=T_SAMPLE):
+    times, edge, _, ln, lp = wave[:5]
+    return latch_bit(times, edge, ln, lp, vdd, t)
 
-    ngspice drops the initial condition where the operating point falls back to a transient one,
-    so a read whose latch started on the wrong side proves nothing.
+
+# THRESHOLDS
+
+def thresholds(bench, name, cases, limit=5, flat=False):
+    """Clocked thresholds of several cases, each a (sign, level of T); DC sweeps share one run and
+    the clocked reads of each round share another.
+
+    Returns per case a dict of the clocked threshold, the DC crossing, whether the reads confirmed
+    it, the half-width of the clocked bracket and the sweep data, or the MeasureError that stopped it.
+    flat adds, under 'flat', the bump tail drain-source voltages of a flat dark pixel.
     """
-    level = level_at(times, edge, T_CLOCK - 10e-9)
-    if (level > vdd / 2) == expect or abs(level - vdd / 2) < 0.1 * vdd:
-        raise MeasureError(f"EDGE is {level:.3f} V before the clock, not the start state of the read")
+    data = bench.sweeps(f"{name}_dc", cases, flat=flat)
+    found, searches = {}, {}
+    if flat:
+        found["flat"] = data["flat"]
+    for label, (sign, level) in cases.items():
+        try:
+            dc = rising_crossing(data[label][0], data[label][1])
+            searches[label] = ClockedSearch(dc, limit=limit)
+        except MeasureError as error:
+            found[label] = error
+    round_number = 0
+    while searches:
+        round_number += 1
+        wanted = []
+        for label in list(searches):
+            try:
+                wanted += [(label, d) for d in searches[label].wanted()]
+            except MeasureError as error:
+                found[label] = error
+                del searches[label]
+        if not wanted:
+            break
+        waves = bench.reads(f"{name}_r{round_number}", [sequencer_read(cases[label][0], d, cases[label][1])
+                                                         for label, d in wanted])
+        for (label, d), wave in zip(wanted, waves):
+            if label not in searches:
+                continue
+            try:
+                searches[label].record(d, read_bit(wave, bench.vdd))
+            except MeasureError as error:
+                found[label] = error
+                del searches[label]
+        for label in [label for label, search in searches.items() if search.done()]:
+            search = searches.pop(label)
+            found[label] = {"thr": search.value(), "dc": search.dc, "agreed": search.agreed(),
+                            "bracket": (search.high - search.low) / 2, "data": data[label]}
+    return found
 
 
-def edge_bit(times, edge, vdd):
-    level = level_at(times, edge, T_READ)
-    if abs(level - vdd / 2) < 0.1 * vdd:
-        raise MeasureError(f"EDGE is {level:.3f} V at the read, no valid bit")
-    return level > vdd / 2
+def threshold_bench(bench):
+    results = thresholds(bench, "thr", {sign: (sign, 0.0) for sign in SIGNS}, flat=True)
+    tails = results.pop("flat")
+    failed = False
+    measured = {sign: result for sign, result in results.items() if isinstance(result, dict)}
+    for sign, result in results.items():
+        if not isinstance(result, dict):
+            print(f"thr_mv ({sign}) not measured: {result}")
+    # All four sign cases or none, so that a row is never judged on the cases that happened to resolve
+    if len(measured) == len(SIGNS):
+        for sign in SIGNS:
+            print(f"thr_mv = {measured[sign]['thr'] * 1e3:.2f}")
+    else:
+        failed = True
+        for sign, result in measured.items():
+            print(f"thr_partial_{sign}_mv = {result['thr'] * 1e3:.2f}")
+    for sign, result in measured.items():
+        print(f"dc_{sign}_mv = {result['dc'] * 1e3:.2f}")
+        print(f"diff_{sign}_mv = {(result['thr'] - result['dc']) * 1e3:.2f}")
+        print(f"bracket_{sign}_mv = {result['bracket'] * 1e3:.2f}")
+
+    # flat dark pixel, the lower of its two bump tails
+    print(f"tail_vds_mv = {worst(tails, largest=False)[1] * 1e3:.1f}")
+    return failed
 
 
-def decision_time(times, edge, vdd, expect):
-    """Time from WORD until EDGE reaches its right value to stay, which must happen after the clock."""
-    if edge_bit(times, edge, vdd) != expect:
-        raise MeasureError("the read gives the wrong bit")
-    last = None
-    for index in range(1, len(times)):
-        before, after = edge[index - 1] - vdd / 2, edge[index] - vdd / 2
-        if (before < 0) != (after < 0):
-            last = times[index - 1] + (times[index] - times[index - 1]) * (0 - before) / (after - before)
-    if last is None:
-        raise MeasureError("EDGE never moved from its starting value")
-    return last - T_WORD
+# DECISION
+
+def decision_reads(bench, signs, thr, overdrive=0.02, limit=3):
+    """Earliest clock delay at which the reads at the clocked threshold plus and minus overdrive are right.
+
+    One unclocked read a side gives the preamp output over the whole read. The candidate delay is the
+    earliest clock cycle after EQ from which the output stays on the right side up to the sequencer's
+    clock. A single-clock read at the candidate confirms it, with a second one where the output later
+    comes closer to the decision than at the candidate; a wrong read moves the candidate a cycle later.
+    Returns per (sign, expect) the delay, the latch's resolution there and the dip of VBN.
+    """
+    sides = [(sign, expect) for sign in signs for expect in (True, False)]
+    levels = {side: thr[side[0]] + (overdrive if side[1] else -overdrive) for side in sides}
+    traces = bench.reads("decision_trace", [{"sign": sign, "d": levels[(sign, expect)], "level": 0.0, "clock": None,
+                                             "stop": TIMING["clock"] + 5e-9} for sign, expect in sides])
+    grid = [TIMING["eq"] + index * CYCLE for index in range(round((TIMING["clock"] - TIMING["eq"]) / CYCLE) + 1)]
+    found, pending = {}, {}
+    for side, wave in zip(sides, traces):
+        times, out, vbn = [t - T_WORD for t in wave[0]], wave[6], wave[5]
+        signed = [value if side[1] else -value for value in out]
+        found[side] = {"vbn_dip": dip(times, vbn, -1e-9, 0.0, TIMING["clock"]), "signed": (times, signed)}
+        pending[side] = first_settled(times, signed, grid, LATCH_OFFSET)
+    checks = 0
+    while pending:
+        checks += 1
+        if checks > limit:
+            raise MeasureError(f"no confirmed delay after {limit} rounds of single-clock reads")
+        wanted = []
+        for side, delay in pending.items():
+            times, signed = found[side]["signed"]
+            later = [clock for clock in grid if clock >= delay]
+            closest = min(later, key=lambda clock: level_at(times, signed, clock))
+            wanted += [(side, delay)] + ([(side, closest)] if closest != delay else [])
+        waves = bench.reads(f"decision_check{checks}", [
+            {"sign": side[0], "d": levels[side], "level": 0.0, "clock": clock, "stop": clock + 60e-9}
+            for side, clock in wanted])
+        right = {}
+        for (side, clock), wave in zip(wanted, waves):
+            right.setdefault(side, []).append(read_bit(wave, bench.vdd, T_WORD + clock + 55e-9) == side[1])
+            if clock == pending[side]:
+                times, edge, clk, ln, lp = wave[:5]
+                found[side]["resolution"] = resolution(times, clk, ln, lp, bench.vdd, T_WORD + clock)
+        for side in list(pending):
+            if all(right[side]):
+                found[side]["delay"] = pending.pop(side)
+            else:
+                later = [clock for clock in grid if clock > pending[side]]
+                if not later:
+                    raise MeasureError(f"{side[0]} {'edge' if side[1] else 'no edge'}: wrong at the sequencer's clock")
+                pending[side] = later[0]
+    return found
 
 
-def threshold(bench, name, sign, low=0.06, high=0.17, step=0.002, top=None):
-    """The DC crossing of one sign case, confirmed by clocked reads; in volts, with the sweep data."""
-    data = bench.sweep(f"{name}_dc", sign, low, high, step)
-    d, out = data[0], data[1]
-    dc = rising_crossing(d, out)
-    count = [0]
+def decision_bench(bench, signs):
+    cases = {sign: (sign, 0.0) for sign in signs}
+    results = thresholds(bench, "decision", cases)
+    for sign, result in results.items():
+        if not isinstance(result, dict):
+            raise MeasureError(f"no clocked threshold for {sign}: {result}")
+    lines = []
+    pp = results.get("pp")
+    if pp is not None:
+        d, out, bitline, ptail = pp["data"]
+        dc = pp["dc"]
+        lines += [f"preamp_gain = {slope_at(d, out, dc) / slope_at(d, bitline, dc):.2f}",
+                  f"ptail_vds_mv = {level_at(d, ptail, dc) * 1e3:.1f}"]
+    found = decision_reads(bench, signs, {sign: results[sign]["thr"] for sign in signs})
+    totals = {f"{sign}_{'edge' if expect else 'none'}": value["delay"] + value["resolution"]
+              for (sign, expect), value in found.items()}
+    name, total = worst(totals)
+    delay = max(value["delay"] for value in found.values())
+    lines += [f"time_ns = {total * 1e9:.1f}", f"margin_ns = {(TIMING['clock'] - delay) * 1e9:.1f}",
+              f"vbn_dip_mv = {worst({str(key): value['vbn_dip'] for key, value in found.items()})[1] * 1e3:.2f}"]
+    for key, value in sorted(totals.items()):
+        lines.append(f"time_{key}_ns = {value * 1e9:.1f}")
+    lines.append(f"note: worst read {name}, signs {' '.join(signs)}")
+    return lines
 
-    def clocked(value):
-        count[0] += 1
-        times, edge, _ = bench.read(f"{name}_tr{count[0]}", sign, value, value > dc, top)
-        start_state(times, edge, bench.vdd, value > dc)
-        return edge_bit(times, edge, bench.vdd)
 
-    value, agreed = ClockedSearch(clocked).run(dc)
-    if not agreed:
-        print(f"note: {name} DC crossing {dc * 1e3:.1f} mV, clocked threshold {value * 1e3:.1f} mV")
-    return value, data, dc
+# SENSE-NODE RANGE
 
+def sense_range(bench, low=0.09, high=0.15, step=0.01, levels=45):
+    """T stepped down from the reset level, U and L brighter; span to the lowest node of the last good triple.
+
+    The last good level is confirmed by a clocked threshold and the first bad one by clocked reads at
+    the two limits, so that the span does not rest on DC alone.
+    """
+    data = bench.sweeps("range_dc", {"pp": ("pp", 0.0)}, levels=(0.0, step * (levels - 1), step))["pp"]
+    per = round((SWEEP[1] - SWEEP[0]) / SWEEP[2]) + 1
+    if len(data[0]) != per * levels:
+        raise MeasureError(f"the nested sweep gave {len(data[0])} points, not {per * levels}")
+    crossings = []
+    for index in range(levels):
+        try:
+            crossings.append(rising_crossing(data[0][index * per:(index + 1) * per], data[1][index * per:(index + 1) * per]))
+        except MeasureError:
+            crossings.append(None)
+    last_good, first_bad = range_levels(crossings, low, high)
+    if last_good is None:
+        raise MeasureError("no level of T gives a DC threshold within limits")
+    cases = {"good": ("pp", last_good * step)}
+    result = thresholds(bench, "range_good", cases)["good"]
+    if not isinstance(result, dict):
+        raise MeasureError(f"the last good level is not confirmed: {result}")
+    if not low <= result["thr"] <= high:
+        raise MeasureError(f"clocked threshold {result['thr'] * 1e3:.1f} mV at the last good level")
+    lines = [f"range_thr_mv = {result['thr'] * 1e3:.2f}", f"last_good_level_mv = {last_good * step * 1e3:.0f}"]
+    if first_bad is None:
+        lines.append(f"note: every level down to {(levels - 1) * step * 1e3:.0f} mV is good, so the span is a lower bound")
+    else:
+        level = first_bad * step
+        waves = bench.reads("range_bad", [sequencer_read("pp", low, level), sequencer_read("pp", high, level)])
+        at_low, at_high = (read_bit(wave, bench.vdd) for wave in waves)
+        if not at_low and at_high:
+            raise MeasureError(f"clocked reads put the threshold within limits at the first bad level, {level * 1e3:.0f} mV")
+        lines.append(f"first_bad_level_mv = {level * 1e3:.0f}")
+    lines.insert(0, f"span_mv = {(last_good * step + result['thr']) * 1e3:.1f}")
+    return lines
+
+
+# MAIN
 
 def main(mode):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    bench = Slice(folder, header, netlist, vdd)
+    limits = {"threshold": {"dc": 5, "op": 1, "tran": 20}, "sigma": {"dc": 1, "tran": 5},
+              "decision": {"dc": 1, "tran": 12}, "range": {"dc": 2, "tran": 7}}
+    if mode not in limits:
+        print(f"unknown bench {mode}", file=sys.stderr)
+        return 2
+    bench = Slice(folder, header, netlist, vdd, limits[mode])
     failed = False
 
     def figure(label, compute):
@@ -226,104 +433,26 @@ def main(mode):
             print(f"{label} not measured: {error}")
 
     if mode == "threshold":
-        # All four sign cases or none, so that a row is never judged on the cases that happened to resolve
-        found, tail = {}, None
-        for sign in SIGNS:
-            try:
-                value, data, dc = threshold(bench, f"thr_{sign}", sign)
-                found[sign] = value
-                if sign == "pp":
-                    tail = level_at(data[0], data[3], dc)
-            except Stalled as error:
-                print(f"thr_mv ({sign}) not measured, and no further case tried: {error}")
-                break
-            except MeasureError as error:
-                print(f"thr_mv ({sign}) not measured: {error}")
-        if len(found) == len(SIGNS):
-            for sign in SIGNS:
-                print(f"thr_mv = {found[sign] * 1e3:.2f}")
-        else:
+        try:
+            failed = threshold_bench(bench)
+        except MeasureError as error:
             failed = True
-            for sign, value in found.items():
-                print(f"{sign}: thr_partial_mv = {value * 1e3:.2f}")
-        if tail is not None:
-            print(f"tail_vds_mv = {tail * 1e3:.1f}")
+            print(f"thr_mv and tail_vds_mv not measured: {error}")
     elif mode == "sigma":
-        bench.limits = {"dc": 1, "tran": 5}
-        figure("thr_mv", lambda: [f"thr_mv = {threshold(bench, 'sigma', 'pp')[0] * 1e3:.2f}"])
+        def sigma():
+            result = thresholds(bench, "sigma", {"pp": ("pp", 0.0)})["pp"]
+            if not isinstance(result, dict):
+                raise result
+            return [f"thr_mv = {result['thr'] * 1e3:.2f}", f"dc_pp_mv = {result['dc'] * 1e3:.2f}"]
+        figure("thr_mv", sigma)
     elif mode == "decision":
-        bench.limits = {"dc": 1, "tran": 2}
-
-        def decide():
-            data = bench.sweep("decision_dc", "pp", 0.06, 0.17, 0.002)
-            dc = rising_crossing(data[0], data[1])
-            gain = slope_at(data[0], data[1], dc) / slope_at(data[0], data[2], dc)
-            lines = [f"preamp_gain = {gain:.2f}", f"ptail_vds_mv = {level_at(data[0], data[4], dc) * 1e3:.1f}"]
-            for offset, expect in ((0.02, True), (-0.02, False)):
-                times, edge, _ = bench.read(f"decision_{'hi' if expect else 'lo'}", "pp", dc + offset, expect)
-                start_state(times, edge, vdd, expect)
-                lines.append(f"time_ns = {decision_time(times, edge, vdd, expect) * 1e9:.1f}")
-            return lines
-        figure("time_ns", decide)
-    elif mode == "range":
-        figure("span_mv", lambda: sense_range(bench))
+        figure("time_ns", lambda: decision_bench(bench, ["pp"]))
     else:
-        print(f"unknown bench {mode}", file=sys.stderr)
-        return 2
+        figure("span_mv", lambda: sense_range(bench))
+    print(f"note: {bench.runs} ngspice runs, {bench.count['dc']} DC sweeps, {bench.count['tran']} transients")
     if failed:
         print("some figures were not measured, so their rows fail")
     return 0
-
-
-def sense_range(bench, levels=30, step=0.01, low=0.09, high=0.15):
-    """T stepped down from the reset level, U and L brighter; span to the last good triple."""
-    bench.limits = {"dc": 1, "tran": 10}
-    d_low, d_high, d_step = 0.06, 0.17, 0.002
-    name = "range_dc"
-    lines = bench._common("range sweep") + bench._rows(False)
-    levels_expr = {f"SNB{TARGET}": "v(top)-v(dt)", f"SNB{TARGET - 1}": "v(top)-v(dt)-v(dd)", f"SNA{TARGET}": "v(top)-v(dt)-v(dd)"}
-    lines += bench._sense(levels_expr)
-    lines += ["ETOP top 0 VDD 0 1", "VDD_SWEEP dd 0 0.1", "VDT dt 0 0"]
-    lines += [".control", "set num_threads=1",
-              f"dc VDD_SWEEP {d_low} {d_high} {d_step} VDT 0 {step * (levels - 1):.4f} {step}",
-              "let out = v(xs.xcmpb.pop) - v(xs.xcmpb.pon)", f"wrdata {name}.dat out", ".endc"]
-    bench._run("dc", name, lines)
-    data = read_table(bench.folder / f"{name}.dat", 1)
-    per = round((d_high - d_low) / d_step) + 1
-    if len(data[0]) != per * levels:
-        raise MeasureError(f"the nested sweep gave {len(data[0])} points, not {per * levels}")
-    last_good, first_bad = None, None
-    for index in range(levels):
-        d = data[0][index * per:(index + 1) * per]
-        out = data[1][index * per:(index + 1) * per]
-        try:
-            value = rising_crossing(d, out)
-        except MeasureError:
-            value = None
-        if value is not None and low <= value <= high:
-            last_good = (index * step, value)
-        else:
-            first_bad = index * step
-            break
-    if last_good is None:
-        raise MeasureError("no level of T gives a threshold within limits")
-    level, value = last_good
-    # clocked reads at the last good level
-    count = [0]
-
-    def clocked(d):
-        count[0] += 1
-        times, edge, _ = bench.read(f"range_tr{count[0]}", "pp", d, d > value, bench.vdd - level)
-        start_state(times, edge, bench.vdd, d > value)
-        return edge_bit(times, edge, bench.vdd)
-
-    confirmed, agreed = ClockedSearch(clocked).run(value)
-    if not low <= confirmed <= high:
-        raise MeasureError(f"clocked threshold {confirmed * 1e3:.1f} mV at the last good level")
-    out = [f"span_mv = {(level + confirmed) * 1e3:.1f}", f"range_thr_mv = {confirmed * 1e3:.2f}"]
-    if first_bad is not None:
-        out.append(f"first_bad_level_mv = {first_bad * 1e3:.0f}")
-    return out
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Measurements shared by the column benches: crossings, clocked confirmation and bits."""
 
 import math
+import re
 
 
 class MeasureError(Exception):
@@ -74,44 +75,225 @@ def slope_at(xs, ys, x):
 class ClockedSearch:
     """Confirms a DC threshold with clocked reads, and bisects where they disagree.
 
-    read(d) returns True for an edge at difference d. Edges lie above the threshold. The DC
-    crossing is confirmed by reads at dc - step and dc + step. If both reads agree, the bracket
-    is widened once by span on their side and then bisected down to resolution. A search that
-    runs out of reads or can't bracket the flip raises MeasureError.
+    A read at d gives True for an edge, and edges lie above the threshold. The DC crossing is
+    confirmed by reads at dc - step and dc + step. If both reads agree, the bracket is widened
+    once by span on their side and then bisected down to resolution. The search asks for its
+    reads through wanted() and takes their bits through record(), so that the reads of several
+    searches can share one simulation. A search that runs out of reads or can't bracket the
+    flip raises MeasureError.
     """
 
-    def __init__(self, read, step=3e-3, span=12e-3, resolution=3e-3, limit=5):
-        self.read, self.step, self.span, self.resolution, self.limit = read, step, span, resolution, limit
-        self.reads = 0
+    def __init__(self, dc, step=3e-3, span=12e-3, resolution=3e-3, limit=5):
+        self.dc, self.step, self.span, self.resolution, self.limit = dc, step, span, resolution, limit
+        self.bits = {}
+        self.low, self.high = dc - step, dc + step
+        self.widened = False
 
-    def _read(self, d):
-        if self.reads >= self.limit:
-            raise MeasureError(f"no clocked read left after {self.reads}")
-        self.reads += 1
-        return bool(self.read(d))
+    @property
+    def reads(self):
+        return len(self.bits)
 
-    def run(self, dc):
-        low, high = dc - self.step, dc + self.step
-        low_edge, high_edge = self._read(low), self._read(high)
-        if not low_edge and high_edge:
-            return dc, True
-        if low_edge and not high_edge:
-            raise MeasureError("clocked reads give an edge below the threshold and none above it")
-        if not high_edge:
-            low, high = high, high + self.span
-            if not self._read(high):
-                raise MeasureError(f"no clocked edge up to {high * 1e3:.1f} mV")
-        else:
-            low, high = low - self.span, low
-            if self._read(low):
-                raise MeasureError(f"clocked edge still at {low * 1e3:.1f} mV")
-        while high - low > self.resolution * 1.001:
-            middle = (low + high) / 2
-            if self._read(middle):
-                high = middle
+    def wanted(self):
+        """The differences to read next, none once the bracket is found."""
+        if self.done():
+            return []
+        if self.reads == 0:
+            return [self.low, self.high]
+        if not self.widened:
+            low_edge, high_edge = self.bits[self.low], self.bits[self.high]
+            if low_edge and not high_edge:
+                raise MeasureError("clocked reads give an edge below the threshold and none above it")
+            self.widened = True
+            if not high_edge:
+                self.low, self.high = self.high, self.high + self.span
+                target = self.high
             else:
-                low = middle
-        return (low + high) / 2, False
+                self.low, self.high = self.low - self.span, self.low
+                target = self.low
+            return self._ask([target])
+        if self.high not in self.bits or self.low not in self.bits:
+            raise MeasureError("a clocked read of the bracket is missing")
+        if not self.bits[self.high]:
+            raise MeasureError(f"no clocked edge up to {self.high * 1e3:.1f} mV")
+        if self.bits[self.low]:
+            raise MeasureError(f"clocked edge still at {self.low * 1e3:.1f} mV")
+        middle = (self.low + self.high) / 2
+        return self._ask([middle])
+
+    def _ask(self, values):
+        if self.reads + len(values) > self.limit:
+            raise MeasureError(f"no clocked read left after {self.reads}")
+        return values
+
+    def record(self, d, edge):
+        self.bits[d] = bool(edge)
+        if self.widened and self.low < d < self.high:
+            if edge:
+                self.high = d
+            else:
+                self.low = d
+
+    def done(self):
+        if self.reads < 2:
+            return False
+        if not self.widened:
+            return not self.bits[self.low] and self.bits[self.high]
+        known = self.low in self.bits and self.high in self.bits
+        return (known and not self.bits[self.low] and self.bits[self.high]
+                and self.high - self.low <= self.resolution * 1.001)
+
+    def agreed(self):
+        return self.done() and not self.widened
+
+    def value(self):
+        """The middle of the clocked bracket."""
+        if not self.done():
+            raise MeasureError("the clocked search has not bracketed the threshold")
+        return (self.low + self.high) / 2
+
+    def run(self, read):
+        """Runs the search with one read at a time; returns the threshold and whether DC was confirmed."""
+        while not self.done():
+            for d in self.wanted():
+                self.record(d, read(d))
+        return self.value(), self.agreed()
+
+
+# SEQUENCER TIMING
+
+def localparams(text, names):
+    """Integer localparams of a SystemVerilog module, by name; each must be defined exactly once."""
+    pattern = re.compile(r"^\s*localparam\s+(?:int\s+unsigned\s+|int\s+|integer\s+)?(\w+)\s*=\s*([^;]*);", re.M)
+    found = {}
+    for name, value in pattern.findall(text):
+        if name in names:
+            if name in found:
+                raise MeasureError(f"localparam {name} is defined twice")
+            if not re.fullmatch(r"\s*\d+\s*", value):
+                raise MeasureError(f"localparam {name} = {value.strip()} is not a whole number")
+            found[name] = int(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"localparam {', '.join(missing)} not found")
+    return found
+
+
+# WAVEFORMS
+
+def level_at(times, values, t):
+    """A sampled waveform at t, by linear interpolation."""
+    for index in range(1, len(times)):
+        if times[index - 1] <= t <= times[index]:
+            span = times[index] - times[index - 1]
+            return values[index - 1] + (values[index] - values[index - 1]) * ((t - times[index - 1]) / span if span else 0)
+    raise MeasureError(f"t = {t:.4g} s is outside the run")
+
+
+def crossing_after(times, values, level, after, rising):
+    """The first time after `after` at which the waveform passes level in the given direction."""
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        before, now = values[index - 1] - level, values[index] - level
+        if (rising and before < 0 <= now) or (not rising and before > 0 >= now):
+            start = max(times[index - 1], after)
+            fraction = (0 - before) / (now - before)
+            return max(start, times[index - 1] + (times[index] - times[index - 1]) * fraction)
+    raise MeasureError(f"the waveform does not pass {level:.3g} after {after:.4g} s")
+
+
+def dip(times, values, reference, start, stop):
+    """How far the waveform falls in [start, stop] below its level at the time reference."""
+    level = level_at(times, values, reference)
+    inside = [value for time, value in zip(times, values) if start <= time <= stop]
+    if not inside:
+        raise MeasureError(f"no sample between {start:.4g} and {stop:.4g} s")
+    return level - min(inside + [level_at(times, values, stop)])
+
+
+# CLOCKED BITS
+
+def logic_level(level, vdd):
+    """True or False against half the supply, None within 10% of the supply around it."""
+    if abs(level - vdd / 2) < 0.1 * vdd:
+        return None
+    return level > vdd / 2
+
+
+def latch_bit(times, edge, ln, lp, vdd, t):
+    """The bit at t, with the StrongARM outputs showing that the latch decided it.
+
+    The hold stage keeps its old bit when the latch does not resolve, so EDGE alone can't tell a
+    decided read from its start state. EDGE high goes with ln low.
+    """
+    bit = logic_level(level_at(times, edge, t), vdd)
+    low_n, low_p = level_at(times, ln, t), level_at(times, lp, t)
+    if bit is None:
+        raise MeasureError(f"EDGE is {level_at(times, edge, t):.3f} V at {t * 1e9:.0f} ns, no valid bit")
+    if abs(low_n - low_p) < 0.8 * vdd:
+        raise MeasureError(f"the latch has not resolved at {t * 1e9:.0f} ns (ln {low_n:.3f} V, lp {low_p:.3f} V)")
+    if bit != (low_n < low_p):
+        raise MeasureError(f"EDGE does not follow the latch at {t * 1e9:.0f} ns")
+    return bit
+
+
+def first_settled(times, signed, grid, margin=0.0):
+    """The earliest grid time from which the signed waveform stays above margin to its end."""
+    if not grid or len(times) != len(signed) or len(times) < 2:
+        raise MeasureError("a settled time needs a grid and a waveform")
+    if signed[-1] <= margin:
+        raise MeasureError(f"the waveform ends short of its margin ({signed[-1]:.4g})")
+    last_wrong = max((time for time, value in zip(times, signed) if value <= margin), default=None)
+    for time in grid:
+        if time > times[-1]:
+            break
+        if (last_wrong is None or time > last_wrong) and level_at(times, signed, time) > margin:
+            return time
+    raise MeasureError(f"the waveform does not settle by the last grid time, {grid[-1]:.4g} s")
+
+
+def resolution(times, clock, ln, lp, vdd, at):
+    """Time from the clock edge near `at` to the first latch output falling through half the supply."""
+    rise = crossing_after(times, clock, vdd / 2, at - 10e-9, True)
+    falls = []
+    for node in (ln, lp):
+        try:
+            falls.append(crossing_after(times, node, vdd / 2, rise, False))
+        except MeasureError:
+            pass
+    if not falls:
+        raise MeasureError(f"neither latch output falls after the clock at {rise * 1e9:.0f} ns")
+    return min(falls) - rise
+
+
+def worst(named, largest=True):
+    """The (name, value) pair with the largest value, or the smallest."""
+    if not named:
+        raise MeasureError("nothing to pick a worst from")
+    values = list(named.items())
+    for name, value in values:
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{name} is {value!r}, not a number")
+    return max(values, key=lambda item: item[1]) if largest else min(values, key=lambda item: item[1])
+
+
+# SENSE-NODE RANGE
+
+def range_levels(thresholds, low, high):
+    """Indices of the last good level and the first bad one, walking down from the reset level.
+
+    thresholds holds the DC threshold of each level in order, or None where the sweep found
+    none. The first bad index is None when every level is good.
+    """
+    if not thresholds:
+        raise MeasureError("no level to judge")
+    last_good = None
+    for index, value in enumerate(thresholds):
+        if value is not None and low <= value <= high:
+            last_good = index
+        else:
+            return last_good, index
+    return last_good, None
 
 
 def bit_errors(expected, measured, vdd):
