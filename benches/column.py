@@ -189,7 +189,7 @@ class Slice:
         idle = f"PULSE(0 {{vdd}} 1 {EDGE_TIME:.3g} {EDGE_TIME:.3g} 1 2)"
         lines = self._common(f"{name} reads") + self._rows(True, idle) + self._sense(target)
         lines += [".ic v(xs.xcmpb.q)=0 v(xs.xcmpb.qb)={vdd}", ".control", "set num_threads=1",
-                  "save v(edgeb) v(clk) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbn) v(xs.xcmpb.pop) v(xs.xcmpb.pon)"]
+                  "save v(edgeb) v(clk) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbnc) v(xs.xcmpb.pop) v(xs.xcmpb.pon)"]
         high = TIMING["end"] - TIMING["clock"] - EDGE_TIME
         for index, read in enumerate(reads):
             for key, offset in SIGNS[read["sign"]].items():
@@ -198,7 +198,7 @@ class Slice:
             lines += [f"alter @vck[pulse] = [ 0 {self.vdd} {delay:.6g} {EDGE_TIME:.3g} {EDGE_TIME:.3g} {high:.6g} 2 ]",
                       f"tran 2n {T_WORD + read['stop']:.6g} 0 {MAX_STEP:.3g}",
                       "let out = v(xs.xcmpb.pop) - v(xs.xcmpb.pon)",
-                      f"wrdata {name}_{index}.dat v(edgeb) v(clk) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbn) out"]
+                      f"wrdata {name}_{index}.dat v(edgeb) v(clk) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbnc) out"]
         lines.append(".endc")
         self._run(name, lines, {"tran": len(reads)})
         return [read_table(self.folder / f"{name}_{index}.dat", 6) for index in range(len(reads))]
@@ -307,6 +307,7 @@ def decision_reads(bench, signs, thr, overdrive=0.02, limit=3):
     grid = [TIMING["eq"] + index * CYCLE for index in range(round((TIMING["clock"] - TIMING["eq"]) / CYCLE) + 1)]
     found, pending = {}, {}
     for side, wave in zip(sides, traces):
+        # VBNC, the bias line of the preamp tails and the replica's loads
         times, out, vbn = [t - T_WORD for t in wave[0]], wave[6], wave[5]
         signed = [value if side[1] else -value for value in out]
         found[side] = {"vbn_dip": dip(times, vbn, -1e-9, 0.0, TIMING["clock"]), "signed": (times, signed)}
@@ -361,7 +362,7 @@ def decision_bench(bench, signs):
     name, total = worst(totals)
     delay = max(value["delay"] for value in found.values())
     lines += [f"time_ns = {total * 1e9:.1f}", f"margin_ns = {(TIMING['clock'] - delay) * 1e9:.1f}",
-              f"vbn_dip_mv = {worst({str(key): value['vbn_dip'] for key, value in found.items()})[1] * 1e3:.2f}"]
+              f"vbnc_dip_mv = {worst({str(key): value['vbn_dip'] for key, value in found.items()})[1] * 1e3:.2f}"]
     for key, value in sorted(totals.items()):
         lines.append(f"time_{key}_ns = {value * 1e9:.1f}")
     lines.append(f"note: worst read {name}, signs {' '.join(signs)}")

@@ -1,5 +1,5 @@
 * BIAS GENERATOR
-.subckt biasgen VBP VBN VDD VSS
+.subckt biasgen VBP VBN VBNC VDD VSS
 
 * CORE
 * 4 um^2 unit of 50 nA, long for output resistance
@@ -47,11 +47,25 @@ XMP3d VBN pg VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XMP3e VBN pg VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * interface diode
 XMN5 VBN VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 10 pF holds a switched WB row under 1 mV
+* 10 pF for the row lines WB
+* Two rows switched onto VBN charge 64 um^2 of load gates and pull it down about 4 mV for 2 us,
+* so the comparators and replicas take VBNC instead.
 XC1a VBN VSS cap_cmim w=41u l=41u
 XC1b VBN VSS cap_cmim w=41u l=41u
 XC1c VBN VSS cap_cmim w=41u l=41u
 XC1d VBN VSS cap_cmim w=41u l=41u
+
+* VBNC OUTPUT
+* quiet copy of VBN for the preamp tails and the replica's follower loads
+XMP5a VBNC pg VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP5b VBNC pg VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP5c VBNC pg VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP5d VBNC pg VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP5e VBNC pg VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* interface diode
+XMN8 VBNC VBNC VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 2 pF against coupling from the preamp tails
+XC5 VBNC VSS cap_cmim w=36.5u l=36.5u
 
 * VBP OUTPUT
 * two copies of XMN1 with cascodes give 300 nA
@@ -87,4 +101,5 @@ Cw2 n1 VSS 5f
 Cw3 nc VSS 3f
 Cw4 VBP VSS 10f
 Cw5 VBN VSS 10f
+Cw6 VBNC VSS 10f
 .ends biasgen

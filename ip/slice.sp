@@ -47,8 +47,8 @@ XBCA OUTA0 OUTA1 OUTA2 OUTA3 OUTA4 OUTA5 OUTA6 OUTA7 OUTA8 OUTA9 OUTA10 OUTA11 O
 + OUTA14 OUTA15 OUTA0 OUTA1 OUTA2 OUTA3 OUTA4 OUTA5 OUTA6 OUTA7 OUTA8 OUTA9 OUTA10 OUTA11 OUTA12
 + OUTA13 OUTA14 OUTA15 ENO0 ENO1 ENO2 ENO3 ENO4 ENO5 ENO6 ENO7 ENO8 ENO9 ENO10 ENO11 ENO12 ENO13
 + ENO14 ENO15 ENN0 ENN1 ENN2 ENN3 ENN4 ENN5 ENN6 ENN7 ENN8 ENN9 ENN10 ENN11 ENN12 ENN13 ENN14
-+ ENN15 A B BLA BLRA VBP VBN VDD VSS bumpcol
-XCMPA BLA BLRA EQ CLK EDGEA VBN VDD VSS comparator
++ ENN15 A B BLA BLRA VBP VBNC VDD VSS bumpcol
+XCMPA BLA BLRA EQ CLK EDGEA VBNC VDD VSS comparator
 
 * TARGET COLUMN
 XPB0 SNB0 OUTB0 RSTN0 WB0 VDD VSS pixel
@@ -71,11 +71,11 @@ XBCB OUTB0 OUTB1 OUTB2 OUTB3 OUTB4 OUTB5 OUTB6 OUTB7 OUTB8 OUTB9 OUTB10 OUTB11 O
 + OUTB14 OUTB15 OUTA0 OUTA1 OUTA2 OUTA3 OUTA4 OUTA5 OUTA6 OUTA7 OUTA8 OUTA9 OUTA10 OUTA11 OUTA12
 + OUTA13 OUTA14 OUTA15 ENO0 ENO1 ENO2 ENO3 ENO4 ENO5 ENO6 ENO7 ENO8 ENO9 ENO10 ENO11 ENO12 ENO13
 + ENO14 ENO15 ENN0 ENN1 ENN2 ENN3 ENN4 ENN5 ENN6 ENN7 ENN8 ENN9 ENN10 ENN11 ENN12 ENN13 ENN14
-+ ENN15 A B BLB BLRB VBP VBN VDD VSS bumpcol
-XCMPB BLB BLRB EQ CLK EDGEB VBN VDD VSS comparator
++ ENN15 A B BLB BLRB VBP VBNC VDD VSS bumpcol
+XCMPB BLB BLRB EQ CLK EDGEB VBNC VDD VSS comparator
 
 * BIAS AND PROGRAMMED DIFFERENCE
-XBIAS VBP VBN VDD VSS biasgen
+XBIAS VBP VBN VBNC VDD VSS biasgen
 XPD VREF A B VBP VDD VSS progdiff
 
 .ends slice
