@@ -17,31 +17,40 @@ The edge rule is that of the bump circuit edge detector ("Image Edge Detector Ba
 
 | block | file | ports | content |
 |---|---|---|---|
-| pixel | ip/pixel.sp | SN OUT RST_N WB VDD VSS | PMOS hard reset, NMOS follower (0.45u/10.5u), NMOS load (two stacks of 4u/1u) on the row line WB, 100 fF MIM on the sense node |
+| pixel | ip/pixel.sp | SN OUT RST_N WB VDD VSS | PMOS hard reset, NMOS follower (0.43u/10u), NMOS load (two stacks of 4u/1u) on the row line WB, 100 fF MIM on the sense node |
 | rowdrv | ip/rowdrv.sp | WORD EN RST_IN WB EN_OUT EN_N RST_N VBN VDD VSS | WB switched between VBN and VSS, EN and its complement, reset buffer |
-| bump | ip/bump.sp | IN1 IN2 COR EN_N VBP VDD VSS | Delbruck bump: gated tail of two bias units, keep-alive, PMOS pair, NMOS mirror diodes, split correlator |
-| bumpunit | ip/bumpunit.sp | T U L EN EN_N BL VBP VDD VSS | two bumps (T-U, T-L), a stacked output switch and an idle pull-up of the correlator drain |
+| bump | ip/bump.sp | IN1 IN2 COR EN_N VBP VDD VSS | Delbruck bump: gated tail of two bias units, PMOS pair, NMOS mirror diodes each with a keep-alive of a few nA, split correlator |
+| bumpunit | ip/bumpunit.sp | T U L EN EN_N BL VBP VDD VSS | two bumps (T-U, T-L), a stacked PMOS output switch on EN_N and an idle pull-up of the correlator drain |
 | replica | ip/replica.sp | A B BLR VBP VBN VDD VSS | four pixel followers on each of A and B, two bumps of two unit bumps each |
-| bumpcol | ip/bumpcol.sp | OUT[0:15] LIN[0:15] EN[0:15] EN_N[0:15] A B BL BLR VBP VBN VDD VSS | 16 bump units and the replica at the foot |
-| comparator | ip/comparator.sp | BL BLR EQ CLK EDGE VBN VDD VSS | diode loads (one on BL, two on BLR), EQ switch, preamp, StrongARM latch, SR hold |
-| biasgen | ip/biasgen.sp | VBP VBN VDD VSS | rppd beta multiplier in weak inversion with start-up, cascoded mirrors |
+| bumpcol | ip/bumpcol.sp | OUT[0:15] LIN[0:15] EN[0:15] EN_N[0:15] A B BL BLR VBP VBN VDD VSS | 16 bump units and the replica at the foot; the drawn block (layout/bumpcol.py) |
+| comparator | ip/comparator.sp | BL BLR EQ CLK EDGE VBN VDD VSS | always-on diode loads (one on BL, two on BLR), EQ switch, preamp, StrongARM latch, SR hold |
+| biasgen | ip/biasgen.sp | VBP VBN VBNC VDD VSS | rppd beta multiplier in weak inversion with start-up, cascoded mirrors; VBN for the row lines, VBNC for the comparators and replicas |
 | progdiff | ip/progdiff.sp | VREF A B VBP VDD VSS | VREF divider, telescopic OTA, A = VDD - I R3, B = A - I R2 |
 | slice | ip/slice.sp | SNA[0:15] SNB[0:15] WORD[0:15] EN[0:15] RSTIN[0:15] EQ CLK VREF EDGEA EDGEB VDD VSS | two columns, 16 row drivers, biasgen and progdiff |
 | sequencer | rtl/sequencer.sv | clk rst_n word en rst_row_n eq comp_clk edge edge_bits | row sequencer, run in the slice bench through d_cosim and Icarus |
 
 The slice places its pixels, bump columns and comparators directly, with no column level between them, because ngspice renames a supply node in subcircuit calls of more than about 100 nodes (see Design failures, 'Supply node renamed in large subcircuit calls').
 
-The bias lines are defined by their unit devices: VBP is the gate of a diode PMOS W=2u L=2u carrying 0.3 uA at typical, and VBN the gate of a diode NMOS W=4u L=1u carrying 0.25 uA. Ratios are separate instances of the unit device.
+The bias lines are defined by their unit devices: VBP is the gate of a diode PMOS W=2u L=2u carrying 0.3 uA at typical, and VBN and VBNC the gates of diode NMOS W=4u L=1u carrying 0.25 uA each. Only the row lines WB switch onto VBN, so the preamp tails and the replica's loads on VBNC do not see the dip of a read. Ratios are separate instances of the unit device.
 
 ## Timing
 
-The sequencer runs from a 10 MHz clock, 200 cycles a row. At step k it releases the reset of rows k and k-1, lets them integrate for 16 us, asserts WORD on both rows and EN on row k alone, drops EQ, clocks the comparator 1.7 us later, samples EDGE 200 ns after that, and then resets both rows. A frame is 16 steps (320 us). Row 0 has no upper neighbour, so its bit is not judged, and the left column of the slice has L tied to its own T.
+The sequencer runs from a 10 MHz clock, 200 cycles a row. At step k it releases the reset of rows k and k-1, lets them integrate for 16 us, asserts WORD on both rows and EN on row k alone, holds EQ for 400 ns more while the unit turns on, drops EQ, clocks the comparator 1.7 us after WORD, samples EDGE 200 ns after that, and then resets both rows. A frame is 16 steps (320 us). Row 0 has no upper neighbour, so its bit is not judged, and the left column of the slice has L tied to its own T.
+
+## Layout
+
+The bump column is drawn by `layout/bumpcol.py`, a KLayout script that places the kit's PCells one at a time and wires them with explicit Metal1 to Metal4 shapes. It writes build/gds/bumpcol.gds and the picture doc/bumpcol_layout.png; no GDS is committed. Each bump has its mirror diodes and correlators interdigitated by gate net (D1 D2 D1 D2 D1 D2) and its input pair between dummies, and every matched row ends in dummy devices tied to their supply. Sixteen units are tiled at the 20 um pixel pitch, a dummy row follows, and the replica at the foot is built of the same bump cell, with followers and loads sized as the pixel's. BL, BLR, VBP, VDD and VSS run the length of the column on Metal3, and every port is labelled in the top cell.
+
+The column is 75.9 x 400.7 um. A unit is 20 um tall but 76 um wide, against the 20 x 16 um that the budget set aside. The gate areas that the matching budget asks for (mirror diodes and correlators of 8 um^2, inputs and tails of 4 um^2, three 10 um keep-alive devices a bump) come to about 140 um^2 a unit with dummies, and the script's row router does not stack rows beside one another. Fitting the unit into a 20 um pixel is open work for the array.
+
+signoff/bumpcol.toml judges the drawn column on its own (DRC, LVS, capacitance extraction and the threshold at its pixel inputs), and signoff/sawgrass.toml gives bumpcol its layout, so every bench of the slice simulates the extracted column.
 
 ## Quick start
 
 The project needs the kit in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with XSPICE and the Icarus shim, Icarus Verilog, Python 3 with pytest, and the sign-off command `signoff`. On a fresh machine:
 
 ```
+make layout     # the drawn bump column, build/gds/bumpcol.gds
 make slice      # the whole slice at typical, with its edge bits and power
 make test       # unit tests of the benches' measurements
 ```
