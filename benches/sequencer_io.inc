@@ -25,6 +25,16 @@ Vseq_ctl seq_ctl 0 0
 Aseq_osc seq_ctl seq_clk seq_osc
 .model seq_osc d_osc cntl_array=[-1 1] freq_array=[10Meg 10Meg] duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p
 
+* STEP MARKS
+* Breakpoints 0.2 ns before and 0.8 ns after each clock edge at which the logic's outputs change
+* (cycles 0, 160, 164, 177, 179 and 180 of every step), so that the analog step across such an edge ends
+* within d_cosim's 1 ns output delay. A longer step is cut back by d_cosim, and when the retry failed
+* Icarus was run backwards (time reversal at EQ's falling edge at ss_cold).
+Vseq_mark seq_mark 0 PWL(0 0 0.8n 1m 1.8n 0m 16000.8n 1m 16001.8n 0m
++ 16400.8n 1m 16401.8n 0m 17700.8n 1m 17701.8n 0m 17900.8n 1m
++ 17901.8n 0m 18000.8n 1m 18001.8n 0m 20u 0) r=0 td=249n
+Rseq_mark seq_mark 0 1meg
+
 * BRIDGES TO THE BUFFERS
 .model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 Aseq_out [seq_word15 seq_word14 seq_word13 seq_word12 seq_word11 seq_word10 seq_word9 seq_word8 seq_word7 seq_word6 seq_word5 seq_word4 seq_word3 seq_word2 seq_word1 seq_word0

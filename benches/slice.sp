@@ -33,8 +33,13 @@ CEDGEA EDGEA 0 5f
 * hold latches start in a known state
 .ic v(xs.xcmpa.q)=0 v(xs.xcmpa.qb)={vdd} v(xs.xcmpb.q)=0 v(xs.xcmpb.qb)={vdd}
 
-* A 25 ns step limit keeps the analog solver from rejecting a step after the logic has moved on,
-* which Icarus under d_cosim cannot undo.
+* only what the measures read
+.save v(BIT1) v(BIT2) v(BIT3) v(BIT4) v(BIT5) v(BIT6) v(BIT7) v(BIT8) v(BIT9) v(BIT10) v(BIT11)
++ v(BIT12) v(BIT13) v(BIT14) v(BIT15) i(VDD) i(VREFS)
+
+* d_cosim advances Icarus before the analog step passes its truncation check, and a step rejected after
+* that runs Icarus backwards (time reversal in the Icarus shim). The 25 ns limit keeps those steps short
+* enough to pass. With 50 ns the run at ten times tighter tolerances met a reversal at EQ's falling edge.
 .tran 5n 320.2u 0 25n
 
 * EDGE BITS AT THE END OF THE FRAME

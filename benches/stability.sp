@@ -9,7 +9,7 @@ vreference vref_source 0 {vref}
 rreference vref_source vref 1k
 
 * BIAS
-xbias vbp vbn vdd 0 biasgen
+xbias vbp vbn vbnc vdd 0 biasgen
 
 * LOOP, BROKEN BETWEEN R1 AND THE OTA INPUT
 xdivider vref ref cascode 0 progdiff_divider
@@ -23,21 +23,45 @@ vreference_cell vref_cell_source 0 {vref}
 rreference_cell vref_cell_source vref_cell 1k
 xpd vref_cell a_cell b_cell vbp vdd 0 progdiff
 
-* REPLICA FOLLOWERS ON A AND B
-.subckt follower_load IN OUT VBN VDD VSS
-xf1 VDD IN OUT VSS sg13_lv_nmos w=0.3u l=7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xf2 VDD IN OUT VSS sg13_lv_nmos w=0.3u l=7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xf3 VDD IN OUT VSS sg13_lv_nmos w=0.3u l=7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xf4 VDD IN OUT VSS sg13_lv_nmos w=0.3u l=7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xl1 OUT VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl2 OUT VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl3 OUT VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl4 OUT VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-.ends follower_load
-xfollower_a a follower_a vbn vdd 0 follower_load
-xfollower_b b follower_b vbn vdd 0 follower_load
-xfollower_a_cell a_cell follower_a_cell vbn vdd 0 follower_load
-xfollower_b_cell b_cell follower_b_cell vbn vdd 0 follower_load
+* BUMP COLUMNS ON A AND B
+* Each loop drives the bump columns of both slice columns, every unit idle, with the replica at the
+* foot of each. Between reads EQ joins BL to BLR, which carries the comparator's two diode loads behind
+* their always-on switches.
+.subckt replica_line_load BLR VDD VSS
+xload1 BLR BLR source1 VDD sg13_lv_pmos w=6u l=1.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xload2 BLR BLR source2 VDD sg13_lv_pmos w=6u l=1.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xswitch1 source1 VSS VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xswitch2 source2 VSS VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+cwire_bl BLR VSS 20f
+cwire_blr BLR VSS 20f
+.ends replica_line_load
+xcolumn_a pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels
++ pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ a b bl_a bl_a vbp vbnc vdd 0 bumpcol
+xcolumn_b pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels
++ pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ a b bl_b bl_b vbp vbnc vdd 0 bumpcol
+xline_a bl_a vdd 0 replica_line_load
+xline_b bl_b vdd 0 replica_line_load
+xcolumn_a_cell pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels
++ pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ a_cell b_cell bl_a_cell bl_a_cell vbp vbnc vdd 0 bumpcol
+xcolumn_b_cell pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels
++ pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels pixels
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ a_cell b_cell bl_b_cell bl_b_cell vbp vbnc vdd 0 bumpcol
+xline_a_cell bl_a_cell vdd 0 replica_line_load
+xline_b_cell bl_b_cell vdd 0 replica_line_load
+* outputs of idle pixels, whose followers are off
+rpixels_top vdd pixels 2.5meg
+rpixels_bottom pixels 0 7.5meg
 
 * The bias generator has a zero-current state, so the operating point is steered to the running one.
 .nodeset v(xbias.pg)={vdd-0.4} v(xbias.n1)=0.2 v(xbias.nc)=0.45 v(vbp)={vdd-0.4} v(vbn)=0.2 v(xbias.kick)=0 v(xbias.run)={vdd}
