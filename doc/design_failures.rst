@@ -192,3 +192,50 @@ the frame. The analog solver rejected a step after d_cosim had already run
 the logic to the edge, and Icarus cannot run backwards. The slice deck now
 limits the analog step to 25 ns, and the full frame ran at both tolerances
 with no reversal; the d_cosim output delay is 1 ns.
+
+Time reversal at the end of EQ
+------------------------------
+
+With EQ now falling 400 ns after WORD, the slice run at ss_cold stopped with
+'time reversal in Icarus Shim VPI' at EQ's falling edge, although the step
+limit was 25 ns. d_cosim runs Icarus up to the end of an analog step before
+the step passes its truncation check, and a step rejected after a logic edge
+must run Icarus backwards. The hook-up now carries step marks, breakpoints
+0.2 ns before and 0.8 ns after every clock edge at which the sequencer's
+outputs change (cycles 0, 160, 164, 177, 179 and 180 of each step), so that a
+step across such an edge ends within d_cosim's 1 ns output delay. The marks
+follow the sequencer's timing and must move with it. A step limit of 50 ns
+cut the run time by a quarter but met reversals at the tighter tolerances,
+so the 25 ns limit stays.
+
+Buried layer notched by the tap PCell
+-------------------------------------
+
+The first drawn column had 171 errors of rules NBL.a and NBL.b. The kit's
+ntap1 PCell draws its own buried layer, which notches the one that the DRC
+deck derives under a wide NWell. The script now draws the N+ well tie itself,
+without a buried layer.
+
+Bitline drawn at 484 fF
+-----------------------
+
+The first extraction gave BL 484 fF against the 20 fF estimate of the
+schematic. The output switches sat at the far end of each unit, so every row
+added 60 um of Metal4 to the bitline. The switches are now placed next to the
+bus with 1.5 um clear around it, and BL extracts at about 67 fF.
+
+Short Metal3 landing
+--------------------
+
+The landing of OUT15 has no lower neighbour, so its Metal3 was under the
+minimum area (M3.d). Every OUT landing now has a minimum length.
+
+Decision taken at the end of EQ
+-------------------------------
+
+The first decision bench found reads right when clocked just as EQ fell,
+about 400 ns after WORD, because the transmission gate leaves BL and BLR 1 to
+2 mV apart on the right side. The preamp output then differed by only 2 mV,
+well inside the latch's own offset of about 15 mV, so such a clock would fail
+on silicon. A clock now counts only once the preamp output has cleared 15 mV
+on the right side and stays there.

@@ -171,9 +171,11 @@ of the specification was eased.
      - The step pattern could not see the threshold: every no-edge row had a
        zero difference and every edge was 210 mV on both axes.
      - serious
-     - The pattern has rows near the band on both axes and in both signs,
-       chosen against each corner's conversion gain, with the one-axis and
-       dark cases kept.
+     - The pattern has edges of 180/180 mV and no-edges of 60/60 and
+       180/35 mV on both axes and in both signs, checked against each
+       corner's conversion gain and temperature so that every difference
+       stays outside 80 to 160 mV and every pixel 40 mV from the contour.
+       The one-axis, dark and flat cases are kept.
      - slice (pattern at every corner, function_tt)
    * - R18
      - Followers of 10.5 um and mirrors of 16 and 20 um were longer than the
@@ -197,6 +199,8 @@ of the specification was eased.
        that were not the replica's; the README mixed runs.
      - moderate
      - threshold prints the flat dark pixel's tail VDS; startup and
-       stability instantiate the replica with its BLR load; every figure in
-       the README comes from one named run.
+       stability load A and B with two whole bump columns, each with its
+       replica and idle units, and each replica line with the comparator's
+       two diode loads; every figure in the README comes from one named
+       run.
      - threshold (tail_vds_mv); startup; stability; the README table
