@@ -71,6 +71,12 @@ T_STOP = T_SAMPLE + 5e-9
 
 # DECKS AND RUNS
 
+def failures(log):
+    """Lines of an ngspice log that void its run."""
+    return [line for line in log.splitlines()
+            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+
+
 class Slice:
     """Decks of the slice with row TARGET read, and the ngspice runs that make their data."""
 
@@ -136,8 +142,16 @@ class Slice:
         deck.write_text("\n".join(lines + [".end"]) + "\n")
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
         (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-        bad = [line for line in (done.stdout + done.stderr).splitlines()
-               if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+        bad = failures(done.stdout + done.stderr)
+
+        # Second-order gear stopped at the latch's clock edge in 2 of about 60 runs of the first CI
+        # with it, so such a deck is run once more at first order, whose reads agree to 0.02 mV.
+        if any("timestep too small" in line.lower() for line in bad) and "maxord=2" in OPTIONS:
+            print(f"note: {name} stopped with 'timestep too small' and is run again with first-order gear")
+            deck.write_text(deck.read_text().replace(OPTIONS, OPTIONS.replace("maxord=2", "maxord=1"), 1))
+            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
+            (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
+            bad = failures(done.stdout + done.stderr)
         if done.returncode or bad:
             print(f"ngspice failed in {name}: {bad[:2] or done.returncode}", file=sys.stderr)
             sys.exit(1)
@@ -371,7 +385,9 @@ def decision_bench(bench, signs):
 
 # SENSE-NODE RANGE
 
-def sense_range(bench, low=0.09, high=0.15, step=0.01, levels=45):
+# T stepped down in 20 mV steps to 300 mV below the reset level, beyond the 200 mV that the
+# specification asks for; a finer or deeper walk cost 13 CPU minutes at ss_cold
+def sense_range(bench, low=0.09, high=0.15, step=0.02, levels=16):
     """T stepped down from the reset level, U and L brighter; span to the lowest node of the last good triple.
 
     The last good level is confirmed by a clocked threshold and the first bad one by clocked reads at

@@ -363,3 +363,12 @@ def test_tightened_options():
     assert "reltol=0.0001" in line and "abstol=1e-13" in line and "vntol=1e-07" in line and "method=gear" in line
     with pytest.raises(MeasureError):
         slice_tol.tightened("abstol=1e-12 vntol=1e-6", 10)
+
+
+# NGSPICE LOGS
+
+def test_failures_of_a_log():
+    log = "Note: Dynamic gmin stepping completed\ndoAnalyses: TRAN:  Timestep too small; time = 1.75e-06\nError: incomplete or empty netlist\n"
+    assert len(column.failures(log)) == 2
+    assert column.failures("Note: Transient op finished successfully\nNo. of Data Rows : 181\n") == []
+    assert column.failures("fatal error in ngspice\n") == ["fatal error in ngspice"]
