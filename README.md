@@ -47,7 +47,7 @@ signoff/bumpcol.toml judges the drawn column on its own (DRC, LVS, capacitance e
 
 ## Quick start
 
-The project needs the kit in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with XSPICE and the Icarus shim, Icarus Verilog, Python 3 with pytest, and the sign-off command `signoff`. On a fresh machine:
+The project needs the kit in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with XSPICE and the Icarus shim, Icarus Verilog, Python 3 with pytest, KLayout's Python module (`$PYTHON_EXE`, or the klayout package from PyPI, which .ci/run installs where the module is missing), and the sign-off command `signoff`. On a fresh machine:
 
 ```
 make layout     # the drawn bump column, build/gds/bumpcol.gds
@@ -55,7 +55,7 @@ make slice      # the whole slice at typical, with its edge bits and power
 make test       # unit tests of the benches' measurements
 ```
 
-`make bench BENCH=decision CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `bash .ci/run` is what CI runs.
+`make bench BENCH=decision CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `bash .ci/run` is what CI runs. Two targets run outside CI and are recorded in doc/: `make crossings` runs the shortest bench of each block at the corners where process, supply, temperature and passives cross (doc/crossings.rst), and `make slice_mismatch` runs the slice pattern over fixed mismatch seeds (doc/slice_mismatch.rst).
 
 ## Sign-off
 
@@ -63,31 +63,32 @@ make test       # unit tests of the benches' measurements
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the whole sign-off run `signoff run signoff/sawgrass.toml` started at commit 1ebf9a9. The column benches' solver settings changed while that run went on: its threshold runs used a charge tolerance of 1e-16 C and second-order gear, and the runs after them first-order gear, as in the commit that follows. Threshold figures are clocked thresholds at the sense nodes; where the DC crossing and the clocked reads disagreed, the clocked value is given.
+Every figure below comes from the CI run (`bash .ci/run` on a clean clone) of commit 6a4386e, which ran `signoff run` whole on signoff/sawgrass.toml and signoff/bumpcol.toml. In the slice benches the bump column is the extracted layout (capacitance only) and every other block is the schematic; signoff labels such figures 'met on the schematic' because the other blocks are schematics. Threshold figures are clocked thresholds at the sense nodes.
 
 | figure | bench | corner | netlist | value | limit |
 |---|---|---|---|---|---|
-| edge bits wrong, 16-row pattern (function_tt, pattern) | slice | tt, ss_cold, ff_hot | schematic | 0, 0, 0 | 0 |
-| slice power | slice | tt | schematic | 18.8 uW | 25 uW |
-| threshold, 4 signs, 85 C at 1.08 and 1.32 V | threshold | tt, ss_cold, ff_hot | schematic | 119.0 to 119.7 mV | 90 to 150 mV |
-| threshold, 4 signs, -40 C at 1.08 and 1.32 V | threshold | tt, ff_hot | schematic | 108.7 to 119.8 mV | 90 to 150 mV |
-| threshold, -40 C | threshold | ss_cold | schematic | none: the operating point does not converge (pending) | 90 to 150 mV |
-| threshold sigma, 40 seeds | sigma | tt | schematic | 7.26 mV | 12 mV |
-| decision time at thr +20 and -20 mV | decision | tt, ff_hot | schematic | 1703 ns | 2000 ns |
-| preamp gain, preamp tail drain-source voltage | decision | tt, ff_hot | schematic | 11.9 and 664 mV, 10.4 and 881 mV | (design targets 10, 80 mV) |
-| bump tail drain-source voltage, T at the reset level | threshold | every point | schematic | 155 mV at tt, -40 C, 1.08 V and more elsewhere | (design target 4 UT) |
-| edge bits moved by tolerances ten times tighter | slice_tol | tt | schematic | 0 | 0 |
-| start-up settling, worst of 1 us and 1 ms ramps | startup | tt, ss_cold, ff_hot | schematic | 6.1, 7.1, 5.2 us | 20 us |
-| progdiff loop phase margin and DC gain | stability | tt, ss_cold, ff_hot | schematic | 78.2, 80.1, 74.7 deg and 64.4, 65.3, 58.3 dB | 60 deg (design target 50 dB) |
+| threshold, 4 signs at -40 and 85 C, 1.08 and 1.32 V (48 values) | threshold | tt, ss_cold, ff_hot | extracted column | 114.7 to 119.8 mV | 90 to 150 mV |
+| clocked threshold less DC crossing | threshold | every point | extracted column | within 3 mV, except -4.5 mV at ss_cold, -40 C for signs mm and pm | (design target 5 mV) |
+| threshold sigma, 40 seeds | sigma | tt | extracted column | 7.85 mV | 12 mV |
+| decision time at thr +20 and -20 mV, and margin to the sequencer's clock | decision | tt, ss_cold, ff_hot | extracted column | 500, 601, 500 ns; 1200, 1100, 1200 ns | 2000 ns |
+| preamp gain, preamp tail drain-source voltage | decision | tt, ss_cold, ff_hot | extracted column | 12.3, 14.7, 10.5; 658, 430, 876 mV | (design targets 10, 80 mV) |
+| dip of VBNC during the read | decision | tt, ss_cold, ff_hot | extracted column | 0.21, 0.17, 0.33 mV | |
+| sense-node span (every level down to 300 mV good) | range | ss_cold | extracted column | 421.6 mV | 200 mV |
+| flat dark pixel's bump tail drain-source voltage | threshold | every point | extracted column | 73 mV at ss_cold, -40 C, 1.08 V, 83 mV at tt, -40 C, 1.08 V, 95 mV or more elsewhere | (design target 4 UT, 80 mV at -40 C) |
+| edge bits wrong, 16-row pattern (pattern, function_tt) | slice | tt, ss_cold, ff_hot | extracted column | 0, 0, 0 | 0 |
+| slice power | slice | tt | extracted column | 20.4 uW | 25 uW |
+| edge bits moved by tolerances ten times tighter | slice_tol | tt | extracted column | 0 | 0 |
+| start-up settling, worst of 1 us and 1 ms ramps | startup | tt, ss_cold, ff_hot | extracted column loads | 8.2, 9.6, 6.9 us | 20 us |
+| progdiff loop phase margin and DC gain | stability | tt, ss_cold, ff_hot | extracted column loads | 78.3, 80.2, 74.9 deg; 65.9, 66.9, 58.4 dB | 60 deg (design target 50 dB) |
+| column threshold at its pixel inputs, 4 signs, 12 points | column_threshold | tt, ss_cold, ff_hot | extracted column | 101.5 to 106.2 mV | 90 to 150 mV |
+| DRC, LVS, planted faults | bumpcol, sawgrass | | layout | clean, match, both caught | |
 
-The start-up figures come from the CI run of commit bcfe932, after the bump tails were doubled; that run repeated every other figure in the table as well.
+The column threshold is lower than the slice's because it is taken at the pixel outputs, after the followers, whose gain the replica's own followers cancel at the sense nodes. In that CI run two decks (one threshold run at ss_cold, -40 C, 1.32 V, and one sigma seed) stopped with 'timestep too small' at the latch's clock edge under second-order gear and were run again at first order, as the column benches do and say in their logs.
 
-Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. At the time of writing they are:
+Outside CI, one run of each target gave: every crossing corner met its row (doc/crossings.rst, schematic column), and three mismatch seeds of the slice pattern gave no wrong bit (doc/slice_mismatch.rst, schematic column).
 
-- threshold at ss_cold and -40 C, decision time at ss_cold and the sense-node range (ss_cold only): the slice's operating point at ss_cold and -40 C does not converge in ngspice, so these benches print no figure there.
-- the model's agreement with the transistors, the logic bench and reset test, and the flow's slack and violations: the model, the logic bench and the flow are not built yet.
-- the drawn bump column and the four planted faults: not built yet.
+Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. At the time of writing they are the model's agreement with the transistors, the logic bench and reset test, and the flow's slack and violations, because the model, the logic bench and the flow are not built yet, together with the stretch row frames and the two planted faults that need them (a circuit slip that moves a model figure, a logic slip). The stretch row threshold_tight (105 to 135 mV) holds at every point.
 
-The stretch row threshold_tight (105 to 135 mV) holds wherever a threshold was measured; the frames row waits for the model.
+Design targets missed: the flat dark pixel's tail headroom is 73 mV at ss_cold, -40 C, 1.08 V against 4 UT (80 mV), and the bump unit is drawn 20 x 76 um against 20 x 16 um (see Layout).
 
-CI (`bash .ci/run`) took 36 minutes on 8 cores for commit bcfe932, and ended SIGNOFF OPEN.
+CI took 40 minutes on 8 cores for commit 6a4386e, ended SIGNOFF PASS for bumpcol and SIGNOFF OPEN for sawgrass, and used 244 CPU minutes, above the 200 that CI aims at and 4 minutes above what a 2-core machine can run in 120 minutes. The slices take most of it (three slice runs and the two side-by-side runs of slice_tol, about 9 to 12 CPU minutes each, held back by the 25 ns step limit that d_cosim needs), then the 40 sigma seeds (about 1.2 CPU minutes each) and the 12 threshold runs (about 4 each). The cut is open work: a shorter read transient for the sigma seeds and a slice frame without the step limit outside the logic's edges are the next steps.
