@@ -239,3 +239,14 @@ about 400 ns after WORD, because the transmission gate leaves BL and BLR 1 to
 well inside the latch's own offset of about 15 mV, so such a clock would fail
 on silicon. A clock now counts only once the preamp output has cleared 15 mV
 on the right side and stays there.
+
+Timestep too small at the latch's clock edge
+--------------------------------------------
+
+With second-order gear and a 20 ns step limit, which halved the cost of a
+read, one threshold run at ss_cold, -40 C, 1.32 V and one sigma seed of the
+first CI run stopped with 'timestep too small' at the comparator's clock edge,
+1.75 us into the read. The same deck run again by hand did not stop. The
+column benches now run such a deck once more at first-order gear, whose reads
+agreed with second order to 0.02 mV, and say so in their logs. In the next CI
+run both cases needed the second run and passed.
