@@ -31,6 +31,25 @@ test:
 	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
+# the row sequencer through the kit's stock OpenROAD flow, into build/flow/
+.PHONY: flow
+flow:
+	python3 flow/run.py
+
+# committed tt parameters of the column model, which the logic testbench reads
+.PHONY: model_params
+model_params:
+	signoff sim $(CONFIG) model --corner tt --out build/model_params
+	cp build/model_params/spec/model/tt/column_params.sv model/column_params.sv
+
+# datasheet plots from the data of one whole sign-off run
+RUN ?= build/signoff/sawgrass
+LABEL ?= run $(RUN)
+.PHONY: plots
+plots:
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 doc/plots.py $(RUN) --label "$(LABEL)" --out doc
+
 # photocurrents of the step pattern, regenerated from the pixel at each corner
 pattern:
 	python3 benches/pattern.py calibrate

@@ -85,6 +85,7 @@ class Slice:
         self.limits = dict(limits)
         self.count = {"dc": 0, "op": 0, "tran": 0}
         self.runs = 0
+        self.rest = None
 
         # the extracted column is flat, so its inner nets are named x1_n rather than x1.n
         unit = f"xu{TARGET}"
@@ -167,8 +168,8 @@ class Slice:
         lines = self._common(f"{name} sweep") + self._rows(False, None) + self._sense(target)
         lines += ["ETOP top 0 VDD 0 1", "VDD_SWEEP dd 0 0.1", "VLV lv 0 0"] + [f"VK{key} k{key} 0 0" for key in WHERE]
         upper, left = self.tails["xbu"], self.tails["xbl"]
-        lines += [".control", "set num_threads=1",
-                  f"save v(xs.xcmpb.pop) v(xs.xcmpb.pon) v(xs.blb) v(xs.blrb) v(xs.xcmpb.ptail) v(vdd) "
+        lines += [".control", "set num_threads=1"] + self._rest_op(f"{name}_rest.raw")
+        lines += [f"save v(xs.xcmpb.pop) v(xs.xcmpb.pon) v(xs.blb) v(xs.blrb) v(xs.xcmpb.ptail) v(vdd) "
                   f"v({upper}) v({left})"]
         files = {}
         for label, (sign, level) in cases.items():
@@ -185,25 +186,52 @@ class Slice:
                       f"let upper = v(vdd) - v({upper})", f"let left = v(vdd) - v({left})",
                       f"wrdata {name}_flat.dat upper left"]
         lines.append(".endc")
-        self._run(name, lines, {"dc": len(cases), "op": 1 if flat else 0})
+        self._run(name, lines, {"dc": len(cases), "op": 2 if flat else 1})
         data = {label: read_table(self.folder / path, 3) for label, path in files.items()}
         if flat:
             table = read_table(self.folder / f"{name}_flat.dat", 2)
             data["flat"] = {"upper": table[1][-1], "left": table[2][-1]}
         return data
 
+    def _rest_op(self, raw):
+        """Operating point of the rows at rest, as a read starts, written whole for the reads' nodesets.
+
+        It comes before any save command, so that every node is kept, and the rows are set back
+        for the sweeps after it.
+        """
+        top = f"{self.vdd:.6g}"
+        rows = [(f"vw{r}", 0, top) for r in (TARGET - 1, TARGET)] + [(f"ve{TARGET}", 0, top), ("veq", top, 0)]
+        lines = [f"alter @{source}[dc] = {rest}" for source, rest, _ in rows]
+        lines += ["op", "set filetype=ascii", f"write {raw}"]
+        lines += [f"alter @{source}[dc] = {sweep}" for source, _, sweep in rows]
+        self.rest = self.folder / raw
+        return lines
+
+    def _nodesets(self):
+        """Nodesets of every node from the rows' operating point at rest, or none before a sweep.
+
+        With them a read's operating point converges in about 1 s, against 10 s of gmin stepping
+        from zero. They only start the Newton iteration; the hold latch still takes its .ic.
+        """
+        if self.rest is None:
+            return []
+        values = rest_voltages(self.rest)
+        held = {"xs.xcmpa.q", "xs.xcmpa.qb", "xs.xcmpb.q", "xs.xcmpb.qb"}
+        return [f".nodeset v({node})={value:.6g}" for node, value in values.items() if node not in held]
+
     def reads(self, name, reads):
         """Clocked reads, one transient each, in one ngspice run; the hold latch starts at no edge.
 
         Each read is a dict of sign, d (the difference), level (of T below the reset level), clock
         (the clock's delay after WORD, None for none) and stop (after WORD). Returns per read the
-        times and EDGE, the clock, the latch outputs ln and lp, VBN and the preamp output.
+        times and EDGE, the clock, the latch outputs ln and lp, VBNC, the preamp output, BL and BLR.
         """
         target = {WHERE[key]: f"V{WHERE[key]} {WHERE[key]}_s 0 {{vdd}}" for key in WHERE}
         idle = f"PULSE(0 {{vdd}} 1 {EDGE_TIME:.3g} {EDGE_TIME:.3g} 1 2)"
-        lines = self._common(f"{name} reads") + self._rows(True, idle) + self._sense(target)
+        lines = self._common(f"{name} reads") + self._rows(True, idle) + self._sense(target) + self._nodesets()
         lines += [".ic v(xs.xcmpb.q)=0 v(xs.xcmpb.qb)={vdd}", ".control", "set num_threads=1",
-                  "save v(edgeb) v(clk) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbnc) v(xs.xcmpb.pop) v(xs.xcmpb.pon)"]
+                  "save v(edgeb) v(clk) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbnc) v(xs.xcmpb.pop) v(xs.xcmpb.pon) "
+                  "v(xs.blb) v(xs.blrb)"]
         high = TIMING["end"] - TIMING["clock"] - EDGE_TIME
         for index, read in enumerate(reads):
             for key, offset in SIGNS[read["sign"]].items():
@@ -212,10 +240,35 @@ class Slice:
             lines += [f"alter @vck[pulse] = [ 0 {self.vdd} {delay:.6g} {EDGE_TIME:.3g} {EDGE_TIME:.3g} {high:.6g} 2 ]",
                       f"tran 2n {T_WORD + read['stop']:.6g} 0 {MAX_STEP:.3g}",
                       "let out = v(xs.xcmpb.pop) - v(xs.xcmpb.pon)",
-                      f"wrdata {name}_{index}.dat v(edgeb) v(clk) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbnc) out"]
+                      f"wrdata {name}_{index}.dat v(edgeb) v(clk) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbnc) out "
+                      "v(xs.blb) v(xs.blrb)"]
         lines.append(".endc")
         self._run(name, lines, {"tran": len(reads)})
-        return [read_table(self.folder / f"{name}_{index}.dat", 6) for index in range(len(reads))]
+        return [read_table(self.folder / f"{name}_{index}.dat", 8) for index in range(len(reads))]
+
+
+def rest_voltages(path):
+    """Node voltages of an ngspice ASCII raw file of one operating point; currents and device nodes are left out."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"no operating point at {path}: {error}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
+        names = [lines[lines.index("Variables:") + 1 + index].split()[1] for index in range(count)]
+        start = lines.index("Values:") + 1
+        values = [float(lines[start].split()[1])] + [float(lines[start + index].split()[0]) for index in range(1, count)]
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path} is not an ASCII raw file of one point") from None
+    voltages = {}
+    for name, value in zip(names, values):
+        if name.startswith("i(") or "#" in name:
+            continue
+        node = name[2:-1] if name.startswith("v(") else name
+        voltages[node] = value
+    if not voltages:
+        raise MeasureError(f"{path} holds no node voltage")
+    return voltages
 
 
 def sequencer_read(sign, d, level=0.0):
@@ -432,8 +485,8 @@ def main(mode):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    limits = {"threshold": {"dc": 5, "op": 1, "tran": 20}, "sigma": {"dc": 1, "tran": 5},
-              "decision": {"dc": 1, "tran": 12}, "range": {"dc": 2, "tran": 7}}
+    limits = {"threshold": {"dc": 5, "op": 2, "tran": 20}, "sigma": {"dc": 1, "op": 1, "tran": 5},
+              "decision": {"dc": 1, "op": 1, "tran": 12}, "range": {"dc": 2, "op": 2, "tran": 7}}
     if mode not in limits:
         print(f"unknown bench {mode}", file=sys.stderr)
         return 2
@@ -466,7 +519,8 @@ def main(mode):
         figure("time_ns", lambda: decision_bench(bench, ["pp"]))
     else:
         figure("span_mv", lambda: sense_range(bench))
-    print(f"note: {bench.runs} ngspice runs, {bench.count['dc']} DC sweeps, {bench.count['tran']} transients")
+    print(f"note: {bench.runs} ngspice runs, {bench.count['dc']} DC sweeps, {bench.count['op']} operating points, "
+          f"{bench.count['tran']} transients")
     if failed:
         print("some figures were not measured, so their rows fail")
     return 0

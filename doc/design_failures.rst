@@ -250,3 +250,35 @@ first CI run stopped with 'timestep too small' at the comparator's clock edge,
 column benches now run such a deck once more at first-order gear, whose reads
 agreed with second order to 0.02 mV, and say so in their logs. In the next CI
 run both cases needed the second run and passed.
+
+Model threshold 30 mV high with a plain sech^2 bump
+---------------------------------------------------
+
+The first characterisation fitted each bump with I0 sech^2(kappa dV / 2UT)
+alone and gave a model threshold of 149.9 mV at tt against 119.3 mV on the
+transistors. The sweeps ended on a floor of about 13 nA, not zero, because
+each mirror diode carries its keep-alive of about 6 nA, and the plain fit
+widened the bump to reach it (slope 10.9 /V against 13.4 /V for the replica).
+The model's bump is now the Delbruck equation with the keep-alive added to
+both diode currents, fitted for I0, kappa/2UT, its centre and the keep-alive.
+The error at tt fell to 1.6 mV.
+
+Every read paid for a cold operating point
+------------------------------------------
+
+Each clocked read began with an operating point from zero that took about
+900 Newton iterations of gmin stepping, 10 to 14 s of a 30 s read. The DC run
+of each bench now also solves the rows at rest, as a read starts, and writes
+every node voltage, and the reads start from those as nodesets. A read's
+operating point then takes about 1 s. The thresholds of two sigma seeds were
+the same to 0.01 mV with and without the nodesets.
+
+Sequencer flow on the platform's own Liberty copies
+---------------------------------------------------
+
+The platform folder of the OpenROAD flow carries an older revision of the
+standard-cell Liberty than the kit, with re-characterised tables and other
+footprint names, and the flow looked for its tools in an empty install folder
+and ran make in its own folder, where extraction leaves files. The flow script
+now takes the slow, fast and typical Liberty from the kit, passes the tools
+from the path and a Python with PyYAML, and runs make from the run folder.

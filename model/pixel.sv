@@ -1,0 +1,29 @@
+// 3T pixel with hard reset, source follower and row-biased load, as real numbers.
+`timescale 1ns / 1ps
+
+module pixel_model
+  import column_params::*;
+(
+    input  logic rst_n,           // reset released while high
+    input  logic word,            // follower load on while high
+    input  real  now,             // time of the latest control event, ns
+    input  real  rate,            // sense-node discharge by the photocurrent, V/ns
+    output real  sense,
+    output real  out
+);
+
+  real released_at = 0.0;
+
+  always @(posedge rst_n) released_at = $realtime;
+
+  // SENSE NODE
+  // Hard reset to VDD, then a linear discharge; the node stops at the follower's cut-off.
+  assign sense = (rst_n !== 1'b1) ? Vdd
+               : (Vdd - rate * (now - released_at) > SenseFloor) ? Vdd - rate * (now - released_at)
+               : SenseFloor;
+
+  // FOLLOWER
+  // Without its load the follower carries no current, so its output floats up to VDD.
+  assign out = (word === 1'b1) ? PixelGain * sense + PixelOffset : Vdd;
+
+endmodule

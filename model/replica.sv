@@ -1,0 +1,32 @@
+// Replica bump pair driven by the programmed difference through pixel-like followers.
+`timescale 1ns / 1ps
+
+module replica_model
+  import column_params::*;
+(
+    output real current           // drawn from BLR, A
+);
+
+  real out_a;
+  real out_b;
+  real unit_current [0:3];
+
+  // FOLLOWERS
+  // A and B come from the rppd ratio applied to the reference.
+  assign out_a = ReplicaGain * ProgA + ReplicaOffset;
+  assign out_b = ReplicaGain * ProgB + ReplicaOffset;
+
+  // BUMPS
+  // Two unit bumps take A-B and two take B-A, each one like the pixel's.
+  bump_model #(.Peak(ReplicaPeak), .Slope(ReplicaSlope), .Centre(ReplicaCentre), .KeepAlive(ReplicaKeepAlive))
+    bump1 (.in1(out_a), .in2(out_b), .enable(1'b1), .current(unit_current[0]));
+  bump_model #(.Peak(ReplicaPeak), .Slope(ReplicaSlope), .Centre(ReplicaCentre), .KeepAlive(ReplicaKeepAlive))
+    bump2 (.in1(out_a), .in2(out_b), .enable(1'b1), .current(unit_current[1]));
+  bump_model #(.Peak(ReplicaPeak), .Slope(ReplicaSlope), .Centre(ReplicaCentre), .KeepAlive(ReplicaKeepAlive))
+    bump3 (.in1(out_b), .in2(out_a), .enable(1'b1), .current(unit_current[2]));
+  bump_model #(.Peak(ReplicaPeak), .Slope(ReplicaSlope), .Centre(ReplicaCentre), .KeepAlive(ReplicaKeepAlive))
+    bump4 (.in1(out_b), .in2(out_a), .enable(1'b1), .current(unit_current[3]));
+
+  assign current = unit_current[0] + unit_current[1] + unit_current[2] + unit_current[3];
+
+endmodule
