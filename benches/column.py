@@ -1,6 +1,7 @@
-"""Threshold, sigma, decision and range benches of the slice, run by signoff as commands.
+"""Threshold, sigma, decision and range benches of the column, run by signoff as commands.
 
-Each crossing comes from a DC sweep of the whole slice (latch in reset, preamp output read)
+They read the target column of ip/column.sp, which has the left column's pixels but not its bump
+column and comparator. Each crossing comes from a DC sweep of the whole column (latch in reset, preamp output read)
 and is confirmed by clocked reads at the crossing plus and minus 3 mV, timed as the sequencer
 times its own read.
 """
@@ -33,7 +34,10 @@ SIGNS = {
 WHERE = {"T": f"SNB{TARGET}", "U": f"SNB{TARGET - 1}", "L": f"SNA{TARGET}"}
 
 # DC sweep of the difference, coarse; the crossing is interpolated between its points
-SWEEP = (0.06, 0.17, 0.005)
+# Against 5 mV steps, 10 mV steps moved the crossing by at most 0.22 mV on the 48 threshold curves
+# and 2 sigma seeds that were compared, and saved about 40 s of a threshold run.
+SWEEP = (0.06, 0.17, 0.01)
+FINE_SWEEP = (0.06, 0.17, 0.005)
 
 # The bias generator's start-up acts in DC as well, and every idle node now carries a defined
 # current, so the operating point needs neither a nodeset nor a shunt at any corner.
@@ -78,7 +82,7 @@ def failures(log):
 
 
 class Slice:
-    """Decks of the slice with row TARGET read, and the ngspice runs that make their data."""
+    """Decks of the column with row TARGET read, and the ngspice runs that make their data."""
 
     def __init__(self, folder, header, netlist, vdd, limits):
         self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
@@ -95,9 +99,9 @@ class Slice:
     def _common(self, title):
         sense = " ".join(f"SN{column}{r}" for column in "AB" for r in range(ROWS))
         rows = " ".join(f"{name}{r}" for name in ("WORD", "EN", "RSTIN") for r in range(ROWS))
-        return [title, f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{ROOT}/ip/slice.sp"',
+        return [title, f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{ROOT}/ip/column.sp"',
                 OPTIONS, "VDD VDD 0 {vdd}", "VREFS VREFS 0 {vref}", "RREF VREFS VREF 1k",
-                f"XS {sense} {rows} EQ CLK VREF EDGEA EDGEB VDD 0 slice", NODESET]
+                f"XS {sense} {rows} EQ CLK VREF EDGEB VDD 0 column", NODESET]
 
     def _rows(self, clocked, clock):
         """Row, reset, EQ and clock controls, each through 2 kohm; in a clocked read they follow the sequencer."""
@@ -216,7 +220,7 @@ class Slice:
         if self.rest is None:
             return []
         values = rest_voltages(self.rest)
-        held = {"xs.xcmpa.q", "xs.xcmpa.qb", "xs.xcmpb.q", "xs.xcmpb.qb"}
+        held = {"xs.xcmpb.q", "xs.xcmpb.qb"}
         return [f".nodeset v({node})={value:.6g}" for node, value in values.items() if node not in held]
 
     def reads(self, name, reads):
@@ -283,7 +287,7 @@ def read_bit(wave, vdd, t=T_SAMPLE):
 
 # THRESHOLDS
 
-def thresholds(bench, name, cases, limit=5, flat=False):
+def thresholds(bench, name, cases, limit=5, flat=False, sweep=SWEEP):
     """Clocked thresholds of several cases, each a (sign, level of T); DC sweeps share one run and
     the clocked reads of each round share another.
 
@@ -291,7 +295,7 @@ def thresholds(bench, name, cases, limit=5, flat=False):
     it, the half-width of the clocked bracket and the sweep data, or the MeasureError that stopped it.
     flat adds, under 'flat', the bump tail drain-source voltages of a flat dark pixel.
     """
-    data = bench.sweeps(f"{name}_dc", cases, flat=flat)
+    data = bench.sweeps(f"{name}_dc", cases, sweep=sweep, flat=flat)
     found, searches = {}, {}
     if flat:
         found["flat"] = data["flat"]
@@ -412,7 +416,8 @@ def decision_reads(bench, signs, thr, overdrive=0.02, limit=3):
 
 def decision_bench(bench, signs):
     cases = {sign: (sign, 0.0) for sign in signs}
-    results = thresholds(bench, "decision", cases)
+    # the preamp's gain is a slope at the crossing, so this sweep keeps 5 mV steps
+    results = thresholds(bench, "decision", cases, sweep=FINE_SWEEP)
     for sign, result in results.items():
         if not isinstance(result, dict):
             raise MeasureError(f"no clocked threshold for {sign}: {result}")

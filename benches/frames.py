@@ -7,7 +7,6 @@ does, and reads each 16 x 16 frame through 16 columns and their sequencers in Ic
 import os
 import random
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -41,7 +40,7 @@ def ramps():
     """A gentle horizontal ramp, a gentle diagonal one and a steep diagonal staircase."""
     horizontal = [[0.015 * column for column in range(SIZE)] for _ in range(SIZE)]
     diagonal = [[0.008 * (row + column) for column in range(SIZE)] for row in range(SIZE)]
-    staircase = [[0.18 * ((row + column) % 2) + 0.01 * row for column in range(SIZE)] for row in range(SIZE)]
+    staircase = [[0.17 * ((row + column) % 2) + 0.008 * row for column in range(SIZE)] for row in range(SIZE)]
     return [("ramp_horizontal", horizontal), ("ramp_diagonal", diagonal), ("staircase", staircase)]
 
 
@@ -120,26 +119,16 @@ def agreement(model, reference):
 
 # MODEL RUN
 
-def run_model(folder, params_file, frames):
-    from model import MODEL_FILES, read_cycles
-    folder = Path(folder)
-    path = folder / "scenes.txt"
+def run_frames(folder, params_file, frames):
+    from model import read_cycles, run_model
+    path = Path(folder) / "scenes.txt"
     lines = [str(len(frames))]
     for _, scene in frames:
         lines += [" ".join(f"{value:.6f}" for value in row) for row in scene]
     path.write_text("\n".join(lines) + "\n")
-    binary = folder / "frames.vvp"
-    sources = [str(params_file)] + [str(ROOT / "model" / name) for name in MODEL_FILES]
-    sources += [str(ROOT / "rtl" / "sequencer.sv"), str(ROOT / "benches" / "frames_tb.sv")]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), f"-Pframes_tb.CompStart={read_cycles()['CompStart']}",
-                           f'-Pframes_tb.Scenes="{path}"'] + sources, capture_output=True, text=True)
-    if done.returncode:
-        raise MeasureError(f"iverilog failed: {done.stderr.strip()[:300]}")
-    done = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
-    (folder / "frames.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise MeasureError(f"vvp failed with {done.returncode}")
-    return parse_bits(done.stdout, len(frames))
+    text = run_model(folder, "frames_tb", params_file, [ROOT / "rtl" / "sequencer.sv", ROOT / "benches" / "frames_tb.sv"],
+                     {"CompStart": read_cycles()["CompStart"], "Scenes": f'"{path}"'})
+    return parse_bits(text, len(frames))
 
 
 def main():
@@ -152,7 +141,7 @@ def main():
         params_file = folder / "column_params.sv"
         params_file.write_text(params_text(params, f"characterised at corner {corner}"))
         frames = scenes()
-        model = run_model(folder, params_file, frames)
+        model = run_frames(folder, params_file, frames)
     except MeasureError as error:
         print(f"agree_pct not measured: {error}")
         return 1

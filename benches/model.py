@@ -363,22 +363,26 @@ def parse_model(text):
     return found
 
 
-def model_thresholds(folder, params_file):
+def run_model(folder, name, params_file, benches, overrides):
+    """Compile the model with its parameters and a testbench in Icarus, run it, and return its output."""
     folder = Path(folder)
-    cycles = read_cycles()
-    binary = folder / "model_threshold.vvp"
-    sources = [str(params_file)] + [str(ROOT / "model" / name) for name in MODEL_FILES]
-    sources.append(str(ROOT / "benches" / "model_threshold_tb.sv"))
-    overrides = [f"-Pmodel_threshold_tb.{name}={value}" for name, value in cycles.items()]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + overrides + sources,
-                          capture_output=True, text=True)
+    binary = folder / f"{name}.vvp"
+    sources = [str(params_file)] + [str(ROOT / "model" / file) for file in MODEL_FILES] + [str(b) for b in benches]
+    options = [f"-P{name}.{key}={value}" for key, value in overrides.items()]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + options + sources, capture_output=True, text=True)
     if done.returncode:
         raise MeasureError(f"iverilog failed: {done.stderr.strip()[:300]}")
     done = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
-    (folder / "model_threshold.log").write_text(done.stdout + done.stderr)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise MeasureError(f"vvp failed with {done.returncode}")
-    return parse_model(done.stdout)
+    return done.stdout
+
+
+def model_thresholds(folder, params_file):
+    text = run_model(folder, "model_threshold_tb", params_file, [ROOT / "benches" / "model_threshold_tb.sv"],
+                     read_cycles())
+    return parse_model(text)
 
 
 # TRANSISTORS

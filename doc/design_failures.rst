@@ -282,3 +282,27 @@ footprint names, and the flow looked for its tools in an empty install folder
 and ran make in its own folder, where extraction leaves files. The flow script
 now takes the slow, fast and typical Liberty from the kit, passes the tools
 from the path and a Python with PyYAML, and runs make from the run folder.
+
+CI over its CPU budget
+----------------------
+
+With the model, frames, logic and flow benches added, the CI run of commit
+f787e21 used 226 CPU minutes against the 200 aimed at. The column benches
+(threshold, sigma, decision, range and model) took most of it, and each of
+their reads simulated both extracted bump columns of the slice, although the
+left column only supplies the target's L inputs. Two sigma seeds took 37 s
+each without the left column's bump column and comparator against 77 s with
+them. The column benches now read ip/column.sp, which keeps the target column
+whole with the left column's pixels, row drivers, bias and progdiff, and the
+slice benches keep both columns. The DC sweeps of the threshold search now
+step 10 mV (5 mV in the decision bench, whose preamp gain is a slope). Against
+the CI run of f787e21, the 48 thresholds of a threshold run at every point
+moved by 0.16 mV or less, except at ss_cold, -40 C, where two signs of each
+supply read 4.3 to 4.7 mV apart in either direction. There the clocked
+threshold lies 3 to 4.5 mV under the DC crossing, at the edge of the +/-3 mV
+confirmation, so whether the confirmation holds or bisects depends on a tenth
+of a millivolt. Left out of the column benches are the left column's gate
+load on its own pixel outputs and its units' kick on the bias lines, which
+halves the VBNC dip (0.04 to 0.21 mV against 0.17 to 0.33 mV). The decision
+time at ss_cold moved one clock cycle later, to 700.9 ns from 600.9 ns, on its
+no-edge read.

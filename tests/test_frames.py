@@ -1,0 +1,113 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from measure import MeasureError  # noqa: E402
+import frames  # noqa: E402
+
+
+def scene_with(row, column, target, upper, left):
+    scene = frames.blank(0.0)
+    scene[row][column] = target
+    scene[row - 1][column] = upper
+    scene[row][column - 1] = left
+    return scene
+
+
+# REFERENCE OF THE BUMP RULE
+
+def test_both_differences_beyond_the_threshold_is_an_edge():
+    bits = frames.reference_bits(scene_with(5, 5, 0.20, 0.0, 0.0))
+    assert bits[(5, 5)] is True
+    assert sum(bits.values()) == 1
+
+
+def test_either_sign_of_each_difference_counts():
+    # T darker than both neighbours, and T between them
+    assert frames.reference_bits(scene_with(5, 5, 0.0, 0.20, 0.20))[(5, 5)] is True
+    assert frames.reference_bits(scene_with(5, 5, 0.15, 0.0, 0.28))[(5, 5)] is True
+
+
+def test_one_axis_step_is_no_edge():
+    bits = frames.reference_bits(scene_with(5, 5, 0.20, 0.0, 0.20))
+    assert bits[(5, 5)] is False
+
+
+def test_threshold_is_strict_and_in_volts():
+    assert frames.reference_bits(scene_with(5, 5, 0.125, 0.0, 0.0))[(5, 5)] is True
+    assert frames.reference_bits(scene_with(5, 5, 0.115, 0.0, 0.0))[(5, 5)] is False
+    # a threshold taken in mV would call nothing an edge
+    assert frames.reference_bits(scene_with(5, 5, 0.24, 0.0, 0.0), threshold=120)[(5, 5)] is False
+
+
+def test_left_edge_column_and_row_zero():
+    scene = frames.blank(0.0)
+    scene[3][0] = 0.25
+    bits = frames.reference_bits(scene)
+    assert bits[(3, 0)] is False
+    assert (0, 4) not in bits and len(bits) == 15 * 16
+
+
+def test_reference_rejects_a_wrong_size():
+    with pytest.raises(MeasureError):
+        frames.reference_bits([[0.0] * 16] * 15)
+
+
+def test_scenes_are_seeded_and_inside_the_range():
+    first, second = frames.scenes(), frames.scenes()
+    assert first == second
+    assert frames.scenes(seed=1) != first
+    for _, scene in first:
+        assert all(0.0 <= value <= 0.3 for row in scene for value in row)
+
+
+# TESTBENCH OUTPUT
+
+def bench_output(frame_bits):
+    lines = []
+    for frame, columns in enumerate(frame_bits):
+        for column, word in enumerate(columns):
+            lines.append(f"frame {frame} column {column} bits {word}")
+    lines.append(f"frames done {len(frame_bits)}")
+    return "\n".join(lines)
+
+
+def test_parse_bits_row_order():
+    # bits are printed from row 15 down to row 1
+    words = ["0" * 14 + "1"] + ["1" + "0" * 14] + ["0" * 15] * 14
+    bits = frames.parse_bits(bench_output([words]), 1)[0]
+    assert bits[(1, 0)] is True and bits[(15, 0)] is False
+    assert bits[(15, 1)] is True and bits[(1, 1)] is False
+    assert sum(bits.values()) == 2
+
+
+@pytest.mark.parametrize("change", ["drop", "double", "unknown", "short", "count", "error"])
+def test_parse_bits_rejects_missing_or_garbled(change):
+    text = bench_output([["0" * 15] * 16])
+    if change == "drop":
+        text = text.replace("frame 0 column 7 bits " + "0" * 15 + "\n", "")
+    elif change == "double":
+        text = "frame 0 column 3 bits " + "0" * 15 + "\n" + text
+    elif change == "unknown":
+        text = text.replace("frame 0 column 2 bits " + "0" * 15, "frame 0 column 2 bits " + "0" * 14 + "x")
+    elif change == "short":
+        text = text.replace("frames done 1", "")
+    elif change == "count":
+        text = text.replace("frames done 1", "frames done 2")
+    else:
+        text = "error: no scene file scenes.txt\n" + text
+    with pytest.raises(MeasureError):
+        frames.parse_bits(text, 1)
+
+
+def test_agreement_known_answer_and_mismatch():
+    reference = {(1, 0): True, (1, 1): False, (2, 0): False, (2, 1): True}
+    model = {(1, 0): True, (1, 1): True, (2, 0): False, (2, 1): True}
+    percent, misses = frames.agreement(model, reference)
+    assert percent == pytest.approx(75.0)
+    assert misses == [(1, 1)]
+    assert frames.agreement(reference, model)[0] == pytest.approx(75.0)
+    with pytest.raises(MeasureError):
+        frames.agreement({(1, 0): True}, reference)

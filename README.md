@@ -26,10 +26,12 @@ The edge rule is that of the bump circuit edge detector ("Image Edge Detector Ba
 | comparator | ip/comparator.sp | BL BLR EQ CLK EDGE VBN VDD VSS | always-on diode loads (one on BL, two on BLR), EQ switch, preamp, StrongARM latch, SR hold |
 | biasgen | ip/biasgen.sp | VBP VBN VBNC VDD VSS | rppd beta multiplier in weak inversion with start-up, cascoded mirrors; VBN for the row lines, VBNC for the comparators and replicas |
 | progdiff | ip/progdiff.sp | VREF A B VBP VDD VSS | VREF divider, telescopic OTA, A = VDD - I R3, B = A - I R2 |
+| column | ip/column.sp | SNA[0:15] SNB[0:15] WORD[0:15] EN[0:15] RSTIN[0:15] EQ CLK VREF EDGEB VDD VSS | the target column whole with the left column's pixels, row drivers, biasgen and progdiff, for the column benches |
 | slice | ip/slice.sp | SNA[0:15] SNB[0:15] WORD[0:15] EN[0:15] RSTIN[0:15] EQ CLK VREF EDGEA EDGEB VDD VSS | two columns, 16 row drivers, biasgen and progdiff |
 | sequencer | rtl/sequencer.sv | clk rst_n word en rst_row_n eq comp_clk edge edge_bits | row sequencer, run in the slice bench through d_cosim and Icarus |
+| column model | model/*.sv | word en rst_row_n eq comp_clk rate left out sense edge_bit | the column in real-number SystemVerilog, for Icarus |
 
-The slice places its pixels, bump columns and comparators directly, with no column level between them, because ngspice renames a supply node in subcircuit calls of more than about 100 nodes (see Design failures, 'Supply node renamed in large subcircuit calls').
+The slice places its pixels, bump columns and comparators directly, with no column level between them, because ngspice renames a supply node in subcircuit calls of more than about 100 nodes (see Design failures, 'Supply node renamed in large subcircuit calls'). The column benches (threshold, sigma, decision, range and model) read the target column of ip/column.sp, which is the slice without the left column's bump column and comparator, at half the cost of a read (see Design failures, 'CI over its CPU budget'). The slice benches run the whole slice.
 
 The bias lines are defined by their unit devices: VBP is the gate of a diode PMOS W=2u L=2u carrying 0.3 uA at typical, and VBN and VBNC the gates of diode NMOS W=4u L=1u carrying 0.25 uA each. Only the row lines WB switch onto VBN, so the preamp tails and the replica's loads on VBNC do not see the dip of a read. Ratios are separate instances of the unit device.
 
@@ -45,9 +47,21 @@ The column is 75.9 x 400.7 um. A unit is 20 um tall but 76 um wide, against the 
 
 signoff/bumpcol.toml judges the drawn column on its own (DRC, LVS, capacitance extraction and the threshold at its pixel inputs), and signoff/sawgrass.toml gives bumpcol its layout, so every bench of the slice simulates the extracted column.
 
+## Model
+
+model/ holds the column as real-number SystemVerilog, one file a block, each written as its equations: the followers' gain and offset, the Delbruck bump with the keep-alive of its mirror diodes (I0, kappa/2UT, centre and keep-alive), the replica's four unit bumps at the programmed difference, the comparator's diode loads and input offset, and a latch that takes the bit 1 ns after the clock. The sense node falls linearly from VDD after its reset is released. The read settles before the clock at every corner (the clocked threshold lies within 5 mV of the DC crossing), so the model has no settling term.
+
+The bench model (benches/model.py) characterises pixel, bump column, progdiff and comparator at the bench's corner through the sign-off header and netlist, writes column_params.sv into its run folder, finds the model's threshold in Icarus by bisection of clocked reads (benches/model_threshold_tb.sv), simulates the transistor threshold of the same column in the same run, and prints both with their difference. model/column_params.sv is the committed copy at tt, made by `make model_params`, which the logic bench reads. The bench frames reads 16 x 16 frames of steps, ramps and seeded noise through 16 model columns and their sequencers, at each corner's own parameters, and compares the bits with a Python reference of the bump rule (both differences beyond 120 mV).
+
+## Logic and flow
+
+benches/logic_tb.sv runs the sequencer around two column models through three frames and checks, cycle by cycle, WORD, EN, EQ, the comparator clock and the row resets against cycle numbers written out in the testbench, and the edge bits of a 16-row step pattern after each frame. benches/reset_tb.sv checks every output bit for unknowns through and after reset, with the clock running and with it stopped. benches/logic.py runs both in Icarus.
+
+flow/run.py takes the sequencer through the kit's stock OpenROAD flow (ihp-sg13g2) with CORNERS slow and fast and the kit's own slow, fast and typical Liberty, then times the routed design with its extracted parasitics one corner at a time with a 5% derate, and counts routing DRC and antenna violations.
+
 ## Quick start
 
-The project needs the kit in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with XSPICE and the Icarus shim, Icarus Verilog, Python 3 with pytest, KLayout's Python module (`$PYTHON_EXE`, or the klayout package from PyPI, which .ci/run installs where the module is missing), and the sign-off command `signoff`. On a fresh machine:
+The project needs the kit in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with XSPICE and the Icarus shim, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Python 3 with pytest (and matplotlib for the plots), KLayout's Python module (`$PYTHON_EXE`, or the klayout package from PyPI, which .ci/run installs where the module is missing), and the sign-off command `signoff`. On a fresh machine:
 
 ```
 make layout     # the drawn bump column, build/gds/bumpcol.gds
@@ -55,7 +69,7 @@ make slice      # the whole slice at typical, with its edge bits and power
 make test       # unit tests of the benches' measurements
 ```
 
-`make bench BENCH=decision CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `bash .ci/run` is what CI runs. Two targets run outside CI and are recorded in doc/: `make crossings` runs the shortest bench of each block at the corners where process, supply, temperature and passives cross (doc/crossings.rst), and `make slice_mismatch` runs the slice pattern over fixed mismatch seeds (doc/slice_mismatch.rst).
+`make bench BENCH=decision CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make flow` runs the sequencer's flow into build/flow/, `make model_params` regenerates the committed tt parameters of the model, and `make plots RUN=build/signoff/sawgrass LABEL="..."` redraws the datasheet's plots from one whole sign-off run (it installs matplotlib where it is missing). `bash .ci/run` is what CI runs. Two targets run outside CI and are recorded in doc/: `make crossings` runs the shortest bench of each block at the corners where process, supply, temperature and passives cross (doc/crossings.rst), and `make slice_mismatch` runs the slice pattern over fixed mismatch seeds (doc/slice_mismatch.rst).
 
 ## Sign-off
 
