@@ -125,7 +125,165 @@ each corner.
 Electrical characteristics
 --------------------------
 
-@TABLE@
+Every figure in this section comes from the CI run of commit 71907d2
+(``bash .ci/run`` on a clean clone, ``signoff run`` on signoff/sawgrass.toml
+and signoff/bumpcol.toml). In every transistor figure the bump column is the
+extracted layout (capacitance only) and the other blocks are schematics. The
+column benches read the target column of ip/column.sp, and the slice benches
+the whole slice. Thresholds are clocked thresholds at the sense nodes, the
+equal difference \|T-U\| = \|T-L\| at which the comparator trips, for the four
+signs of the two differences. The columns min, typ and max run over the
+corners, with typ at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - limit
+     - bench
+   * - edge threshold
+     - 3 corners, -40 and 85 C, 1.08 and 1.32 V, 4 signs
+     - 114.9 mV
+     - 118.9 to 119.8 mV
+     - 119.8 mV
+     - 90 to 150 mV
+     - threshold
+   * - clocked threshold less DC crossing
+     - same points
+     - -4.5 mV
+     - 0 mV
+     - 0 mV
+     - 
+     - threshold
+   * - threshold sigma
+     - tt, 40 mismatch seeds, sign pp
+     - 
+     - 5.53 mV (mean 120.4 mV)
+     - 
+     - 12 mV
+     - sigma
+   * - decision time, word to a valid bit at 20 mV overdrive
+     - each corner, sign pp
+     - 500.1 ns
+     - 500.3 ns
+     - 700.9 ns
+     - 2000 ns
+     - decision
+   * - margin of the decision to the sequencer's clock
+     - each corner
+     - 1000 ns
+     - 1200 ns
+     - 1200 ns
+     - 
+     - decision
+   * - sense-node span, threshold within 90 to 150 mV
+     - ss_cold, -40 C, 1.08 V
+     - 421.3 mV
+     - 
+     - 
+     - 200 mV
+     - range
+   * - wrong edge bits of the 16-row pattern
+     - each corner, with the sequencer
+     - 
+     - 0
+     - 0
+     - 0
+     - slice
+   * - slice power, one row every 20 us
+     - tt, 1.2 V, 27 C
+     - 
+     - 20.37 uW
+     - 
+     - 25 uW
+     - slice
+   * - edge bits moved by tolerances ten times tighter
+     - tt
+     - 
+     - 0
+     - 
+     - 0
+     - slice_tol
+   * - start-up settling, worst of a 1 us and a 1 ms ramp
+     - each corner
+     - 6.89 us
+     - 8.24 us
+     - 9.55 us
+     - 20 us
+     - startup
+   * - phase margin of the progdiff loop
+     - each corner
+     - 74.9 deg
+     - 78.3 deg
+     - 80.2 deg
+     - 60 deg
+     - stability
+   * - model threshold less transistor threshold
+     - each corner, sign pp
+     - 1.53 mV
+     - 1.53 mV
+     - 5.83 mV
+     - 10 mV
+     - model
+   * - model frames agreeing with the bump rule
+     - each corner, 7 frames of 16 x 16
+     - 98.81 %
+     - 99.11 %
+     - 99.23 %
+     - 98 % (stretch)
+     - frames
+   * - threshold of the drawn column alone, at its pixel inputs
+     - 3 corners, 4 points, 4 signs, A-B at 120 mV
+     - 101.5 mV
+     - 
+     - 106.2 mV
+     - 90 to 150 mV
+     - column_threshold
+
+The stretch row threshold_tight (105 to 135 mV) holds at every point. The
+threshold of the drawn column alone is lower because it is taken at the
+pixel outputs, after the followers, whose gain the replica's own followers
+cancel at the sense nodes.
+
+Design figures printed beside the rows, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - design target
+   * - preamp gain at the crossing
+     - 12.25
+     - 14.7
+     - 10.5
+     - 10
+   * - preamp tail drain-source voltage
+     - 658 mV
+     - 430 mV
+     - 876 mV
+     - 80 mV
+   * - dip of VBNC during a read
+     - 0.13 mV
+     - 0.04 mV
+     - 0.21 mV
+     - 
+   * - flat dark pixel's bump tail drain-source voltage, lowest of 4 points
+     - 83 mV
+     - 73 mV
+     - 95 mV
+     - 4 UT (80 mV at -40 C)
+
+The threshold sigma is the spread of one run's 40 seeds. The CI run of
+commit f787e21, whose column benches still simulated both bump columns of the
+slice and so drew the mismatch of each device in another order, gave
+7.85 mV. ngspice has no noise in transient, and no noise figure is given.
 
 Timing of a read
 ----------------
@@ -163,12 +321,21 @@ Row 0 has no upper neighbour, so its U input is its own output and its bit is
 not judged. The left column of the slice is at the array's left edge, so its L
 input is its own T.
 
-@TIMING@
+The decision takes 500 ns after WORD at tt and ff_hot and 700 ns at ss_cold,
+measured as the first clock at which the preamp output has cleared the
+latch's own offset of about 15 mV on the right side at 20 mV of overdrive,
+plus the latch's resolution. The sequencer clocks the comparator 1.7 us after
+WORD, 1.0 to 1.2 us later. The read's waveforms are plotted below.
 
 Power
 -----
 
-@POWER@
+The 2 x 16 slice draws 20.37 uW at tt, 1.2 V and 27 C, with one row read
+every 20 us, from every supply and the reference (slice bench, averaged over
+a whole 320 us frame). The sequencer's output buffers have their own supply in
+the bench and are not counted. The design target was 15 uW. In an array the
+bias generator and progdiff are shared, and each further column adds its
+pixels, bump column and comparator.
 
 Model
 -----
@@ -204,7 +371,55 @@ threshold by bisection of clocked reads in Icarus. In the same run it
 simulates the transistor threshold of the same column (sign T brighter than
 both neighbours), so the agreement row compares like with like.
 
-@MODEL@
+The parameters at tt, from the committed model/column_params.sv (made by
+``make model_params`` on the extracted column), are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value at tt
+     - meaning
+   * - PixelGain, PixelOffset
+     - 0.868, -0.319 V
+     - pixel follower, OUT = gain SN + offset
+   * - ReplicaGain, ReplicaOffset
+     - 0.864, -0.316 V
+     - replica follower
+   * - UpperPeak, UpperSlope, UpperKeepAlive
+     - 131.9 nA, 14.48 /V, 6.33 nA
+     - T-U bump: I0, kappa/2UT, keep-alive (the T-L bump is the same)
+   * - ReplicaPeak, ReplicaSlope, ReplicaKeepAlive
+     - 138.7 nA, 15.24 /V, 6.46 nA
+     - each of the replica's four unit bumps
+   * - ProgA, ProgB
+     - 1.1001 V, 0.9802 V
+     - programmed difference, A - B = 119.9 mV
+   * - IdleLeak
+     - -0.41 pA
+     - one idle unit into BL (it leaks current into the line)
+   * - LoadSlope, LoadBlAt10n
+     - 33.1 mV, 225.0 mV
+     - diode load, n UT and VSG at 10 nA
+   * - ComparatorOffset
+     - 0.0 mV
+     - preamp input offset, BL - BLR at the trip
+
+The model's thresholds for sign pp were 120.93, 120.72 and 120.38 mV at tt,
+ss_cold and ff_hot, against clocked transistor thresholds of 119.40, 114.90
+and 118.75 mV. At ss_cold the transistor DC crossing is 119.40 mV, so the
+5.8 mV there is the read's settling, which the model leaves out (see Design
+failures, 'Model without the read's settling at ss_cold').
+
+The frames bench reads seven frames through 16 model columns with the
+sequencer at each corner's own parameters: a bright square, 4 x 4 tiles, a
+horizontal and a diagonal ramp, a diagonal staircase of 170 mV steps, and
+seeded noise of 40 and 100 mV on mid-grey. It compares the bits with a Python
+reference of the bump rule, both differences beyond 120 mV. Steps, ramps and
+the staircase agree everywhere. The misses, listed by the bench, are in the
+noise frames, where a pixel has one difference between about 90 and 120 mV
+and the other well beyond, which the bump sum calls an edge and the
+reference does not: 15 of 240 pixels of the 100 mV frame at tt.
 
 To use the model, compile model/column_params.sv first (a package), then the
 block files, with ``iverilog -g2012``. A testbench sets each pixel's discharge
@@ -217,7 +432,44 @@ the DC crossing), and that an idle follower's output is taken at VDD.
 Logic
 -----
 
-@LOGIC@
+The row sequencer (rtl/sequencer.sv) is synthesisable SystemVerilog. Its
+testbench (benches/logic_tb.sv) runs it around two column models through
+three frames and checks WORD, EN, EQ, the comparator clock and the row resets
+cycle by cycle against cycle numbers written out in the testbench, and the
+edge bits of a 16-row step pattern after each frame: 0 failures. The reset
+test (benches/reset_tb.sv) finds no unknown output bit during or after reset,
+with the clock running or stopped.
+
+The sequencer goes through the kit's stock OpenROAD flow (flow/run.py) with
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the kit and a 5%
+derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - limit
+   * - setup slack, slow and fast
+     - 77.42 and 78.78 ns
+     - 0 ns
+   * - hold slack, slow and fast
+     - 0.323 and 0.105 ns
+     - 0 ns
+   * - routing DRC and antenna violations
+     - 0
+     - 0
+   * - die
+     - 154.5 x 154.5 um, 374 cells without fillers
+     - 
+
+Four slips are planted as faults, and the same run caught each of them: the
+OTA's inputs swapped (stability fails), R2 of progdiff drawn with eight units
+instead of six (the range row fails), row 0's U input opened in the layout
+(LVS fails) and the edge bit sampled one cycle early (the logic bench fails).
+With the R2 slip applied to a copy, a model bench run at tt outside CI moved
+the model's threshold from 120.9 to 161.7 mV and the transistors' to
+159.3 mV.
 
 Layout
 ------
@@ -231,7 +483,9 @@ against the 20 x 16 um that the budget set aside for it, so fitting the unit
 into a pixel is open work for the array. The comparator, bias generator,
 progdiff and row drivers are schematics.
 
-@LAYOUT@
+signoff/bumpcol.toml judges the drawn column on its own: DRC clean, LVS
+match, capacitance extraction, and its threshold at the pixel inputs within
+limits at every point.
 
 Plots
 -----
@@ -242,9 +496,23 @@ Plots
 
 .. image:: read_waveforms.png
 
-@PLOTS@
+The plots are drawn by ``make plots`` (doc/plots.py) from the data of the
+CI run of commit 71907d2: the threshold at each corner against temperature
+and supply, the threshold histogram over 40 seeds, and one read at tt with BL,
+BLR and the preamp output at 20 mV on either side of the clocked threshold.
 
 Rows not met and targets missed
 -------------------------------
 
-@OPEN@
+Every binding and stretch row of the specification is met, and
+signoff/pending lists nothing. These design targets are missed:
+
+* The flat dark pixel's bump tail has 73 mV of drain-source voltage at
+  ss_cold, -40 C, 1.08 V, against 4 UT (80 mV).
+* The bump unit is drawn 20 x 76 um against 20 x 16 um.
+* Slice power is 20.4 uW against the 15 uW target, within the 25 uW row.
+
+Not simulated: noise (ngspice has none in transient), the slice's step
+pattern under mismatch in CI (three seeds outside CI, doc/slice_mismatch.rst,
+schematic column), and the crossings with the extracted column (outside CI,
+doc/crossings.rst, schematic column).

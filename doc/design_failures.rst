@@ -306,3 +306,20 @@ load on its own pixel outputs and its units' kick on the bias lines, which
 halves the VBNC dip (0.04 to 0.21 mV against 0.17 to 0.33 mV). The decision
 time at ss_cold moved one clock cycle later, to 700.9 ns from 600.9 ns, on its
 no-edge read.
+
+Model without the read's settling at ss_cold
+--------------------------------------------
+
+At ss_cold, -40 C, 1.08 V the clocked threshold lies about 4.5 mV under the DC
+crossing, so the model, which has no settling term, agrees with the
+transistors to 5.8 mV there against 1.5 to 1.6 mV at tt and ff_hot. We fitted
+a settling term from a transient of the bump column and comparator with the
+unit already on and EQ opening as in a read: BL - BLR took a kick of 0.8 mV
+and settled with an effective 335 fF, and the model's threshold moved by only
+0.2 mV. In the column's own read, which turns the unit on with WORD and EN
+400 ns before EQ opens, BL - BLR reaches 4 to 5 mV on the edge side 200 ns
+after EQ opens and is still falling at the clock. The block transient, with
+the unit on from the start, shows no such swing, so it comes with the read's
+turn-on, and a settling term that follows it needs the unit's turn-on
+dynamics in the model. The fitted term was left out, and the ss_cold
+agreement carries the read's settling.

@@ -94,11 +94,14 @@ of the specification was eased.
      - The plan's count of transients came to 5 to 10 hours of CPU, and the
        range bench alone would pass the 30-minute time-out.
      - serious
-     - Counts per bench run: a DC sweep of the slice finds each crossing and
+     - Counts per bench run: a DC sweep of the column finds each crossing and
        clocked reads confirm it, with a fixed cap on reads a run. The slice's
        logic clock is a digital oscillator, which cut the frame from 598 s to
-       65 s for the hook-up alone.
-     - the CI run's own time, recorded in the README
+       65 s for the hook-up alone. Reads start from nodesets of the rows at
+       rest, and the column benches leave out the left column's bump column
+       and comparator (Design failures, 'CI over its CPU budget').
+     - the CI run's own time, recorded in the README (commit 71907d2: 28
+       minutes on 8 cores, 148 CPU minutes)
    * - R12
      - An idle bump's mirror diodes decay between reads, so the no-edge side
        is late at ss_cold.

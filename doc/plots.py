@@ -22,13 +22,7 @@ DPI = 100
 COLORS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 STYLES = ("-", "--", ":", "-.")
 
-# signoff writes "configured" for a models project run on its own netlists, which for this
-# project means the extracted bump column and every other block from its schematic
-NETLISTS = {
-    "configured": "extracted bump column, other blocks schematic",
-    "layout": "extracted bump column, other blocks schematic",
-    "schematic": "all blocks schematic",
-}
+EXTRACTED = "extracted bump column, other blocks schematic"
 
 POINT = re.compile(r"(?P<corner>[A-Za-z][A-Za-z0-9_]*?)_temp_(?P<temp>-?\d+(?:\.\d+)?)_vdd_(?P<vdd>\d+(?:\.\d+)?)")
 WHERE = re.compile(r"(?P<corner>[A-Za-z][A-Za-z0-9_]*) temp=(?P<temp>-?\d+(?:\.\d+)?) vdd=(?P<vdd>\d+(?:\.\d+)?)")
@@ -150,17 +144,18 @@ def read_values(text, source):
     return rows
 
 
-def netlist_words(rows, name):
-    """Caption words for the netlists that a row was simulated on."""
-    kinds = {row["netlist"] for row in rows if row["row"] == name}
-    if not kinds:
-        raise PlotError(f"values.csv has no {name} row")
-    if len(kinds) > 1:
-        raise PlotError(f"values.csv gives row {name} on mixed netlists: {', '.join(sorted(kinds))}")
-    kind = kinds.pop()
-    if kind not in NETLISTS:
-        raise PlotError(f"values.csv gives row {name} on an unknown netlist '{kind}'")
-    return NETLISTS[kind]
+def netlist_words(names):
+    """Caption words for a run, from the names of the netlists that signoff wrote for it.
+
+    signoff names a block's netlist NAME.schematic.spice when it simulates the schematic and
+    NAME.spice when it simulates the extraction of its layout; only the bump column is drawn.
+    """
+    names = set(names)
+    if "bumpcol.spice" in names and "bumpcol.schematic.spice" not in names:
+        return EXTRACTED
+    if "bumpcol.schematic.spice" in names and "bumpcol.spice" not in names:
+        return "all blocks schematic"
+    raise PlotError("the run's netlists do not say which bump column it simulated")
 
 
 def read_trace(text, source):
@@ -509,13 +504,13 @@ def main(argv=None):
         timing = read_timing()
         reads = collect_reads(args.run, timing, gaps["decision"])
 
-        words = {}
-        for name, row in (("threshold", "threshold"), ("sigma", "threshold_sigma"), ("decision", "decision_time")):
-            try:
-                words[name] = netlist_words(rows, row)
-            except PlotError as error:
-                gaps[name].add(str(error))
-                words[name] = "netlists not recorded"
+        folder = args.run / "netlists"
+        try:
+            caption = netlist_words(path.name for path in folder.iterdir()) if folder.is_dir() else netlist_words([])
+        except PlotError as error:
+            gaps["values"].add(str(error))
+            caption = "netlists not recorded"
+        words = {name: caption for name in ("threshold", "sigma", "decision")}
 
         missing = [item for name in gaps for item in gaps[name].items]
         for item in missing:

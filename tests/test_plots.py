@@ -106,8 +106,6 @@ def test_values_table():
     assert [row["row"] for row in rows] == ["threshold", "threshold", "threshold_sigma", "decision_time"]
     assert rows[2]["where"] == "tt, sigma of 2 samples"
     assert rows[1]["value"] == pytest.approx(119.62)
-    assert plots.netlist_words(rows, "threshold") == EXTRACTED
-    assert plots.netlist_words(rows, "decision_time") == "all blocks schematic"
 
 
 def test_values_table_garbled():
@@ -119,16 +117,16 @@ def test_values_table_garbled():
         plots.read_values("row,where,value,unit,netlist\nthreshold,tt,1.0,mV\n", "case")
 
 
-def test_mixed_or_missing_netlist_fails():
-    rows = plots.read_values(case("plots_values.csv"), "case")
-    rows.append({"row": "threshold", "where": "tt temp=85 vdd=1.32", "value": 100.0, "unit": "mV", "netlist": "schematic"})
-    with pytest.raises(plots.PlotError, match="mixed"):
-        plots.netlist_words(rows, "threshold")
-    with pytest.raises(plots.PlotError, match="no range row"):
-        plots.netlist_words(rows, "range")
+def test_netlist_words_from_the_run_netlists():
+    extracted = ["biasgen.schematic.spice", "bumpcol.spice", "comparator.schematic.spice"]
+    schematic = ["biasgen.schematic.spice", "bumpcol.schematic.spice"]
+    assert plots.netlist_words(extracted) == EXTRACTED
+    assert plots.netlist_words(schematic) == "all blocks schematic"
+    with pytest.raises(plots.PlotError):
+        plots.netlist_words(["biasgen.schematic.spice"])
+    with pytest.raises(plots.PlotError):
+        plots.netlist_words(["bumpcol.spice", "bumpcol.schematic.spice"])
 
-
-# TRACES
 
 def test_trace_with_bitlines():
     trace = plots.read_trace(case("plots_trace_8.dat"), "case")

@@ -77,32 +77,35 @@ make test       # unit tests of the benches' measurements
 
 ## Results
 
-Every figure below comes from the CI run (`bash .ci/run` on a clean clone) of commit 6a4386e, which ran `signoff run` whole on signoff/sawgrass.toml and signoff/bumpcol.toml. In the slice benches the bump column is the extracted layout (capacitance only) and every other block is the schematic; signoff labels such figures 'met on the schematic' because the other blocks are schematics. Threshold figures are clocked thresholds at the sense nodes.
+The datasheet (doc/datasheet.rst) gives every figure with its conditions. Every figure below comes from the CI run (`bash .ci/run` on a clean clone) of commit 71907d2, which ran `signoff run` whole on signoff/sawgrass.toml and signoff/bumpcol.toml and ended SIGNOFF PASS for both. In the transistor benches the bump column is the extracted layout (capacitance only) and every other block is the schematic; signoff labels such figures 'met on the schematic' because the other blocks are schematics. Threshold figures are clocked thresholds at the sense nodes.
 
 | figure | bench | corner | netlist | value | limit |
 |---|---|---|---|---|---|
-| threshold, 4 signs at -40 and 85 C, 1.08 and 1.32 V (48 values) | threshold | tt, ss_cold, ff_hot | extracted column | 114.7 to 119.8 mV | 90 to 150 mV |
-| clocked threshold less DC crossing | threshold | every point | extracted column | within 3 mV, except -4.5 mV at ss_cold, -40 C for signs mm and pm | (design target 5 mV) |
-| threshold sigma, 40 seeds | sigma | tt | extracted column | 7.85 mV | 12 mV |
-| decision time at thr +20 and -20 mV, and margin to the sequencer's clock | decision | tt, ss_cold, ff_hot | extracted column | 500, 601, 500 ns; 1200, 1100, 1200 ns | 2000 ns |
-| preamp gain, preamp tail drain-source voltage | decision | tt, ss_cold, ff_hot | extracted column | 12.3, 14.7, 10.5; 658, 430, 876 mV | (design targets 10, 80 mV) |
-| dip of VBNC during the read | decision | tt, ss_cold, ff_hot | extracted column | 0.21, 0.17, 0.33 mV | |
-| sense-node span (every level down to 300 mV good) | range | ss_cold | extracted column | 421.6 mV | 200 mV |
+| threshold, 4 signs at -40 and 85 C, 1.08 and 1.32 V (48 values) | threshold | tt, ss_cold, ff_hot | extracted column | 114.9 to 119.8 mV | 90 to 150 mV |
+| clocked threshold less DC crossing | threshold | every point | extracted column | 0 mV, except -4.5 mV at ss_cold, -40 C, 1.08 V for signs pp and mp | (design target 5 mV) |
+| threshold sigma, 40 seeds | sigma | tt | extracted column | 5.53 mV | 12 mV |
+| decision time at thr +20 and -20 mV, and margin to the sequencer's clock | decision | tt, ss_cold, ff_hot | extracted column | 500, 701, 500 ns; 1200, 1000, 1200 ns | 2000 ns |
+| preamp gain, preamp tail drain-source voltage | decision | tt, ss_cold, ff_hot | extracted column | 12.25, 14.7, 10.5; 658, 430, 876 mV | (design targets 10, 80 mV) |
+| sense-node span (every level down to 300 mV good) | range | ss_cold | extracted column | 421.3 mV | 200 mV |
 | flat dark pixel's bump tail drain-source voltage | threshold | every point | extracted column | 73 mV at ss_cold, -40 C, 1.08 V, 83 mV at tt, -40 C, 1.08 V, 95 mV or more elsewhere | (design target 4 UT, 80 mV at -40 C) |
 | edge bits wrong, 16-row pattern (pattern, function_tt) | slice | tt, ss_cold, ff_hot | extracted column | 0, 0, 0 | 0 |
 | slice power | slice | tt | extracted column | 20.4 uW | 25 uW |
 | edge bits moved by tolerances ten times tighter | slice_tol | tt | extracted column | 0 | 0 |
 | start-up settling, worst of 1 us and 1 ms ramps | startup | tt, ss_cold, ff_hot | extracted column loads | 8.2, 9.6, 6.9 us | 20 us |
-| progdiff loop phase margin and DC gain | stability | tt, ss_cold, ff_hot | extracted column loads | 78.3, 80.2, 74.9 deg; 65.9, 66.9, 58.4 dB | 60 deg (design target 50 dB) |
+| progdiff loop phase margin | stability | tt, ss_cold, ff_hot | extracted column loads | 78.3, 80.2, 74.9 deg | 60 deg |
+| model threshold less transistor threshold, sign pp | model | tt, ss_cold, ff_hot | model and extracted column | 1.53, 5.83, 1.63 mV | 10 mV |
+| model frames agreeing with the bump rule | frames | tt, ss_cold, ff_hot | model | 99.11, 99.23, 98.81 % | 98 % (stretch) |
+| logic bench failures, unknowns after reset | logic | | RTL and model | 0, 0 | 0 |
+| setup and hold slack (worst of slow and fast), violations | flow | slow, fast | routed sequencer | 77.42 ns, 0.105 ns, 0 | 0 ns, 0 ns, 0 |
 | column threshold at its pixel inputs, 4 signs, 12 points | column_threshold | tt, ss_cold, ff_hot | extracted column | 101.5 to 106.2 mV | 90 to 150 mV |
-| DRC, LVS, planted faults | bumpcol, sawgrass | | layout | clean, match, both caught | |
+| DRC, LVS, planted faults | bumpcol, sawgrass | | layout | clean, match, all four caught | |
 
-The column threshold is lower than the slice's because it is taken at the pixel outputs, after the followers, whose gain the replica's own followers cancel at the sense nodes. In that CI run two decks (one threshold run at ss_cold, -40 C, 1.32 V, and one sigma seed) stopped with 'timestep too small' at the latch's clock edge under second-order gear and were run again at first order, as the column benches do and say in their logs.
+The column threshold is lower than the slice's because it is taken at the pixel outputs, after the followers, whose gain the replica's own followers cancel at the sense nodes. The model agrees with the transistors to 5.8 mV at ss_cold because the read there settles 4.5 mV short of its DC crossing, which the model leaves out (see Design failures).
 
 Outside CI, one run of each target gave: every crossing corner met its row (doc/crossings.rst, schematic column), and three mismatch seeds of the slice pattern gave no wrong bit (doc/slice_mismatch.rst, schematic column).
 
-Rows not met stand in `signoff/pending` with their reasons, and CI prints that list. At the time of writing they are the model's agreement with the transistors, the logic bench and reset test, and the flow's slack and violations, because the model, the logic bench and the flow are not built yet, together with the stretch row frames and the two planted faults that need them (a circuit slip that moves a model figure, a logic slip). The stretch row threshold_tight (105 to 135 mV) holds at every point.
+Every row of the specification is met, and signoff/pending lists nothing. The stretch rows threshold_tight (105 to 135 mV) and frames hold at every point.
 
-Design targets missed: the flat dark pixel's tail headroom is 73 mV at ss_cold, -40 C, 1.08 V against 4 UT (80 mV), and the bump unit is drawn 20 x 76 um against 20 x 16 um (see Layout).
+Design targets missed: the flat dark pixel's tail headroom is 73 mV at ss_cold, -40 C, 1.08 V against 4 UT (80 mV), the bump unit is drawn 20 x 76 um against 20 x 16 um (see Layout), and slice power is 20.4 uW against the 15 uW target.
 
-CI took 40 minutes on 8 cores for commit 6a4386e, ended SIGNOFF PASS for bumpcol and SIGNOFF OPEN for sawgrass, and used 244 CPU minutes, above the 200 that CI aims at and 4 minutes above what a 2-core machine can run in 120 minutes. The slices take most of it (three slice runs and the two side-by-side runs of slice_tol, about 9 to 12 CPU minutes each, held back by the 25 ns step limit that d_cosim needs), then the 40 sigma seeds (about 1.2 CPU minutes each) and the 12 threshold runs (about 4 each). The cut is open work: a shorter read transient for the sigma seeds and a slice frame without the step limit outside the logic's edges are the next steps.
+CI took 28 minutes on 8 cores for commit 71907d2 and used 148 CPU minutes, within the 200 that CI aims at. The slices take the largest share (three slice runs and the two side-by-side runs of slice_tol), then the 40 sigma seeds and the 12 threshold runs.
