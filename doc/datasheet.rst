@@ -427,7 +427,8 @@ rate (``rate``, V/ns) and drives the column's word, en, rst_row_n, eq and
 comp_clk, for example from the sequencer. ``make model_params`` regenerates
 the committed tt parameters. Note that the model has no mismatch and no noise,
 that its read has no settling term (the clocked threshold lies within 5 mV of
-the DC crossing), and that an idle follower's output is taken at VDD.
+the DC crossing, and 4.5 mV under it at ss_cold, -40 C, 1.08 V), and that an
+idle follower's output is taken at VDD.
 
 Logic
 -----

@@ -320,6 +320,10 @@ and settled with an effective 335 fF, and the model's threshold moved by only
 400 ns before EQ opens, BL - BLR reaches 4 to 5 mV on the edge side 200 ns
 after EQ opens and is still falling at the clock. The block transient, with
 the unit on from the start, shows no such swing, so it comes with the read's
-turn-on, and a settling term that follows it needs the unit's turn-on
-dynamics in the model. The fitted term was left out, and the ss_cold
-agreement carries the read's settling.
+turn-on. With EN switched 400 ns before EQ opens, as in a read, the block
+transient peaked at 1.7 mV and read 0.4 mV at the clock, so the unit's own
+turn-on gives about a third of it. The rest lies outside the bump column and
+comparator, and the part of the read's turn-on left out of that transient is
+the followers turning on with WORD. A settling term that follows the read
+needs those dynamics in the model, so the fitted term was left out, and the
+ss_cold agreement carries the read's settling.

@@ -49,7 +49,7 @@ signoff/bumpcol.toml judges the drawn column on its own (DRC, LVS, capacitance e
 
 ## Model
 
-model/ holds the column as real-number SystemVerilog, one file a block, each written as its equations: the followers' gain and offset, the Delbruck bump with the keep-alive of its mirror diodes (I0, kappa/2UT, centre and keep-alive), the replica's four unit bumps at the programmed difference, the comparator's diode loads and input offset, and a latch that takes the bit 1 ns after the clock. The sense node falls linearly from VDD after its reset is released. The read settles before the clock at every corner (the clocked threshold lies within 5 mV of the DC crossing), so the model has no settling term.
+model/ holds the column as real-number SystemVerilog, one file a block, each written as its equations: the followers' gain and offset, the Delbruck bump with the keep-alive of its mirror diodes (I0, kappa/2UT, centre and keep-alive), the replica's four unit bumps at the programmed difference, the comparator's diode loads and input offset, and a latch that takes the bit 1 ns after the clock. The sense node falls linearly from VDD after its reset is released. The model has no settling term. The clocked threshold lies within 5 mV of the DC crossing at every corner point, and the 4.5 mV by which the read at ss_cold, -40 C, 1.08 V falls short of settling is carried by the agreement row (see Design failures, 'Model without the read's settling at ss_cold').
 
 The bench model (benches/model.py) characterises pixel, bump column, progdiff and comparator at the bench's corner through the sign-off header and netlist, writes column_params.sv into its run folder, finds the model's threshold in Icarus by bisection of clocked reads (benches/model_threshold_tb.sv), simulates the transistor threshold of the same column in the same run, and prints both with their difference. model/column_params.sv is the committed copy at tt, made by `make model_params`, which the logic bench reads. The bench frames reads 16 x 16 frames of steps, ramps and seeded noise through 16 model columns and their sequencers, at each corner's own parameters, and compares the bits with a Python reference of the bump rule (both differences beyond 120 mV).
 
@@ -108,4 +108,4 @@ Every row of the specification is met, and signoff/pending lists nothing. The st
 
 Design targets missed: the flat dark pixel's tail headroom is 73 mV at ss_cold, -40 C, 1.08 V against 4 UT (80 mV), the bump unit is drawn 20 x 76 um against 20 x 16 um (see Layout), and slice power is 20.4 uW against the 15 uW target.
 
-CI took 28 minutes on 8 cores for commit 71907d2 and used 148 CPU minutes, within the 200 that CI aims at. The slices take the largest share (three slice runs and the two side-by-side runs of slice_tol), then the 40 sigma seeds and the 12 threshold runs.
+CI took 28 minutes on 8 cores for commit 71907d2 and used 148 CPU minutes, within the 200 that CI aims at. The CI run of commit b96f95f, which changed only documents, the plot script and its tests, gave the same values for every row in 29 minutes and 146 CPU minutes. The slices take the largest share (three slice runs and the two side-by-side runs of slice_tol), then the 40 sigma seeds and the 12 threshold runs.
