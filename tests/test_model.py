@@ -157,7 +157,7 @@ def test_model_comparator_offset_moves_the_threshold_both_ways(tmp_path):
 # OPERATING POINT FOR NODESETS
 
 def test_rest_voltages_known_answer():
-    voltages = column.rest_voltages(CASES / "rest_op.raw")
+    voltages = column.rest_voltages(CASES / "rest_op_ascii.txt")
     assert voltages == {"vdd": pytest.approx(1.2), "xs.vbnc": pytest.approx(0.181457),
                         "xs.xbcb.xu8_xbu_tail": pytest.approx(1.1305)}
 
@@ -166,6 +166,6 @@ def test_rest_voltages_rejects_garbled_or_missing(tmp_path):
     with pytest.raises(MeasureError):
         column.rest_voltages(tmp_path / "none.raw")
     garbled = tmp_path / "garbled.raw"
-    garbled.write_text((CASES / "rest_op.raw").read_text().replace("1.814570000000000e-01", "zero"))
+    garbled.write_text((CASES / "rest_op_ascii.txt").read_text().replace("1.814570000000000e-01", "zero"))
     with pytest.raises(MeasureError):
         column.rest_voltages(garbled)
