@@ -222,7 +222,7 @@ corners, with typ at tt.
      - 80.2 deg
      - 60 deg
      - stability
-   * - model threshold less transistor threshold
+   * - model and transistor thresholds, absolute difference
      - each corner, sign pp
      - 1.53 mV
      - 1.53 mV

@@ -17,13 +17,13 @@ module pixel_model
   always @(posedge rst_n) released_at = $realtime;
 
   // SENSE NODE
-  // Hard reset to VDD, then a linear discharge; the node stops at the follower's cut-off.
+  // Hard reset to VDD, then a linear discharge, held at SenseFloor far below the sense-node range.
   assign sense = (rst_n !== 1'b1) ? Vdd
                : (Vdd - rate * (now - released_at) > SenseFloor) ? Vdd - rate * (now - released_at)
                : SenseFloor;
 
   // FOLLOWER
-  // Without its load the follower carries no current, so its output floats up to VDD.
+  // Without its load the follower's output floats high, which the model takes as VDD.
   assign out = (word === 1'b1) ? PixelGain * sense + PixelOffset : Vdd;
 
 endmodule
