@@ -81,7 +81,7 @@ def failures(log):
             if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
 
 
-class Slice:
+class Column:
     """Decks of the column with row TARGET read, and the ngspice runs that make their data."""
 
     def __init__(self, folder, header, netlist, vdd, limits):
@@ -495,7 +495,7 @@ def main(mode):
     if mode not in limits:
         print(f"unknown bench {mode}", file=sys.stderr)
         return 2
-    bench = Slice(folder, header, netlist, vdd, limits[mode])
+    bench = Column(folder, header, netlist, vdd, limits[mode])
     failed = False
 
     def figure(label, compute):

@@ -1,9 +1,5 @@
 """Real-number model of the column: block characterisation, the model's threshold in Icarus and the
-transistor threshold of the same column, all at the bench's corner.
-
-    python3 benches/model.py            characterise, run the model and the transistors, print err_mv
-    python3 benches/model.py params     characterise only, and write column_params.sv into the run folder
-"""
+transistor threshold of the same column, all at the bench's corner."""
 
 import math
 import os
@@ -13,7 +9,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, read_table, rising_crossing  # noqa: E402
+from column import failures  # noqa: E402
+from measure import MeasureError, localparams, read_table, rising_crossing  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_FILES = ["pixel.sv", "bump.sv", "bumpunit.sv", "replica.sv", "comparator.sv", "column.sv"]
@@ -169,11 +166,6 @@ def fit_load(currents, drops):
 
 
 # DECKS
-
-def failures(log):
-    return [line for line in log.splitlines()
-            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-
 
 def run_deck(folder, name, lines):
     deck = Path(folder) / f"{name}.sp"
@@ -336,14 +328,8 @@ def params_text(params, source):
 # MODEL IN ICARUS
 
 def read_cycles():
-    text = (ROOT / "rtl" / "sequencer.sv").read_text()
-    cycles = {}
-    for name in ("ReadStart", "EqEnd", "CompStart", "ReadEnd"):
-        found = re.search(rf"localparam\s+int\s+unsigned\s+{name}\s*=\s*(\d+)\s*;", text)
-        if not found:
-            raise MeasureError(f"the sequencer has no localparam {name}")
-        cycles[name] = int(found.group(1))
-    return cycles
+    """Read cycles of the sequencer's step, which the model's testbenches follow."""
+    return localparams((ROOT / "rtl" / "sequencer.sv").read_text(), ("ReadStart", "EqEnd", "CompStart", "ReadEnd"))
 
 
 def parse_model(text):
@@ -389,8 +375,8 @@ def model_thresholds(folder, params_file):
 
 def spice_threshold(folder, header, netlist, vdd):
     """Clocked threshold of the transistor column, T brighter than both neighbours (sign pp)."""
-    from column import Slice, thresholds
-    bench = Slice(folder, header, netlist, vdd, {"dc": 1, "op": 1, "tran": 5})
+    from column import Column, thresholds
+    bench = Column(folder, header, netlist, vdd, {"dc": 1, "op": 1, "tran": 5})
     result = thresholds(bench, "model_spice", {"pp": ("pp", 0.0)})["pp"]
     if not isinstance(result, dict):
         raise result
@@ -399,7 +385,7 @@ def spice_threshold(folder, header, netlist, vdd):
 
 # MAIN
 
-def main(argv):
+def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -411,8 +397,6 @@ def main(argv):
         for name, unit, _ in PARAM_ORDER:
             print(f"note: {name} = {params[name]:.5g} {unit}".rstrip())
         print(f"note: replica current at the programmed difference {params['replica_current'] * 1e9:.2f} nA")
-        if argv[1:] == ["params"]:
-            return 0
         model = model_thresholds(folder, params_file)
         for sign in ("pp", "mm", "pm", "mp"):
             print(f"model_{sign}_mv = {model[sign]:.2f}")
@@ -428,4 +412,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())
