@@ -60,17 +60,33 @@ signoff: rtl
 
 # each block's shortest bench at the corners where the specification's ranges cross, outside CI
 .PHONY: crossings
-crossings: rtl
+crossings: rtl layout
 	python3 crossings/limits.py
 	python3 crossings/run.py
 
 # the slice's step pattern over fixed mismatch seeds at typical, two at a time, outside CI
 SEEDS ?= 3
 .PHONY: slice_mismatch
-slice_mismatch: rtl
+slice_mismatch: rtl layout
 	mkdir -p build/slice_mismatch
 	bash -o pipefail -c 'signoff sim crossings/slice_mismatch.toml slice --corner tt --samples $(SEEDS) -j 2 \
 	  --out build/slice_mismatch/runs 2>&1 | tee build/slice_mismatch/results.txt'
+
+# the sigma bench over mismatch seeds on the extracted column at three corners, outside CI, and its spread
+MISMATCH_CORNERS ?= tt ss_cold ff_hot
+MISMATCH_SEEDS_tt ?= 200
+MISMATCH_SEEDS_ss_cold ?= 40
+MISMATCH_SEEDS_ff_hot ?= 40
+.PHONY: mismatch
+mismatch: layout
+	python3 -c 'import scipy' 2>/dev/null || python3 -m pip install -q numpy scipy
+	mkdir -p build/mismatch
+	(git rev-parse HEAD; git status --short ip; md5sum ip/*.sp; head -n 5 ip/pixel.sp) > build/mismatch/source.txt
+	$(foreach corner,$(MISMATCH_CORNERS),/usr/bin/time -f '%e s elapsed, %U s user, %S s system' -o build/mismatch/$(corner).time \
+	  bash -o pipefail -c 'signoff sim $(CONFIG) sigma --corner $(corner) --samples $(MISMATCH_SEEDS_$(corner)) -j 2 \
+	  --out build/mismatch/$(corner) 2>&1 | tee build/mismatch/$(corner).txt' || true;)
+	python3 crossings/mismatch.py $(foreach corner,$(MISMATCH_CORNERS),$(corner):build/mismatch/$(corner):$(MISMATCH_SEEDS_$(corner))) \
+	  --out build/mismatch/summary.txt
 
 ci:
 	bash .ci/run

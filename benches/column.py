@@ -51,7 +51,7 @@ MAX_STEP = 20e-9
 # READ TIMING
 
 def read_timing(path):
-    """Delays after WORD of the end of EQ, the comparator clock, the sample and the end of the read."""
+    """Delays after the read's start (EN) of the end of EQ, the comparator clock, the sample and the end of the read."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -66,10 +66,10 @@ def read_timing(path):
 
 
 TIMING = read_timing(ROOT / "rtl" / "sequencer.sv")
-T_WORD = 50e-9                   # the run starts at rest, so little is needed before WORD
-T_EQ = T_WORD + TIMING["eq"]
-T_CLOCK = T_WORD + TIMING["clock"]
-T_SAMPLE = T_WORD + TIMING["sample"]
+T_READ = 50e-9                   # EN rises; the run starts at rest, so little is needed before it
+T_EQ = T_READ + TIMING["eq"]
+T_CLOCK = T_READ + TIMING["clock"]
+T_SAMPLE = T_READ + TIMING["sample"]
 T_STOP = T_SAMPLE + 5e-9
 
 
@@ -84,12 +84,14 @@ def failures(log):
 class Column:
     """Decks of the column with row TARGET read, and the ngspice runs that make their data."""
 
-    def __init__(self, folder, header, netlist, vdd, limits):
+    def __init__(self, folder, header, netlist, vdd, limits, options=OPTIONS):
         self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
+        self.options = options
         self.limits = dict(limits)
         self.count = {"dc": 0, "op": 0, "tran": 0}
         self.runs = 0
         self.rest = None
+        self.probes = []         # further nodes that every read returns after its own eight
 
         # the extracted column is flat, so its inner nets are named x1_n rather than x1.n
         unit = f"xu{TARGET}"
@@ -100,7 +102,7 @@ class Column:
         sense = " ".join(f"SN{column}{r}" for column in "AB" for r in range(ROWS))
         rows = " ".join(f"{name}{r}" for name in ("WORD", "EN", "RSTIN") for r in range(ROWS))
         return [title, f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{ROOT}/ip/column.sp"',
-                OPTIONS, "VDD VDD 0 {vdd}", "VREFS VREFS 0 {vref}", "RREF VREFS VREF 1k",
+                self.options, "VDD VDD 0 {vdd}", "VREFS VREFS 0 {vref}", "RREF VREFS VREF 1k",
                 f"XS {sense} {rows} EQ CLK VREF EDGEB VDD 0 column", NODESET]
 
     def _rows(self, clocked, clock):
@@ -117,9 +119,10 @@ class Column:
 
         for r in range(ROWS):
             read = r in (TARGET, TARGET - 1)
-            drive(f"W{r}", f"WORD{r}", 0, top if read else 0, T_WORD)
-            drive(f"E{r}", f"EN{r}", 0, top if r == TARGET else 0, T_WORD)
-            drive(f"R{r}", f"RSTIN{r}", top if read else 0, top if read else 0, T_WORD)
+            # WORD is on a whole step ahead of the read, as the sequencer does it
+            drive(f"W{r}", f"WORD{r}", top if read else 0, top if read else 0, T_READ)
+            drive(f"E{r}", f"EN{r}", 0, top if r == TARGET else 0, T_READ)
+            drive(f"R{r}", f"RSTIN{r}", top if read else 0, top if read else 0, T_READ)
         drive("EQ", "EQ", top, 0, T_EQ)
         lines.append(f"VCK CLK_s 0 {clock}" if clocked else "VCK CLK_s 0 0")
         lines.append("RCK CLK_s CLK 2k")
@@ -151,9 +154,9 @@ class Column:
 
         # Second-order gear stopped at the latch's clock edge in 2 of about 60 runs of the first CI
         # with it, so such a deck is run once more at first order, whose reads agree to 0.02 mV.
-        if any("timestep too small" in line.lower() for line in bad) and "maxord=2" in OPTIONS:
+        if any("timestep too small" in line.lower() for line in bad) and "maxord=2" in self.options:
             print(f"note: {name} stopped with 'timestep too small' and is run again with first-order gear")
-            deck.write_text(deck.read_text().replace(OPTIONS, OPTIONS.replace("maxord=2", "maxord=1"), 1))
+            deck.write_text(deck.read_text().replace(self.options, self.options.replace("maxord=2", "maxord=1"), 1))
             done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
             (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
             bad = failures(done.stdout + done.stderr)
@@ -204,7 +207,7 @@ class Column:
         for the sweeps after it.
         """
         top = f"{self.vdd:.6g}"
-        rows = [(f"vw{r}", 0, top) for r in (TARGET - 1, TARGET)] + [(f"ve{TARGET}", 0, top), ("veq", top, 0)]
+        rows = [(f"ve{TARGET}", 0, top), ("veq", top, 0)]
         lines = [f"alter @{source}[dc] = {rest}" for source, rest, _ in rows]
         lines += ["op", "set filetype=ascii", f"write {raw}"]
         lines += [f"alter @{source}[dc] = {sweep}" for source, _, sweep in rows]
@@ -223,32 +226,43 @@ class Column:
         held = {"xs.xcmpb.q", "xs.xcmpb.qb"}
         return [f".nodeset v({node})={value:.6g}" for node, value in values.items() if node not in held]
 
-    def reads(self, name, reads):
+    def reads(self, name, reads, rest=False):
         """Clocked reads, one transient each, in one ngspice run; the hold latch starts at no edge.
 
         Each read is a dict of sign, d (the difference), level (of T below the reset level), clock
-        (the clock's delay after WORD, None for none) and stop (after WORD). Returns per read the
+        (the clock's delay after WORD, None for none) and stop (after WORD); levels, a dict of the
+        T, U and L sense-node voltages, may stand in for sign, d and level. Returns per read the
         times and EDGE, the clock, the latch outputs ln and lp, VBNC, the preamp output, BL and BLR.
+        rest first finds the operating point at rest in a run of its own where no sweep has, so that
+        every read starts from its nodesets.
         """
         target = {WHERE[key]: f"V{WHERE[key]} {WHERE[key]}_s 0 {{vdd}}" for key in WHERE}
         idle = f"PULSE(0 {{vdd}} 1 {EDGE_TIME:.3g} {EDGE_TIME:.3g} 1 2)"
+        if rest and self.rest is None:
+            lines = self._common(f"{name} rest") + self._rows(True, idle) + self._sense(target)
+            lines += [".control", "set num_threads=1", "op", "set filetype=ascii", f"write {name}_rest.raw", ".endc"]
+            self._run(f"{name}_rest", lines, {"op": 1})
+            self.rest = self.folder / f"{name}_rest.raw"
+        probes = "".join(f" v({node})" for node in self.probes)
         lines = self._common(f"{name} reads") + self._rows(True, idle) + self._sense(target) + self._nodesets()
         lines += [".ic v(xs.xcmpb.q)=0 v(xs.xcmpb.qb)={vdd}", ".control", "set num_threads=1",
                   "save v(edgeb) v(clk) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbnc) v(xs.xcmpb.pop) v(xs.xcmpb.pon) "
-                  "v(xs.blb) v(xs.blrb)"]
+                  "v(xs.blb) v(xs.blrb)" + probes]
         high = TIMING["end"] - TIMING["clock"] - EDGE_TIME
         for index, read in enumerate(reads):
-            for key, offset in SIGNS[read["sign"]].items():
-                lines.append(f"alter @v{WHERE[key].lower()}[dc] = {self.vdd - read['level'] - offset * read['d']:.6f}")
-            delay = T_WORD + read["clock"] if read["clock"] is not None else 1.0
+            levels = read.get("levels") or {key: self.vdd - read["level"] - offset * read["d"]
+                                            for key, offset in SIGNS[read["sign"]].items()}
+            for key, level in levels.items():
+                lines.append(f"alter @v{WHERE[key].lower()}[dc] = {level:.6f}")
+            delay = T_READ + read["clock"] if read["clock"] is not None else 1.0
             lines += [f"alter @vck[pulse] = [ 0 {self.vdd} {delay:.6g} {EDGE_TIME:.3g} {EDGE_TIME:.3g} {high:.6g} 2 ]",
-                      f"tran 2n {T_WORD + read['stop']:.6g} 0 {MAX_STEP:.3g}",
+                      f"tran 2n {T_READ + read['stop']:.6g} 0 {MAX_STEP:.3g}",
                       "let out = v(xs.xcmpb.pop) - v(xs.xcmpb.pon)",
                       f"wrdata {name}_{index}.dat v(edgeb) v(clk) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbnc) out "
-                      "v(xs.blb) v(xs.blrb)"]
+                      "v(xs.blb) v(xs.blrb)" + probes]
         lines.append(".endc")
         self._run(name, lines, {"tran": len(reads)})
-        return [read_table(self.folder / f"{name}_{index}.dat", 8) for index in range(len(reads))]
+        return [read_table(self.folder / f"{name}_{index}.dat", 8 + len(self.probes)) for index in range(len(reads))]
 
 
 def rest_voltages(path):
@@ -287,13 +301,14 @@ def read_bit(wave, vdd, t=T_SAMPLE):
 
 # THRESHOLDS
 
-def thresholds(bench, name, cases, limit=5, flat=False, sweep=SWEEP):
+def thresholds(bench, name, cases, limit=None, flat=False, sweep=SWEEP, resolution=None):
     """Clocked thresholds of several cases, each a (sign, level of T); DC sweeps share one run and
     the clocked reads of each round share another.
 
     Returns per case a dict of the clocked threshold, the DC crossing, whether the reads confirmed
-    it, the half-width of the clocked bracket and the sweep data, or the MeasureError that stopped it.
-    flat adds, under 'flat', the bump tail drain-source voltages of a flat dark pixel.
+    it, the half-width of the clocked bracket, its ends and the sweep data, or the MeasureError that
+    stopped it. flat adds, under 'flat', the bump tail drain-source voltages of a flat dark pixel.
+    resolution bisects every bracket to that width (ClockedSearch), and limit counts each case's reads.
     """
     data = bench.sweeps(f"{name}_dc", cases, sweep=sweep, flat=flat)
     found, searches = {}, {}
@@ -302,7 +317,7 @@ def thresholds(bench, name, cases, limit=5, flat=False, sweep=SWEEP):
     for label, (sign, level) in cases.items():
         try:
             dc = rising_crossing(data[label][0], data[label][1])
-            searches[label] = ClockedSearch(dc, limit=limit)
+            searches[label] = ClockedSearch(dc, resolution=resolution, limit=limit)
         except MeasureError as error:
             found[label] = error
     round_number = 0
@@ -330,7 +345,8 @@ def thresholds(bench, name, cases, limit=5, flat=False, sweep=SWEEP):
         for label in [label for label, search in searches.items() if search.done()]:
             search = searches.pop(label)
             found[label] = {"thr": search.value(), "dc": search.dc, "agreed": search.agreed(),
-                            "bracket": (search.high - search.low) / 2, "data": data[label]}
+                            "bracket": (search.high - search.low) / 2, "low": search.low, "high": search.high,
+                            "data": data[label]}
     return found
 
 
@@ -353,7 +369,9 @@ def threshold_bench(bench):
     for sign, result in measured.items():
         print(f"dc_{sign}_mv = {result['dc'] * 1e3:.2f}")
         print(f"diff_{sign}_mv = {(result['thr'] - result['dc']) * 1e3:.2f}")
-        print(f"bracket_{sign}_mv = {result['bracket'] * 1e3:.2f}")
+        # the clocked threshold is known only to lie between these two reads
+        print(f"low_{sign}_mv = {result['low'] * 1e3:.2f}")
+        print(f"high_{sign}_mv = {result['high'] * 1e3:.2f}")
 
     # flat dark pixel, the lower of its two bump tails
     print(f"tail_vds_mv = {worst(tails, largest=False)[1] * 1e3:.1f}")
@@ -379,7 +397,7 @@ def decision_reads(bench, signs, thr, overdrive=0.02, limit=3):
     found, pending = {}, {}
     for side, wave in zip(sides, traces):
         # VBNC, the bias line of the preamp tails and the replica's loads
-        times, out, vbn = [t - T_WORD for t in wave[0]], wave[6], wave[5]
+        times, out, vbn = [t - T_READ for t in wave[0]], wave[6], wave[5]
         signed = [value if side[1] else -value for value in out]
         found[side] = {"vbn_dip": dip(times, vbn, -1e-9, 0.0, TIMING["clock"]), "signed": (times, signed)}
         pending[side] = first_settled(times, signed, grid, LATCH_OFFSET)
@@ -399,10 +417,10 @@ def decision_reads(bench, signs, thr, overdrive=0.02, limit=3):
             for side, clock in wanted])
         right = {}
         for (side, clock), wave in zip(wanted, waves):
-            right.setdefault(side, []).append(read_bit(wave, bench.vdd, T_WORD + clock + 55e-9) == side[1])
+            right.setdefault(side, []).append(read_bit(wave, bench.vdd, T_READ + clock + 55e-9) == side[1])
             if clock == pending[side]:
                 times, edge, clk, ln, lp = wave[:5]
-                found[side]["resolution"] = resolution(times, clk, ln, lp, bench.vdd, T_WORD + clock)
+                found[side]["resolution"] = resolution(times, clk, ln, lp, bench.vdd, T_READ + clock)
         for side in list(pending):
             if all(right[side]):
                 found[side]["delay"] = pending.pop(side)

@@ -1,7 +1,8 @@
-"""Model frames of steps, ramps and seeded noise against a Python reference of the bump rule.
+"""Model frames of steps, ramps and seeded noise against the bump rule's own contour.
 
 The model takes its parameters from block simulations at the bench's corner, as the model bench
-does, and reads each 16 x 16 frame through 16 columns and their sequencers in Icarus.
+does, and reads each 16 x 16 frame through 16 columns and their sequencers in Icarus. The reference
+is the decision contour of pattern.is_edge at the corner's temperature.
 """
 
 import os
@@ -12,11 +13,17 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError  # noqa: E402
+from pattern import contour_distance, is_edge  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZE = 16
-THRESHOLD = 0.120                # the specification's threshold, at the sense nodes
 SEED = 20261222
+
+# The model's threshold lies within 3.5 mV of the transistors' at every corner (model bench, err_mv
+# with half its 0.5 mV bracket), and a shift of the threshold moves the contour by up to 1.24 times as
+# much, at its asymptotes at 85 C. Pixels closer to the contour than MARGIN_MV, with both differences
+# moved at once, are not judged.
+MARGIN_MV = 5.0
 
 
 # SCENES
@@ -60,20 +67,25 @@ def scenes(seed=SEED):
 
 # REFERENCE
 
-def reference_bits(scene, threshold=THRESHOLD):
-    """Edge bits of the bump rule: both |T-U| and |T-L| beyond the threshold.
+def differences(scene, row, column):
+    """|T-U| and |T-L| of one pixel in mV; column 0 has L tied to T."""
+    target = scene[row][column]
+    left = scene[row][column - 1] if column else target
+    return abs(target - scene[row - 1][column]) * 1e3, abs(target - left) * 1e3
 
-    Row 0 has no upper neighbour and is not judged; column 0 has L tied to T, so it is never an edge.
+
+def reference_bits(scene, temp, margin=MARGIN_MV):
+    """Edge bits of the bump rule at temp (C), None for a pixel within margin (mV) of the contour.
+
+    Row 0 has no upper neighbour and is not read.
     """
     if len(scene) != SIZE or any(len(row) != SIZE for row in scene):
         raise MeasureError(f"a scene must be {SIZE} x {SIZE}")
     bits = {}
     for row in range(1, SIZE):
         for column in range(SIZE):
-            target = scene[row][column]
-            upper = scene[row - 1][column]
-            left = scene[row][column - 1] if column else target
-            bits[(row, column)] = abs(target - upper) > threshold and abs(target - left) > threshold
+            a, b = differences(scene, row, column)
+            bits[(row, column)] = is_edge(a, b, temp) if contour_distance(a, b, temp) >= margin else None
     return bits
 
 
@@ -110,11 +122,27 @@ def parse_bits(text, frames):
 
 
 def agreement(model, reference):
-    """Share of judged pixels on which model and reference agree, in percent, and the misses."""
+    """Share of judged pixels on which model and reference agree, in percent, and the misses.
+
+    A reference bit of None is not judged.
+    """
     if set(model) != set(reference) or not reference:
         raise MeasureError("model and reference bits cover different pixels")
-    misses = sorted(pixel for pixel in reference if model[pixel] != reference[pixel])
-    return 100.0 * (len(reference) - len(misses)) / len(reference), misses
+    judged = [pixel for pixel, bit in reference.items() if bit is not None]
+    if not judged:
+        raise MeasureError("every pixel lies within the margin of the contour")
+    misses = sorted(pixel for pixel in judged if model[pixel] != reference[pixel])
+    return 100.0 * (len(judged) - len(misses)) / len(judged), misses
+
+
+def corner_temperature(environment):
+    """The corner's temperature in C, from SIGNOFF_TEMP."""
+    try:
+        return float(environment["SIGNOFF_TEMP"])
+    except KeyError:
+        raise MeasureError("SIGNOFF_TEMP is not set") from None
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP is {environment['SIGNOFF_TEMP']!r}, not a temperature") from None
 
 
 # MODEL RUN
@@ -136,28 +164,36 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     try:
+        temp = corner_temperature(os.environ)
         params = characterise(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                               float(os.environ["SIGNOFF_VDD"]))
         params_file = folder / "column_params.sv"
         params_file.write_text(params_text(params, f"characterised at corner {corner}"))
         frames = scenes()
         model = run_frames(folder, params_file, frames)
+        references = [reference_bits(scene, temp) for _, scene in frames]
+        results = [agreement(bits, reference) for bits, reference in zip(model, references)]
     except MeasureError as error:
         print(f"agree_pct not measured: {error}")
         return 1
-    judged, missed = 0, 0
-    for (name, scene), bits in zip(frames, model):
-        percent, misses = agreement(bits, reference_bits(scene))
-        judged += len(bits)
+    print(f"note: reference is the bump rule's contour at {temp:g} C; pixels within {MARGIN_MV:g} mV of it "
+          "(both differences moved at once) are not judged")
+    judged, unjudged, missed = 0, 0, 0
+    for (name, scene), bits, reference, (percent, misses) in zip(frames, model, references, results):
+        count = sum(bit is not None for bit in reference.values())
+        judged += count
+        unjudged += len(reference) - count
         missed += len(misses)
         print(f"agree_{name}_pct = {percent:.2f}")
+        print(f"note: {name}: {count} pixels judged, {len(reference) - count} not judged, {len(misses)} missed")
         for row, column in misses:
-            scene_row = scene[row]
-            left = scene_row[column - 1] if column else scene_row[column]
+            a, b = differences(scene, row, column)
             print(f"note: miss in {name} at row {row} column {column}: model {'edge' if bits[(row, column)] else 'none'}, "
-                  f"T-U {(scene_row[column] - scene[row - 1][column]) * 1e3:.0f} mV, "
-                  f"T-L {(scene_row[column] - left) * 1e3:.0f} mV")
+                  f"|T-U| {a:.1f} mV, |T-L| {b:.1f} mV, {contour_distance(a, b, temp):.1f} mV from the contour")
     print(f"agree_pct = {100.0 * (judged - missed) / judged:.2f}")
+    print(f"judged_pixels = {judged}")
+    print(f"unjudged_pixels = {unjudged}")
+    print(f"missed_pixels = {missed}")
     return 0
 
 

@@ -9,11 +9,11 @@ module logic_tb;
   localparam real Period     = 100.0;  // ns
   localparam int  Rows       = 16;
   localparam int  StepLength = 200;
-  localparam int  WordOn     = 160;    // WORD on rows k and k-1, EN on row k
+  localparam int  EnOn       = 160;    // EN on row k
   localparam int  EqOff      = 164;
   localparam int  ClockOn    = 177;
   localparam int  SampleEdge = 179;    // the rising edge that starts this cycle takes the bit
-  localparam int  ResetAgain = 180;    // read over, rows k and k-1 back in reset
+  localparam int  ResetAgain = 180;    // read over, rows k and k-1 back in reset, WORD moves on a row
   localparam int  TurnOn     = 4;      // cycles of EN before EQ may drop
   localparam int  Frames     = 3;
   localparam real Decision   = ClockOn * Period;  // ns from the release to the comparator clock
@@ -166,6 +166,7 @@ module logic_tb;
   always @(negedge clk) begin
     logic [15:0] target;
     logic [15:0] pair;
+    logic [15:0] lit;
     logic        released, reading, equalised, clocked;
 
     if (edges == 0) begin
@@ -184,13 +185,16 @@ module logic_tb;
 
       target    = 16'd1 << step;
       pair      = (step == 0) ? target : (target | (target >> 1));
+      // WORD holds two rows at every cycle: k-1 and k up to the end of the read, then k and k+1
+      lit       = (cycle < ResetAgain) ? (target | ((step == 0) ? 16'h8000 : (target >> 1)))
+                                       : (target | ((step == Rows - 1) ? 16'h0001 : (target << 1)));
       released  = cycle < ResetAgain;
-      reading   = cycle >= WordOn && cycle < ResetAgain;
+      reading   = cycle >= EnOn && cycle < ResetAgain;
       equalised = !(cycle >= EqOff && cycle < ResetAgain);
       clocked   = cycle >= ClockOn && cycle < ResetAgain;
 
       // TIMING
-      expect_rows("word", word, reading ? pair : 16'd0);
+      expect_rows("word", word, lit);
       expect_rows("en", en, reading ? target : 16'd0);
       expect_rows("rst_row_n", rst_row_n, released ? pair : 16'd0);
       expect_bit("eq", eq, equalised);
@@ -199,8 +203,8 @@ module logic_tb;
       // ORDER
       en_cycles = (en != 16'd0) ? en_cycles + 1 : 0;
       if ((en & ~word) != 16'd0) fail($sformatf("EN on a row without WORD (en %h, word %h)", en, word));
-      if ((word & ~rst_row_n) != 16'd0)
-        fail($sformatf("WORD on a row held in reset (word %h, rst_row_n %h)", word, rst_row_n));
+      if ((rst_row_n & ~word) != 16'd0)
+        fail($sformatf("a row released without WORD (word %h, rst_row_n %h)", word, rst_row_n));
       if (eq === 1'b0 && en_cycles <= TurnOn) fail($sformatf("EQ low after %0d cycles of EN", en_cycles));
       if (comp_clk === 1'b1 && (eq !== 1'b0 || $countones(en) != 1 || (word & en) != en))
         fail($sformatf("comp_clk outside the read (eq %b, en %h, word %h)", eq, en, word));

@@ -73,52 +73,69 @@ def slope_at(xs, ys, x):
 
 
 class ClockedSearch:
-    """Confirms a DC threshold with clocked reads, and bisects where they disagree.
+    """Confirms a DC threshold with clocked reads, and bisects the clocked bracket.
 
     A read at d gives True for an edge, and edges lie above the threshold. The DC crossing is
     confirmed by reads at dc - step and dc + step. If both reads agree, the bracket is widened
-    once by span on their side and then bisected down to resolution. The search asks for its
-    reads through wanted() and takes their bits through record(), so that the reads of several
-    searches can share one simulation. A search that runs out of reads or can't bracket the
-    flip raises MeasureError.
+    once by span on their side. The bracket is then bisected until it is no wider than resolution.
+    Without a resolution, a confirmed bracket is kept whole (the DC crossing is the answer) and a
+    widened one is bisected to step. The search asks for its reads through wanted() and takes their
+    bits through record(), so that the reads of several searches can share one simulation. limit
+    counts reads, and by default allows the most that the resolution can need. A search that runs
+    out of reads or can't bracket the flip raises MeasureError.
     """
 
-    def __init__(self, dc, step=3e-3, span=12e-3, resolution=3e-3, limit=5):
-        self.dc, self.step, self.span, self.resolution, self.limit = dc, step, span, resolution, limit
+    def __init__(self, dc, step=3e-3, span=12e-3, resolution=None, limit=None):
+        if resolution is not None and not resolution > 0:
+            raise MeasureError(f"a clocked search can't resolve {resolution!r} V")
+        self.dc, self.step, self.span, self.resolution = dc, step, span, resolution
+        self.limit = most_reads(step, span, resolution) if limit is None else limit
         self.bits = {}
         self.low, self.high = dc - step, dc + step
         self.widened = False
+        self.checked = False
 
     @property
     def reads(self):
         return len(self.bits)
+
+    def width(self):
+        """The widest bracket that ends the search."""
+        if self.resolution is not None:
+            return self.resolution
+        return self.step if self.widened else 2 * self.step
 
     def wanted(self):
         """The differences to read next, none once the bracket is found."""
         if self.done():
             return []
         if self.reads == 0:
-            return [self.low, self.high]
-        if not self.widened:
+            return self._ask([self.low, self.high])
+        if self.low not in self.bits or self.high not in self.bits:
+            raise MeasureError("a clocked read of the bracket is missing")
+
+        # first pair, read at the DC crossing plus and minus step
+        if not self.checked:
+            self.checked = True
             low_edge, high_edge = self.bits[self.low], self.bits[self.high]
             if low_edge and not high_edge:
                 raise MeasureError("clocked reads give an edge below the threshold and none above it")
-            self.widened = True
-            if not high_edge:
-                self.low, self.high = self.high, self.high + self.span
-                target = self.high
-            else:
-                self.low, self.high = self.low - self.span, self.low
-                target = self.low
-            return self._ask([target])
-        if self.high not in self.bits or self.low not in self.bits:
-            raise MeasureError("a clocked read of the bracket is missing")
+            if low_edge or not high_edge:
+                self.widened = True
+                if not high_edge:
+                    self.low, self.high = self.high, self.high + self.span
+                    target = self.high
+                else:
+                    self.low, self.high = self.low - self.span, self.low
+                    target = self.low
+                return self._ask([target])
+
+        # bisection
         if not self.bits[self.high]:
             raise MeasureError(f"no clocked edge up to {self.high * 1e3:.1f} mV")
         if self.bits[self.low]:
             raise MeasureError(f"clocked edge still at {self.low * 1e3:.1f} mV")
-        middle = (self.low + self.high) / 2
-        return self._ask([middle])
+        return self._ask([(self.low + self.high) / 2])
 
     def _ask(self, values):
         if self.reads + len(values) > self.limit:
@@ -127,29 +144,33 @@ class ClockedSearch:
 
     def record(self, d, edge):
         self.bits[d] = bool(edge)
-        if self.widened and self.low < d < self.high:
+        if self.low < d < self.high:
             if edge:
                 self.high = d
             else:
                 self.low = d
 
     def done(self):
-        if self.reads < 2:
+        if self.low not in self.bits or self.high not in self.bits:
             return False
-        if not self.widened:
-            return not self.bits[self.low] and self.bits[self.high]
-        known = self.low in self.bits and self.high in self.bits
-        return (known and not self.bits[self.low] and self.bits[self.high]
-                and self.high - self.low <= self.resolution * 1.001)
+        if self.bits[self.low] or not self.bits[self.high]:
+            return False
+        return self.high - self.low <= self.width() * 1.001
 
     def agreed(self):
+        """Whether the first two reads confirmed the DC crossing."""
         return self.done() and not self.widened
+
+    def bracket(self):
+        """The last difference read without an edge and the first read with one."""
+        if not self.done():
+            raise MeasureError("the clocked search has not bracketed the threshold")
+        return self.low, self.high
 
     def value(self):
         """The middle of the clocked bracket."""
-        if not self.done():
-            raise MeasureError("the clocked search has not bracketed the threshold")
-        return (self.low + self.high) / 2
+        low, high = self.bracket()
+        return (low + high) / 2
 
     def run(self, read):
         """Runs the search with one read at a time; returns the threshold and whether DC was confirmed."""
@@ -157,6 +178,20 @@ class ClockedSearch:
             for d in self.wanted():
                 self.record(d, read(d))
         return self.value(), self.agreed()
+
+
+def most_reads(step=3e-3, span=12e-3, resolution=None):
+    """Reads that a clocked search needs at most: the first pair, the widening read and the halvings."""
+    def halvings(width, target):
+        count = 0
+        while width > target * 1.001:
+            width /= 2
+            count += 1
+        return count
+
+    confirmed = 2 + halvings(2 * step, 2 * step if resolution is None else resolution)
+    widened = 3 + halvings(span, step if resolution is None else resolution)
+    return max(confirmed, widened)
 
 
 # SEQUENCER TIMING
@@ -253,12 +288,17 @@ def first_settled(times, signed, grid, margin=0.0):
 
 
 def resolution(times, clock, ln, lp, vdd, at):
-    """Time from the clock edge near `at` to the first latch output falling through half the supply."""
+    """Time from the clock edge near `at` to the first latch output falling through half the supply.
+
+    A fast latch can fall before the clock reaches half the supply, so its fall is looked for from
+    the clock's 10% point and the time can be slightly negative.
+    """
     rise = crossing_after(times, clock, vdd / 2, at - 10e-9, True)
+    start = crossing_after(times, clock, 0.1 * vdd, at - 10e-9, True)
     falls = []
     for node in (ln, lp):
         try:
-            falls.append(crossing_after(times, node, vdd / 2, rise, False))
+            falls.append(crossing_after(times, node, vdd / 2, start, False))
         except MeasureError:
             pass
     if not falls:

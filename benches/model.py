@@ -8,9 +8,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+from scipy.optimize import least_squares
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from column import failures  # noqa: E402
-from measure import MeasureError, localparams, read_table, rising_crossing  # noqa: E402
+from measure import MeasureError, localparams, most_reads, read_table, rising_crossing  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_FILES = ["pixel.sv", "bump.sv", "bumpunit.sv", "replica.sv", "comparator.sv", "column.sv"]
@@ -18,6 +21,8 @@ TARGET = 8
 SENSE_FLOOR = 0.5                # lowest sense node the model keeps, far below every bench's range
 LATCH_DELAY = 1.0                # ns from the clock to a held bit
 FAR = 0.5                        # input difference that turns a bump off, V
+# The transistor threshold is bisected to 0.5 mV, so that an agreement of a few mV is resolved.
+SPICE_RESOLUTION = 0.5e-3
 
 # Block decks are DC only; these are the column benches' own tolerances.
 OPTIONS = ".option reltol=1e-4 abstol=1e-12 vntol=1e-6"
@@ -29,13 +34,13 @@ def fit_line(xs, ys):
     """Least-squares slope and intercept."""
     if len(xs) != len(ys) or len(xs) < 2:
         raise MeasureError("a line needs two equal lists of at least two points")
-    n = len(xs)
-    mean_x, mean_y = sum(xs) / n, sum(ys) / n
-    spread = sum((x - mean_x) ** 2 for x in xs)
-    if spread == 0:
+    xs, ys = np.asarray(xs, dtype=float), np.asarray(ys, dtype=float)
+    if not (np.all(np.isfinite(xs)) and np.all(np.isfinite(ys))):
+        raise MeasureError("a line needs finite points")
+    if np.ptp(xs) == 0:
         raise MeasureError("a line needs at least two different x values")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
-    return slope, mean_y - slope * mean_x
+    slope, intercept = np.polyfit(xs, ys, 1)
+    return float(slope), float(intercept)
 
 
 def interpolate(xs, ys, x):
@@ -44,11 +49,7 @@ def interpolate(xs, ys, x):
         raise MeasureError("interpolation needs an increasing sweep of at least two points")
     if not xs[0] <= x <= xs[-1]:
         raise MeasureError(f"{x:.4g} lies outside the sweep {xs[0]:.4g} to {xs[-1]:.4g}")
-    for index in range(1, len(xs)):
-        if x <= xs[index]:
-            share = (x - xs[index - 1]) / (xs[index] - xs[index - 1])
-            return ys[index - 1] + share * (ys[index] - ys[index - 1])
-    return ys[-1]
+    return float(np.interp(x, xs, ys))
 
 
 def delbruck(x, peak, slope, centre, keep_alive):
@@ -56,110 +57,65 @@ def delbruck(x, peak, slope, centre, keep_alive):
 
     The pair splits its tail 4 peak as a logistic of 2 slope (x - centre); the series correlator
     passes (I1 + k)(I2 + k) / (I1 + I2 + 2k), which is peak sech^2(slope (x - centre)) when k is zero.
+    x may be a number or an array.
     """
     tail = 4 * peak
-    argument = max(-60.0, min(60.0, 2 * slope * (x - centre)))
-    first = tail / (1 + math.exp(-argument))
-    return (first + keep_alive) * (tail - first + keep_alive) / (tail + 2 * keep_alive)
-
-
-def solve(matrix, vector):
-    """Gaussian elimination with partial pivoting of a small dense system."""
-    size = len(vector)
-    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        if rows[pivot][column] == 0:
-            raise MeasureError("the fit's normal equations are singular")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(column + 1, size):
-            factor = rows[row][column] / rows[column][column]
-            for k in range(column, size + 1):
-                rows[row][k] -= factor * rows[column][k]
-    result = [0.0] * size
-    for row in reversed(range(size)):
-        result[row] = (rows[row][size] - sum(rows[row][k] * result[k] for k in range(row + 1, size))) / rows[row][row]
-    return result
-
-
-def least_squares(model, guess, xs, ys, rounds=200):
-    """Levenberg-Marquardt fit of model(x, *p) to the points, from the guess."""
-    params = list(guess)
-
-    def cost(trial):
-        return sum((model(x, *trial) - y) ** 2 for x, y in zip(xs, ys))
-
-    damping, current = 1e-3, cost(params)
-    for _ in range(rounds):
-        steps = [max(abs(value) * 1e-6, 1e-12) for value in params]
-        residuals = [y - model(x, *params) for x, y in zip(xs, ys)]
-        jacobian = []
-        for x in xs:
-            base = model(x, *params)
-            jacobian.append([(model(x, *[v + (h if j == i else 0) for j, v in enumerate(params)]) - base) / h
-                             for i, h in enumerate(steps)])
-        size = len(params)
-        normal = [[sum(row[i] * row[j] for row in jacobian) for j in range(size)] for i in range(size)]
-        gradient = [sum(row[i] * r for row, r in zip(jacobian, residuals)) for i in range(size)]
-        while True:
-            damped = [[normal[i][j] * (1 + damping if i == j else 1) for j in range(size)] for i in range(size)]
-            delta = solve(damped, gradient)
-            trial = [value + step for value, step in zip(params, delta)]
-            trial_cost = cost(trial)
-            if trial_cost < current:
-                damping = max(damping / 10, 1e-12)
-                break
-            damping *= 10
-            if damping > 1e12:
-                return params, current
-        improvement = current - trial_cost
-        params, current = trial, trial_cost
-        if improvement <= 1e-12 * max(current, 1e-300):
-            break
-    return params, current
+    argument = np.clip(2 * slope * (np.asarray(x, dtype=float) - centre), -60.0, 60.0)
+    first = tail / (1 + np.exp(-argument))
+    current = (first + keep_alive) * (tail - first + keep_alive) / (tail + 2 * keep_alive)
+    return float(current) if np.ndim(current) == 0 else current
 
 
 def fit_bump(differences, currents, shape=lambda bump, x: bump(x)):
     """Peak (I0), slope (kappa/2UT), centre and keep-alive of a Delbruck bump from a DC sweep.
 
     shape maps one bump's current function to the swept current, for a sweep that holds several
-    bumps (a second bump held off, or the replica's four). Currents are fitted in nA and differences
-    in mV, so that the four parameters are of one order.
+    bumps (a second bump held off, or a pair of unit bumps). Currents are fitted in nA and
+    differences in mV, so that the four parameters are of one order.
     """
     if len(differences) != len(currents) or len(differences) < 8:
         raise MeasureError("a bump fit needs two equal sweeps of at least eight points")
-    if any(b <= a for a, b in zip(differences, differences[1:])):
+    xs = np.asarray(differences, dtype=float) * 1e3
+    ys = np.asarray(currents, dtype=float) * 1e9
+    if not (np.all(np.isfinite(xs)) and np.all(np.isfinite(ys))):
+        raise MeasureError("the bump's sweep holds a value that is not a finite number")
+    if np.any(np.diff(xs) <= 0):
         raise MeasureError("the bump's sweep is not increasing")
-    top = max(range(len(currents)), key=currents.__getitem__)
-    if top == 0 or top == len(currents) - 1:
+    top = int(np.argmax(ys))
+    if top == 0 or top == len(ys) - 1:
         raise MeasureError("the bump's peak lies at the end of its sweep")
-    xs = [value * 1e3 for value in differences]
-    ys = [value * 1e9 for value in currents]
     floor = min(ys[0], ys[-1])
     height = ys[top] - floor
-    if height <= 0:
+    if height <= 0 or ys[top] <= 0:
         raise MeasureError("the bump's sweep has no peak")
-    half = [x for x, y in zip(xs, ys) if y - floor > height / 2]
+    half = xs[ys - floor > height / 2]
     width = (half[-1] - half[0]) / 2 if len(half) > 1 else (xs[-1] - xs[0]) / 4
 
-    def swept(x, peak, slope, centre, keep_alive):
-        return shape(lambda v: delbruck(v, peak, slope, centre, keep_alive), x)
+    def residuals(params):
+        peak, slope, centre, keep_alive = params
+        return shape(lambda v: delbruck(v, peak, slope, centre, keep_alive), xs) - ys
 
     probe = shape(lambda v: 1.0, 0.0)
     guess = [height / probe, 0.8814 / max(width, 1e-3), xs[top], max(floor / probe, 1e-3)]
-    (peak, slope, centre, keep_alive), cost = least_squares(swept, guess, xs, ys)
-    error = math.sqrt(cost / len(xs))
+    try:
+        result = least_squares(residuals, guess, method="lm", xtol=1e-12, ftol=1e-12, max_nfev=4000)
+    except ValueError as error:
+        raise MeasureError(f"the bump fit failed: {error}") from None
+    if not result.success:
+        raise MeasureError(f"the bump fit did not converge: {result.message}")
+    peak, slope, centre, keep_alive = result.x
+    error = float(np.sqrt(np.mean(result.fun ** 2)))
     # a keep-alive within rounding of zero comes back as zero
     if not (peak > 0 and slope > 0 and keep_alive > -1e-3 * peak) or error > 0.02 * height:
         raise MeasureError(f"the bump fit failed (rms error {error:.3g} nA of a {height:.3g} nA peak)")
-    return peak * 1e-9, slope * 1e3, centre * 1e-3, max(keep_alive, 0.0) * 1e-9
+    return float(peak) * 1e-9, float(slope) * 1e3, float(centre) * 1e-3, max(float(keep_alive), 0.0) * 1e-9
 
 
 def fit_load(currents, drops):
     """n UT and the drop at 10 nA of a diode load, from VSG = drop10 + n UT ln(I / 10 nA)."""
-    if any(current <= 0 for current in currents):
-        raise MeasureError("a load fit needs positive currents")
-    slope, intercept = fit_line([math.log(current / 10e-9) for current in currents], drops)
+    if len(currents) != len(drops) or any(current <= 0 for current in currents):
+        raise MeasureError("a load fit needs positive currents, one for each drop")
+    slope, intercept = fit_line(np.log(np.asarray(currents, dtype=float) / 10e-9), drops)
     if slope <= 0:
         raise MeasureError(f"the load's drop falls with its current ({slope * 1e3:.2f} mV per e-fold)")
     return slope, intercept
@@ -182,11 +138,73 @@ def head(title, header, netlist):
             "XBIAS VBP VBN VBNC VDD 0 biasgen"]
 
 
+def subcircuit(text, name):
+    """Element lines of one subcircuit of a netlist, continuations joined and lowercased."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip().lower()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    body, inside = [], False
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
+            if inside or body:
+                raise MeasureError(f"subcircuit {name} is defined twice")
+            inside = True
+        elif words[0] == ".ends" and inside:
+            inside = False
+        elif inside:
+            body.append(words)
+    if inside or not body:
+        raise MeasureError(f"no whole subcircuit {name} in the netlist")
+    return body
+
+
+def replica_switches(text, flat):
+    """Current vectors of the replica's two output switches, the only devices with a terminal on BLR.
+
+    Each switch carries one sign's pair of unit bumps. The extracted column is flat and its device
+    names are arbitrary, so the switches are found by their connection.
+    """
+    body = subcircuit(text, "bumpcol" if flat else "replica")
+    prefix = "xbc." if flat else "xbc.xrep."
+    found = [words[0] for words in body
+             if words[0].startswith("x") and len(words) > 5 and words[5] == "sg13_lv_pmos" and "blr" in (words[1], words[3])]
+    if len(found) != 2:
+        raise MeasureError(f"{len(found)} devices of the replica on BLR, not its two output switches")
+    return [f"@n.{prefix}{name}.nsg13_lv_pmos[ids]" for name in found]
+
+
+def fit_replica(differences, first, second, total):
+    """Peak, slope, centre (in A-B) and keep-alive of the replica's unit bump, from its two switches.
+
+    Each switch's current is two unit bumps of one sign, fitted alone as a function of A-B. The
+    two fits must agree, because the cell is symmetric and the model gives all four bumps one set.
+    """
+    if not len(differences) == len(first) == len(second) == len(total):
+        raise MeasureError("the replica's sweeps differ in length")
+    if any(abs(a + b - c) > 0.01 * max(total) for a, b, c in zip(first, second, total)):
+        raise MeasureError("the replica's two switch currents do not add up to its BLR current")
+    fits = [fit_bump(differences, branch, lambda bump, x: 2 * bump(x)) for branch in (first, second)]
+    (peak, slope, centre, keep_alive), other = fits
+    if (abs(other[0] - peak) > 0.01 * peak or abs(other[1] - slope) > 0.01 * slope
+            or abs(other[2] - centre) > 0.5e-3 or abs(other[3] - keep_alive) > 0.05 * keep_alive + 1e-3 * peak):
+        raise MeasureError("the replica's two signs fit different bumps: "
+                           + " against ".join(f"{p * 1e9:.1f} nA, {s:.2f}/V, {c * 1e3:.2f} mV, {k * 1e9:.2f} nA"
+                                              for p, s, c, k in fits))
+    return tuple((a + b) / 2 for a, b in zip(*fits))
+
+
 def characterise(folder, header, netlist, vdd):
     """Model parameters of the column at this corner, from three block decks."""
     folder = Path(folder)
-    flat = "xrep_ra" in Path(netlist).read_text().lower()
+    text = Path(netlist).read_text()
+    flat = "xrep_ra" in text.lower()
     replica_nodes = ("xbc.xrep_ra", "xbc.xrep_rb") if flat else ("xbc.xrep.ra", "xbc.xrep.rb")
+    switches = replica_switches(text, flat)
     params = {"Vdd": vdd, "SenseFloor": SENSE_FLOOR, "LatchDelay": LATCH_DELAY}
 
     # PROGRAMMED DIFFERENCE AND PIXEL FOLLOWER
@@ -194,8 +212,8 @@ def characterise(folder, header, netlist, vdd):
     lines = head("model blocks", header, netlist) + [
         "VREFS VREFS 0 {vref}", "RREF VREFS VREF 1k", "XPD VREF A B VBP VDD 0 progdiff",
         "VWORD WORD_s 0 {vdd}", "RWORD WORD_s WORD 2k", "VEN EN_s 0 0", "REN EN_s EN 2k",
-        "VRST RST_s 0 {vdd}", "RRST RST_s RST 2k", "XRD WORD EN RST WB ENO ENN RSTN VBN VDD 0 rowdrv",
-        "VSN SN_s 0 {vdd}", "RSN SN_s SN 10k", "XP SN OUT RSTN WB VDD 0 pixel",
+        "VRST RST_s 0 {vdd}", "RRST RST_s RST 2k", "XRD WORD EN RST WB ENO ENN RSTN VDD 0 rowdrv",
+        "VSN SN_s 0 {vdd}", "RSN SN_s SN 10k", "XP SN OUT RSTN WB VBN VDD 0 pixel",
         ".control", "set num_threads=1", "op", "let a = v(a)", "let b = v(b)", "wrdata model_prog.dat a b",
         f"dc VSN {vdd - 0.4:.4f} {vdd + 1e-6:.6f} 0.005", "wrdata model_pixel.dat v(out)", ".endc"]
     run_deck(folder, "model_blocks", lines)
@@ -208,7 +226,8 @@ def characterise(folder, header, netlist, vdd):
 
     # BUMPS AND REPLICA
     # The column's own comparator loads hold BL and BLR, through zero-volt sources that read their
-    # currents. Unit TARGET is on; every other input sits at the output of a pixel at its reset level.
+    # currents, and the drain currents of the replica's two output switches give each sign's share.
+    # Unit TARGET is on; every other input sits at the output of a pixel at its reset level.
     lines = head("model bumps", header, netlist)
     for r in range(16):
         on = r == TARGET
@@ -223,6 +242,7 @@ def characterise(folder, header, netlist, vdd):
               "VAMB BLC BL 0", "VAMR BLRC BLR 0", "VEQ EQ 0 0", "VCK CLK 0 0",
               "XC BLC BLRC EQ CLK EDGE VBNC VDD 0 comparator",
               ".control", "set num_threads=1",
+              f"save i(vamb) i(vamr) v({replica_nodes[0]}) v({replica_nodes[1]}) {' '.join(switches)}",
               f"alter VLIN{TARGET} dc = {top - FAR:.6f}",
               f"dc VOUT{TARGET - 1} {top - 0.25:.4f} {top + 0.25:.4f} 0.005",
               "let sink = i(vamb)", "wrdata model_upper.dat sink",
@@ -231,7 +251,8 @@ def characterise(folder, header, netlist, vdd):
               "let sink = i(vamb)", "wrdata model_left.dat sink",
               f"dc VB {params['ProgA'] - 0.35:.4f} {params['ProgA'] + 0.25:.4f} 0.005",
               "let sink = i(vamr)", f"let ra = v({replica_nodes[0]})", f"let rb = v({replica_nodes[1]})",
-              "wrdata model_replica.dat sink ra rb",
+              f"let first = {switches[0]}", f"let second = {switches[1]}",
+              "wrdata model_replica.dat sink ra rb first second",
               f"alter VEN{TARGET} dc = 0", f"alter VENN{TARGET} dc = {vdd}", f"alter VOUT{TARGET - 1} dc = {top:.6f}",
               "op", "let sink = i(vamb)", "wrdata model_idle.dat sink", ".endc"]
     run_deck(folder, "model_bumps", lines)
@@ -250,11 +271,13 @@ def characterise(folder, header, netlist, vdd):
         for key, value in zip(("Peak", "Slope", "Centre", "KeepAlive"), fitted):
             params[f"{name}{key}"] = value
 
-    # two unit bumps take A-B and two take B-A
-    b_level, current, ra, rb = read_table(folder / "model_replica.dat", 3)
+    # REPLICA
+    # Two unit bumps take A-B and two take B-A. Their sum is even in A-B, so it can't give the centre
+    # or the slope of one bump; each sign is read at its own output switch and fitted alone instead.
+    b_level, current, ra, rb, first, second = read_table(folder / "model_replica.dat", 5)
     order = sorted(range(len(b_level)), key=lambda index: ra[index] - rb[index])
-    fitted = fit_bump([ra[index] - rb[index] for index in order], [current[index] for index in order],
-                      lambda bump, x: 2 * bump(x) + 2 * bump(-x))
+    fitted = fit_replica([ra[index] - rb[index] for index in order], [first[index] for index in order],
+                         [second[index] for index in order], [current[index] for index in order])
     for key, value in zip(("Peak", "Slope", "Centre", "KeepAlive"), fitted):
         params[f"Replica{key}"] = value
     window = [(b, r) for b, r in zip(b_level, rb) if abs(b - params["ProgB"]) <= 0.15]
@@ -374,13 +397,17 @@ def model_thresholds(folder, params_file):
 # TRANSISTORS
 
 def spice_threshold(folder, header, netlist, vdd):
-    """Clocked threshold of the transistor column, T brighter than both neighbours (sign pp)."""
+    """Clocked threshold of the transistor column, T brighter than both neighbours (sign pp), in mV.
+
+    Returns the middle of the clocked bracket, its ends and the DC crossing.
+    """
     from column import Column, thresholds
-    bench = Column(folder, header, netlist, vdd, {"dc": 1, "op": 1, "tran": 5})
-    result = thresholds(bench, "model_spice", {"pp": ("pp", 0.0)})["pp"]
+    reads = most_reads(resolution=SPICE_RESOLUTION)
+    bench = Column(folder, header, netlist, vdd, {"dc": 1, "op": 1, "tran": reads})
+    result = thresholds(bench, "model_spice", {"pp": ("pp", 0.0)}, limit=reads, resolution=SPICE_RESOLUTION)["pp"]
     if not isinstance(result, dict):
         raise result
-    return result["thr"] * 1e3, result["dc"] * 1e3
+    return {key: result[name] * 1e3 for key, name in (("thr", "thr"), ("low", "low"), ("high", "high"), ("dc", "dc"))}
 
 
 # MAIN
@@ -400,14 +427,17 @@ def main():
         model = model_thresholds(folder, params_file)
         for sign in ("pp", "mm", "pm", "mp"):
             print(f"model_{sign}_mv = {model[sign]:.2f}")
-        spice, dc = spice_threshold(folder, header, netlist, vdd)
+        spice = spice_threshold(folder, header, netlist, vdd)
     except MeasureError as error:
         print(f"model_thr_mv, spice_thr_mv and err_mv not measured: {error}")
         return 1
     print(f"model_thr_mv = {model['pp']:.2f}")
-    print(f"spice_thr_mv = {spice:.2f}")
-    print(f"spice_dc_mv = {dc:.2f}")
-    print(f"err_mv = {abs(model['pp'] - spice):.2f}")
+    print(f"spice_thr_mv = {spice['thr']:.2f}")
+    print(f"spice_low_mv = {spice['low']:.2f}")
+    print(f"spice_high_mv = {spice['high']:.2f}")
+    print(f"spice_dc_mv = {spice['dc']:.2f}")
+    print(f"err_mv = {abs(model['pp'] - spice['thr']):.2f}")
+    print("note: spice_thr_mv is the middle of the clocked bracket from spice_low_mv (no edge) to spice_high_mv (edge)")
     return 0
 
 

@@ -49,13 +49,14 @@ module model_threshold_tb;
     rate_b[Target - 1] = u_steps * difference / integration;
     rate_a[Target]     = l_steps * difference / integration;
 
+    // WORD rises a step ahead of the read, while both rows are still in reset, as the sequencer does
     rst_row_n = '0;
+    word[Target] = 1'b1;
+    word[Target - 1] = 1'b1;
     #(10 * Cycle);
     rst_row_n[Target] = 1'b1;
     rst_row_n[Target - 1] = 1'b1;
     #(ReadStart * Cycle);
-    word[Target] = 1'b1;
-    word[Target - 1] = 1'b1;
     en[Target] = 1'b1;
     #((EqEnd - ReadStart) * Cycle);
     eq = 1'b0;

@@ -128,8 +128,8 @@ def check(corners=None):
 
 
 # CALIBRATION
-# One pixel per photocurrent, all in one run. WB is switched onto a bias unit's gate at the read, as the
-# row driver does.
+# One pixel per photocurrent, all in one run. The loads sit on a bias unit's gate, and WB holds them on
+# from before the release, as the sequencer does.
 
 CORNERS = {
     "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "dio": "dio_tt", "vdd": 1.2, "temp": 27},
@@ -154,7 +154,7 @@ VRS RS 0 PWL(0 0 1u 0 1.005u {vdd})
 RRS RS RST 2k
 IBN VDD VBN 250n
 XBN VBN VBN 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-BWB WBS 0 V=v(VBN)*min(max((time-17u)/5n, 0), 1)
+VWB WBS 0 {vdd}
 RWB WBS WB 2k
 {pixels}
 .control
@@ -169,7 +169,7 @@ tran 10n 18.8u
 def calibration_deck(pdk, corner):
     pixels, measures = [], []
     for index, current in enumerate(CURRENTS):
-        pixels.append(f"XP{index} SN{index} OUT{index} RST WB VDD 0 pixel")
+        pixels.append(f"XP{index} SN{index} OUT{index} RST WB VBN VDD 0 pixel")
         pixels.append(f"XPD{index} SN{index} 0 photodiode current={current:.4e}")
         measures.append(f"meas tran level{index} find v(SN{index}) at={CLOCK:g}")
     return CALIBRATION_DECK.format(pdk=pdk, root=HERE.parent, pixels="\n".join(pixels),

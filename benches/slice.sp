@@ -38,9 +38,12 @@ CEDGEA EDGEA 0 5f
 + v(BIT12) v(BIT13) v(BIT14) v(BIT15) i(VDD) i(VREFS)
 
 * d_cosim advances Icarus before the analog step passes its truncation check, and a step rejected after
-* that runs Icarus backwards (time reversal in the Icarus shim). The 25 ns limit keeps those steps short
-* enough to pass. With 50 ns the run at ten times tighter tolerances met a reversal at EQ's falling edge.
-.tran 5n 320.2u 0 25n
+* that runs Icarus backwards (time reversal in the Icarus shim). The hook-up's step marks keep the steps
+* short at every edge where the logic's outputs change, and the 50 ns limit is the clock's half period.
+* A 25 ns limit gave the same bits and power to 0.0001 uW at tt, ss_cold and ff_hot in 1.6 times the
+* time. It was set while this deck also ran at ten times tighter tolerances, where 50 ns met a reversal
+* at EQ's falling edge, so such a run needs 25 ns again.
+.tran 5n 320.2u 0 50n
 
 * EDGE BITS AT THE END OF THE FRAME
 .meas tran bit1 find v(BIT1) at=320.1u

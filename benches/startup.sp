@@ -6,23 +6,9 @@ biasgen and progdiff start-up from a 1 us and a 1 ms supply ramp
 * The bump columns carry their own tails on VBP. Drains are tied to sources, which gives the most
 * gate capacitance.
 .subckt column_bias_load VBN VBNC VSS
-* pixel follower loads of two rows on VBN, preamp tails on VBNC
-xload1 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xload2 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xload3 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xload4 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xload5 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xload6 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xload7 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xload8 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xload9 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xload10 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xload11 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xload12 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xload13 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xload14 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xload15 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xload16 VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* pixel follower loads on VBN, four in each of the slice's 32 pixels, every row
+xpixel_loads VSS VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u m=128
+* preamp tails on VBNC
 xload17 VSS VBNC VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xload18 VSS VBNC VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xload19 VSS VBNC VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -100,7 +86,8 @@ vtail_slow tail_slow hold_slow dc -0.5
 ehold_slow hold_slow 0 vdd_slow 0 1
 
 * RUNNING REFERENCE
-* This copy is steered into its running state and gives the final values that the ramps must reach.
+* This copy is steered into its running state by its own operating point and gives the final values
+* that the ramps must reach. The transient starts it dead as well, and does not read it.
 vsupply_run supply_run 0 {vdd}
 rsupply_run supply_run vdd_run 10
 vref_run ref_run 0 {vref}
@@ -120,7 +107,9 @@ let tail_running = i(vtail_run)
 let dvp_running = v(a_run) - v(b_run)
 
 * RAMPS
-tran 5n 1.1m 0 1u
+* Both ramps start from a dead circuit, every node at 0 V and no operating point (uic), so that no
+* fallback of a failed operating point chooses the bias generator's first state.
+tran 5n 1.1m 0 1u uic
 
 * error against the running values, the larger of tail current and A-B
 let tail_error_fast = abs(i(vtail_fast)/op1.tail_running - 1)

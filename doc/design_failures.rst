@@ -206,7 +206,8 @@ outputs change (cycles 0, 160, 164, 177, 179 and 180 of each step), so that a
 step across such an edge ends within d_cosim's 1 ns output delay. The marks
 follow the sequencer's timing and must move with it. A step limit of 50 ns
 cut the run time by a quarter but met reversals at the tighter tolerances,
-so the 25 ns limit stays.
+so the 25 ns limit stayed while the tolerance bench ran the slice ten times
+tighter (see 'Tolerance bench ran the whole slice twice').
 
 Buried layer notched by the tap PCell
 -------------------------------------
@@ -327,3 +328,118 @@ comparator, and the part of the read's turn-on left out of that transient is
 the followers turning on with WORD. A settling term that follows the read
 needs those dynamics in the model, so the fitted term was left out, and the
 ss_cold agreement carries the read's settling.
+
+Bias line of the pixel loads with 64 columns
+--------------------------------------------
+
+The row driver switched each row line WB between VBN and VSS, so a read put
+the load gates of two whole rows onto VBN. The array bench (benches/
+array_column.py), which lumps the 62 further pixel columns and 63 further bump
+columns of a 64-column array onto the column's shared lines, showed the fault
+on that circuit (schematic blocks, extracted bump column, 3 mV clocked
+brackets):
+
+- at tt, VBN fell from 184.1 mV to 134.8 mV at the comparator clock, and the
+  threshold (sign pp) read 115.3 mV against 119.4 mV for the column alone;
+- at ss_cold, VBN fell from 275.9 mV to 196.5 mV at the clock, and every read
+  down to a difference of 60 mV, and a flat dark area, read as an edge.
+
+The load gates now sit on VBN at every row, and a minimum-length switch on
+WB in series at the loads' source turns the load on (ip/pixel.sp). WB is a
+logic line, and the row driver has lost its VBN input. That alone was not
+enough. The idle loads' source and middle nodes float up to 0.3 to 0.4 V and
+the idle output to the top of the range, and when the switch closed their
+charge still kicked VBN by 13.7 mV at tt and 16.5 mV at ss_cold, with a
+recovery time of about 8 us at ss_cold. At the clock of the ss_cold read the
+pixel outputs sat 35 mV above those of the column alone, and the threshold
+search still found an edge at 104.5 mV.
+
+WORD therefore now keeps exactly two rows on (rtl/sequencer.sv). At the end of
+each read row k-1 turns off as row k+1 turns on, while row k+1 is still held in
+reset, so the turn-on kick comes 19.7 us before its row is read, and the
+turn-off of the other row gives its charge back as its nodes float up. In a
+20 us transient of the array deck at ss_cold the swap dipped VBN by 6.2 mV,
+and 16 us later it was within 0.1 mV of its rest level (1 mV without the
+turn-off). The follower is then on through its own reset, so its turn-on no
+longer couples into the sense node, and a dark pixel keeps about 30 mV more
+of its range at the clock. Two rows of followers are on at every moment, which
+adds about 0.9 uA to the slice. The array bench now gives (runs of this
+change, 0.5 mV brackets): tt 119.25 against 119.18 mV, ss_cold 117.39
+against 118.44 mV, and no edge in a flat dark area read over a whole step,
+with VBN back at its rest level at the clock.
+
+Replica fit hid its centre
+--------------------------
+
+The model fitted the replica line as 2 bump(x) + 2 bump(-x), which is even in
+A-B, so the fit returned a centre of -13.9 mV and a slope of 15.24 /V that
+matched the curve but not the cell. Each sign's pair of unit bumps is now read
+at its own output switch and fitted alone. The two carry the same current
+because the cell is symmetric, and at tt the fit gives 133.5 nA, 14.53 /V and
+0.12 mV, against 131.9 nA, 14.48 /V and 0.42 mV for the pixel's bump.
+
+Latch offset through the preamp at ff_hot
+-----------------------------------------
+
+Over 40 mismatch seeds at ff_hot the clocked threshold had a sigma of 7.67 mV
+against 6.22 mV for the DC crossing of the preamp, and 18 seeds read 4.5 to
+7.5 mV off their own crossing. The comparator alone under mismatch showed a
+latch offset of 20 mV at the preamp output, which the preamp's gain of 10.4
+left at 2 mV on the bitline, about 4 mV of threshold. The largest share came
+from the minimum-length precharge PMOS, whose current mismatch enters while
+the 5 ns clock edge turns the tail on, and the next from the 2u by 0.13u
+cross-coupled NMOS. Both are now 0.5 um long, and the latch offset fell to
+4.5 mV. The same 40 seeds then gave 6.22 mV clocked and DC, with no seed
+4.5 mV off its crossing (doc/mismatch.rst).
+
+Decision bench missed a latch faster than the clock edge
+--------------------------------------------------------
+
+With the resized latch the decision bench printed no time at ff_hot. The
+latch's resolution was taken from the clock's midpoint to the first output
+falling through half the supply, and the new latch falls 0.04 ns before the
+clock reaches its midpoint. The fall is now looked for from the clock's 10%
+point, so the resolution can be slightly negative.
+
+Tolerance bench ran the whole slice twice
+-----------------------------------------
+
+The tolerance row was judged by two 320 us slice runs, one at the slice
+deck's own tolerances, which repeated the slice bench at tt, and one ten
+times tighter. Together they took 48 of the 248 CPU minutes of a clean-clone
+CI run. The bench (slice_tol) now reads the 15 judged pixels of the step
+pattern as T, U and L triples in row 8 of the column deck, at each corner's
+dark level less its drops, clocked and sampled as the sequencer does. It reads
+them at the slice deck's own .option line and with reltol, abstol and vntol
+ten times tighter, as two ngspice processes side by side, in about 6 CPU
+minutes. Once no run took the slice ten times tighter, the slice's step limit
+went back to 50 ns, the clock's half period: at tt, ss_cold and ff_hot the
+slice then gave the same bits and the same power to 0.0001 uW in 10 to 11 CPU
+minutes against 16 to 17. A slice run at ten times tighter tolerances needs
+25 ns again.
+
+Start-up from an operating point
+--------------------------------
+
+The start-up transient began from an operating point of the whole deck with
+both ramped supplies at 0 V, and a failed operating point would have fallen
+back to a transient one that chose the bias generator's first state. The
+ramps now start dead (uic), every node at 0 V, and only the running reference
+keeps its own operating point. settle_us stayed at 8.22, 9.55 and 6.89 us at
+tt, ss_cold and ff_hot on the circuit before the array work.
+
+Gate leakage of 64 replicas on A and B
+--------------------------------------
+
+With the row swap in place the array bench still missed its row at ff_hot:
+the 64-column threshold read 121.17 mV against 118.55 mV for the column
+alone. An operating point of both decks at ff_hot showed why. The gates of
+the further columns' replica followers, 252 of 0.43u by 10u on each of A and
+B, draw about 12 nA each at 85 C, and progdiff makes A and B through
+resistors. The leakage of B flows through R2 and raised A - B by 2.8 mV. The
+output branch of progdiff now uses 20 kohm units in place of 40 kohm, with
+the same ratio, so it carries 1 uA and the error halves. The array bench at
+ff_hot then gave 120.02 against 118.52 mV (1.5 mV), and the progdiff loop
+kept 75.6 to 80.7 degrees of phase margin and 59.7 to 62.9 dB of loop gain.
+The rest of the shift comes from leakage into VBN and VBP, which raised them
+by 3.6 and 7.6 mV in the array deck.

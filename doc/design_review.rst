@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working concrete cases through it. A second reading added
 two cases about the benches (S1 and S2). The first cut of the whole slice was
 then reviewed by reading its netlists, benches and notes and one read
-transient (R14 to R20). Each fault below is listed with the
+transient (R14 to R20). The built specification was reviewed in the same way
+and by runs named in each row (R21 to R28). Each fault below is listed with the
 fix now in the circuit or bench and the figure or run that covers it. No limit
 of the specification was eased.
 
@@ -22,8 +23,8 @@ of the specification was eased.
      - A pixel load gated straight by WORD sits in triode at ss_cold, so the
        follower gain falls 11 to 17% at the bottom of the range.
      - serious
-     - The load is a saturated NMOS (W=8u L=2u) whose gate is the row line WB,
-       switched between VBN and VSS by rowdrv.
+     - The load is two stacks of two 4u by 1u bias units, saturated, whose
+       gates sit on VBN, with a row switch at its source on WB (see R21).
      - range (span_mv at ss_cold); threshold at 1.08 V
    * - R2
      - An NMOS-input preamp under PMOS diode loads has little tail headroom at
@@ -37,8 +38,9 @@ of the specification was eased.
        headroom, so a dark one-axis step can read as an edge at 85 C.
      - serious
      - progdiff makes A and B from VDD, and they pass through followers built
-       as the pixel's. The follower is 0.45u by 10.5u so that its VGS leaves
-       the bump tail more than 4 UT. The pattern holds the dark one-axis case.
+       as the pixel's. The follower is 0.43u by 10u so that its VGS leaves
+       the bump tail close to 4 UT; the threshold bench prints the flat dark
+       pixel's tail VDS. The pattern holds the dark one-axis case.
      - threshold (tail_vds_mv); slice (row 1 of the pattern) at every corner
    * - R4
      - With mixed signs of T-U and T-L the three nodes span twice the
@@ -207,3 +209,71 @@ of the specification was eased.
        two diode loads; every figure in the README comes from one named
        run.
      - threshold (tail_vds_mv); startup; stability; the README table
+   * - R21
+     - Two rows' load gates switched onto VBN by a read: with 64 columns VBN
+       fell 49 mV at tt and 79 mV at ss_cold at the clock, and at ss_cold a
+       flat dark area read as an edge.
+     - serious
+     - The load gates stay on VBN and a switch on WB at the load's source
+       turns the load on; WB is a logic line. WORD keeps two rows on and
+       moves one row at the end of each read, so a row turns on in reset a
+       step before it is read, against another row's turn-off (design-failures
+       note 'Bias line of the pixel loads with 64 columns').
+     - array (threshold of 64 columns less the column's alone within 2 mV,
+       flat dark area read as no edge, VBN at the clock) at every corner;
+       the array bench on the old circuit, recorded in the note
+   * - R22
+     - Matched pairs of the drawn unit (input pair, correlator tops and
+       bottoms) conduct in opposite directions.
+     - serious for silicon
+     - Open. The unit is redrawn at the pixel pitch, with each pair in one
+       direction or common-centroid, together with its resizing against the
+       200-seed sigma.
+     - lvs of the redrawn column and the script's table, once drawn
+   * - R23
+     - The threshold bench returned the DC crossing whenever the clocked reads
+       at plus and minus 3 mV agreed, and the model agreement was quoted finer
+       than that.
+     - moderate
+     - threshold prints the clocked bracket (low and high) beside each value,
+       and the documents give such figures as within 3 mV. The model and
+       array benches bisect the clocked bracket to 0.5 mV.
+     - threshold, model and array at every corner; unit tests of the search
+   * - R24
+     - The frames reference called a pixel an edge when both differences
+       exceeded 120 mV, which is not the bump rule.
+     - moderate
+     - The reference is the contour of the bump rule at the corner's
+       temperature; pixels within 5 mV of it are not judged, and every miss
+       is listed.
+     - frames at every corner; unit tests at -40, 27 and 85 C
+   * - R25
+     - The sigma figure rested on 40 samples, whose estimate scatters by
+       about 11%.
+     - moderate
+     - make mismatch runs sigma over 200 seeds at tt and 40 at ss_cold and
+       ff_hot on the extracted column and reports each with its 95% interval,
+       clocked and DC apart (doc/mismatch.rst).
+     - sigma in CI (40 seeds); the recorded campaign
+   * - R26
+     - The replica fit, even in A-B, could not identify its centre.
+     - minor
+     - Each sign's pair of unit bumps is read at its own output switch and
+       fitted alone; the B-A bumps take the centre with its sign turned.
+     - model at every corner; unit tests of the fit
+   * - R27
+     - The unit is drawn 20 x 76 um against the 20 x 16 um beside a 20 um
+       pixel.
+     - serious for the array
+     - Open. Short keep-alive devices, multi-finger devices with shared
+       diffusion and stacked rows are the next layout work, judged against
+       the 200-seed sigma.
+     - the layout script's printed size, once redrawn
+   * - R28
+     - At ff_hot the clocked sigma was 7.67 mV against 6.22 mV for the DC
+       crossing, from the latch's offset through a preamp gain of 10.5.
+     - moderate
+     - The latch's precharge PMOS and cross-coupled NMOS are 0.5 um long,
+       which cut its offset from 20 to 4.5 mV at the preamp output.
+     - 40 seeds of sigma at ff_hot before and after (doc/mismatch.rst);
+       decision and threshold at every corner

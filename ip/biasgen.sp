@@ -47,9 +47,9 @@ XMP3d VBN pg VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XMP3e VBN pg VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * interface diode
 XMN5 VBN VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 10 pF for the row lines WB
-* Two rows switched onto VBN charge 64 um^2 of load gates and pull it down about 4 mV for 2 us,
-* so the comparators and replicas take VBNC instead.
+* 10 pF beside the gates of every pixel load, which sit on VBN at every row
+* A row swap kicks VBN through the loads' own capacitances, by about 5 mV at tt with 64 columns, and it
+* recovers within the step before the next read. The comparators and replicas take VBNC all the same.
 XC1a VBN VSS cap_cmim w=41u l=41u
 XC1b VBN VSS cap_cmim w=41u l=41u
 XC1c VBN VSS cap_cmim w=41u l=41u

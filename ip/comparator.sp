@@ -107,16 +107,22 @@ XMLT ltail CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u
 * inputs, 4 um^2 for matching
 XMLIP fn pop ltail VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMLIN fp pon ltail VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* cross-coupled pair, short for speed
-XMLNN ln lp fn VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLNP lp ln fp VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cross-coupled NMOS pair, 2 um^2 for matching
+* At 2u by 0.13u its mismatch alone gave the latch about 11 mV of input offset (sigma) at ff_hot,
+* which the preamp's gain of 10 leaves at about 1 mV on the bitline.
+XMLNN ln lp fn VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLNP lp ln fp VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* cross-coupled PMOS pair, short for speed
+* Its share of the latch offset is under 2 mV at ff_hot, so it keeps the minimum length.
 XMLPN ln lp VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMLPP lp ln VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* precharge while CLK is low, minimum size
-XMRLN ln CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRLP lp CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRFN fn CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRFP fp CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* precharge while CLK is low
+* 0.5 um long for matching. At minimum length they still conduct while the clock edge turns the tail
+* on, and their current mismatch was the largest term of the latch offset, about 19 mV at ff_hot.
+XMRLN ln CLK VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRLP lp CLK VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRFN fn CLK VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRFP fp CLK VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * HOLD
 * buffers give lp and ln the same load whatever the held state, to avoid hysteresis in the latch

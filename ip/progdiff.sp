@@ -57,35 +57,37 @@ Cw2 FB VSS 5f
 .subckt progdiff_output GATE FB A B VDD VSS
 * wide for a low VGS, keeps GATE inside the OTA output range
 XMP B GATE FB VSS sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* R1, 15 units of 40 kohm, 500 nA at 0.3 V
-XR11 FB r1 VSS rppd w=0.5u l=77u
-XR12 r1 r2 VSS rppd w=0.5u l=77u
-XR13 r2 r3 VSS rppd w=0.5u l=77u
-XR14 r3 r4 VSS rppd w=0.5u l=77u
-XR15 r4 r5 VSS rppd w=0.5u l=77u
-XR16 r5 r6 VSS rppd w=0.5u l=77u
-XR17 r6 r7 VSS rppd w=0.5u l=77u
-XR18 r7 r8 VSS rppd w=0.5u l=77u
-XR19 r8 r9 VSS rppd w=0.5u l=77u
-XR110 r9 r10 VSS rppd w=0.5u l=77u
-XR111 r10 r11 VSS rppd w=0.5u l=77u
-XR112 r11 r12 VSS rppd w=0.5u l=77u
-XR113 r12 r13 VSS rppd w=0.5u l=77u
-XR114 r13 r14 VSS rppd w=0.5u l=77u
-XR115 r14 VSS VSS rppd w=0.5u l=77u
+* R1, 15 units of 20 kohm, 1 uA at 0.3 V
+* Low enough that the gate leakage of 64 columns of replica followers on A and B (about 12 nA each at
+* ff_hot) moves A - B by about 1.4 mV through R2. With 40 kohm units it moved it by 2.8 mV.
+XR11 FB r1 VSS rppd w=0.5u l=38.5u
+XR12 r1 r2 VSS rppd w=0.5u l=38.5u
+XR13 r2 r3 VSS rppd w=0.5u l=38.5u
+XR14 r3 r4 VSS rppd w=0.5u l=38.5u
+XR15 r4 r5 VSS rppd w=0.5u l=38.5u
+XR16 r5 r6 VSS rppd w=0.5u l=38.5u
+XR17 r6 r7 VSS rppd w=0.5u l=38.5u
+XR18 r7 r8 VSS rppd w=0.5u l=38.5u
+XR19 r8 r9 VSS rppd w=0.5u l=38.5u
+XR110 r9 r10 VSS rppd w=0.5u l=38.5u
+XR111 r10 r11 VSS rppd w=0.5u l=38.5u
+XR112 r11 r12 VSS rppd w=0.5u l=38.5u
+XR113 r12 r13 VSS rppd w=0.5u l=38.5u
+XR114 r13 r14 VSS rppd w=0.5u l=38.5u
+XR115 r14 VSS VSS rppd w=0.5u l=38.5u
 * R2, 6 units, 120 mV
-XR21 A d1 VSS rppd w=0.5u l=77u
-XR22 d1 d2 VSS rppd w=0.5u l=77u
-XR23 d2 d3 VSS rppd w=0.5u l=77u
-XR24 d3 d4 VSS rppd w=0.5u l=77u
-XR25 d4 d5 VSS rppd w=0.5u l=77u
-XR26 d5 B VSS rppd w=0.5u l=77u
+XR21 A d1 VSS rppd w=0.5u l=38.5u
+XR22 d1 d2 VSS rppd w=0.5u l=38.5u
+XR23 d2 d3 VSS rppd w=0.5u l=38.5u
+XR24 d3 d4 VSS rppd w=0.5u l=38.5u
+XR25 d4 d5 VSS rppd w=0.5u l=38.5u
+XR26 d5 B VSS rppd w=0.5u l=38.5u
 * R3, 5 units, 100 mV
-XR31 VDD u1 VSS rppd w=0.5u l=77u
-XR32 u1 u2 VSS rppd w=0.5u l=77u
-XR33 u2 u3 VSS rppd w=0.5u l=77u
-XR34 u3 u4 VSS rppd w=0.5u l=77u
-XR35 u4 A VSS rppd w=0.5u l=77u
+XR31 VDD u1 VSS rppd w=0.5u l=38.5u
+XR32 u1 u2 VSS rppd w=0.5u l=38.5u
+XR33 u2 u3 VSS rppd w=0.5u l=38.5u
+XR34 u3 u4 VSS rppd w=0.5u l=38.5u
+XR35 u4 A VSS rppd w=0.5u l=38.5u
 * wire estimates, lines to the replica
 Cw1 A VSS 20f
 Cw2 B VSS 20f

@@ -17,14 +17,17 @@ module replica_model
   assign out_b = ReplicaGain * ProgB + ReplicaOffset;
 
   // BUMPS
-  // Two unit bumps take A-B and two take B-A, each one like the pixel's.
+  // Two unit bumps take A-B and two take B-A, each one like the pixel's. The parameters come from
+  // each sign's current fitted alone, read at its own output switch, because the sum of the two is
+  // even in A-B and hides the centre. The cell is symmetric, so both signs carry the same current
+  // and peak at the same A-B; the centre is an A-B, and the B-A bumps take it with its sign turned.
   bump_model #(.Peak(ReplicaPeak), .Slope(ReplicaSlope), .Centre(ReplicaCentre), .KeepAlive(ReplicaKeepAlive))
     bump1 (.in1(out_a), .in2(out_b), .enable(1'b1), .current(unit_current[0]));
   bump_model #(.Peak(ReplicaPeak), .Slope(ReplicaSlope), .Centre(ReplicaCentre), .KeepAlive(ReplicaKeepAlive))
     bump2 (.in1(out_a), .in2(out_b), .enable(1'b1), .current(unit_current[1]));
-  bump_model #(.Peak(ReplicaPeak), .Slope(ReplicaSlope), .Centre(ReplicaCentre), .KeepAlive(ReplicaKeepAlive))
+  bump_model #(.Peak(ReplicaPeak), .Slope(ReplicaSlope), .Centre(-ReplicaCentre), .KeepAlive(ReplicaKeepAlive))
     bump3 (.in1(out_b), .in2(out_a), .enable(1'b1), .current(unit_current[2]));
-  bump_model #(.Peak(ReplicaPeak), .Slope(ReplicaSlope), .Centre(ReplicaCentre), .KeepAlive(ReplicaKeepAlive))
+  bump_model #(.Peak(ReplicaPeak), .Slope(ReplicaSlope), .Centre(-ReplicaCentre), .KeepAlive(ReplicaKeepAlive))
     bump4 (.in1(out_b), .in2(out_a), .enable(1'b1), .current(unit_current[3]));
 
   assign current = unit_current[0] + unit_current[1] + unit_current[2] + unit_current[3];

@@ -33,6 +33,8 @@ module sequencer (
   logic       equalize;
   logic [15:0] target;
   logic [15:0] upper;
+  logic [15:0] previous;           // row k-1, and row 15 before row 0
+  logic [15:0] following;          // row k+1, and row 0 after row 15
 
   // STEP COUNTER
   always_comb begin
@@ -55,10 +57,16 @@ module sequencer (
     equalize  = !(next_cycle >= 8'(EqEnd) && next_cycle < 8'(ReadEnd));
     target    = 16'd1 << next_row;
     upper     = (next_row == 4'd0) ? 16'd0 : (16'd1 << (next_row - 4'd1));
+    previous  = 16'd1 << (next_row - 4'd1);
+    following = 16'd1 << (next_row + 4'd1);
   end
 
   // The reset state is the last cycle of row 15, so the first edge after
   // rst_n is released starts step 0 of a new frame.
+  // WORD keeps exactly two rows on. At the end of each read row k-1 turns
+  // off as row k+1 turns on, still in reset, so the pixel loads' kick on VBN
+  // is one row's turn-on against another's turn-off, a whole step before the
+  // next read. Row 15 stays on through step 0 for the same reason.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       row       <= 4'd15;
@@ -71,7 +79,7 @@ module sequencer (
     end else begin
       row       <= next_row;
       cycle     <= next_cycle;
-      word      <= read ? (target | upper) : '0;
+      word      <= integrate ? (target | previous) : (target | following);
       en        <= read ? target : '0;
       rst_row_n <= integrate ? (target | upper) : '0;
       eq        <= equalize;

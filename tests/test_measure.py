@@ -5,7 +5,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from measure import (ClockedSearch, MeasureError, bit_errors, crossing_after, dip, first_settled,  # noqa: E402
-                     latch_bit, localparams, range_levels, read_table, resolution, rising_crossing, slope_at, worst)
+                     latch_bit, localparams, most_reads, range_levels, read_table, resolution, rising_crossing,
+                     slope_at, worst)
 import column  # noqa: E402
 import pattern  # noqa: E402
 import slice_post  # noqa: E402
@@ -122,6 +123,75 @@ def test_clocked_read_limit():
 def test_clocked_value_before_done_fails():
     with pytest.raises(MeasureError):
         ClockedSearch(0.1450).value()
+    with pytest.raises(MeasureError):
+        ClockedSearch(0.1450).bracket()
+
+
+# CLOCKED BISECTION TO A RESOLUTION
+
+@pytest.mark.parametrize("truth, dc, reads, agreed", [
+    (0.12030, 0.1210, 6, True),      # inside the first bracket
+    (0.13040, 0.1210, 8, False),     # above it
+    (0.10870, 0.1210, 8, False),     # below it
+])
+def test_clocked_bisection_known_answers(truth, dc, reads, agreed):
+    read, calls = reader(truth)
+    search = ClockedSearch(dc, resolution=0.5e-3)
+    value, confirmed = search.run(read)
+    low, high = search.bracket()
+    assert confirmed == agreed
+    assert low <= truth < high and high - low <= 0.5e-3
+    assert value == pytest.approx((low + high) / 2) and abs(value - truth) <= 0.25e-3
+    assert len(calls) == reads == search.reads
+    assert len(set(calls)) == len(calls)
+
+
+def test_clocked_bisection_brackets_are_exact():
+    # 6 mV halved four times, and 12 mV five times
+    read, _ = reader(0.1203)
+    search = ClockedSearch(0.1210, resolution=0.5e-3)
+    search.run(read)
+    assert search.bracket() == pytest.approx((0.120250, 0.120625))
+    read, _ = reader(0.1304)
+    search = ClockedSearch(0.1210, resolution=0.5e-3)
+    search.run(read)
+    assert search.bracket() == pytest.approx((0.130375, 0.130750))
+
+
+def test_clocked_reads_needed():
+    assert most_reads() == 5
+    assert most_reads(resolution=0.5e-3) == 8
+    assert most_reads(resolution=3e-3) == 5
+    assert most_reads(resolution=1e-3) == 7
+    assert ClockedSearch(0.12).limit == 5 and ClockedSearch(0.12, resolution=0.5e-3).limit == 8
+
+
+def test_clocked_default_keeps_the_dc_crossing():
+    read, calls = reader(0.1203)
+    search = ClockedSearch(0.1210)
+    assert search.run(read) == (pytest.approx(0.1210), True)
+    assert search.bracket() == pytest.approx((0.1180, 0.1240)) and len(calls) == 2
+
+
+@pytest.mark.parametrize("truth, limit", [(0.1304, 7), (0.1203, 5)])
+def test_clocked_bisection_out_of_reads_fails(truth, limit):
+    read, calls = reader(truth)
+    with pytest.raises(MeasureError):
+        ClockedSearch(0.1210, resolution=0.5e-3, limit=limit).run(read)
+    assert len(calls) == limit
+
+
+@pytest.mark.parametrize("read", [lambda d: d > 0.2000, lambda d: d > 0.0500, lambda d: d < 0.121])
+def test_clocked_bisection_without_a_bracket_fails(read):
+    with pytest.raises(MeasureError):
+        ClockedSearch(0.1210, resolution=0.5e-3).run(read)
+
+
+def test_clocked_bisection_needs_a_resolution():
+    with pytest.raises(MeasureError):
+        ClockedSearch(0.1210, resolution=0.0)
+    with pytest.raises(MeasureError):
+        ClockedSearch(0.1210, resolution=-1e-3)
 
 
 def test_coarse_sweep_interpolates():
@@ -217,8 +287,8 @@ def test_localparams_garbled_or_twice_fails():
 
 
 def test_bench_follows_the_sequencer():
-    assert column.T_EQ - column.T_WORD == pytest.approx(column.TIMING["eq"])
-    assert column.T_CLOCK - column.T_WORD == pytest.approx(column.TIMING["clock"])
+    assert column.T_EQ - column.T_READ == pytest.approx(column.TIMING["eq"])
+    assert column.T_CLOCK - column.T_READ == pytest.approx(column.TIMING["clock"])
     assert column.T_EQ < column.T_CLOCK < column.T_SAMPLE < column.T_STOP
 
 
@@ -291,6 +361,15 @@ def test_resolution_known_answer():
     assert resolution(times, clock, lp, ln, 1.2, 10e-9) == pytest.approx(3e-9, abs=0.1e-9)
     with pytest.raises(MeasureError):
         resolution(times, clock, lp, lp, 1.2, 10e-9)
+
+
+def test_resolution_before_the_clock_midpoint():
+    times = [n * 0.1e-9 for n in range(400)]
+    clock = [0.0 if t < 10e-9 else min(1.2, (t - 10e-9) / 5e-9 * 1.2) for t in times]
+    # ln falls through 0.6 V at 12.0 ns, half a nanosecond before the clock's midpoint
+    ln = [1.2 if t < 11.5e-9 else max(0.0, 1.2 - (t - 11.5e-9) / 1e-9 * 1.2) for t in times]
+    lp = [1.2] * len(times)
+    assert resolution(times, clock, ln, lp, 1.2, 10e-9) == pytest.approx(-0.5e-9, abs=0.1e-9)
 
 
 def test_crossing_after_direction():

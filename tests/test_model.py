@@ -28,29 +28,43 @@ def test_delbruck_keep_alive_sets_the_floor():
 
 # FITS
 
+def pixel_sweep(peak=132e-9, slope=14.5, centre=0.004, keep_alive=6.3e-9, scale=1.0, mirror=False):
+    """A unit's swept current: one bump and the other held at 500 mV."""
+    def one(x):
+        return model.delbruck(-x if mirror else x, peak, slope, centre, keep_alive)
+    return [scale * (one(x) + model.delbruck(0.5, peak, slope, centre, keep_alive)) for x in SWEEP]
+
+
+def pixel_fit(currents):
+    return model.fit_bump(SWEEP, currents, lambda bump, x: bump(x) + bump(500.0))
+
+
 def test_bump_fit_known_answer():
-    currents = [model.delbruck(x, 132e-9, 14.5, 0.004, 6.3e-9) + model.delbruck(0.5, 132e-9, 14.5, 0.004, 6.3e-9)
-                for x in SWEEP]
-    peak, slope, centre, keep_alive = model.fit_bump(SWEEP, currents, lambda bump, x: bump(x) + bump(500.0))
-    assert peak == pytest.approx(132e-9, rel=0.01)
-    assert slope == pytest.approx(14.5, rel=0.01)
-    assert centre == pytest.approx(0.004, abs=2e-4)
-    assert keep_alive == pytest.approx(6.3e-9, rel=0.02)
+    peak, slope, centre, keep_alive = pixel_fit(pixel_sweep())
+    assert peak == pytest.approx(132e-9, rel=1e-4)
+    assert slope == pytest.approx(14.5, rel=1e-4)
+    assert centre == pytest.approx(0.004, abs=1e-6)
+    assert keep_alive == pytest.approx(6.3e-9, rel=1e-3)
+
+
+def test_bump_fit_scales_with_the_data():
+    # twice the current is twice the peak and keep-alive, with the same slope and centre
+    peak, slope, centre, keep_alive = pixel_fit(pixel_sweep(scale=2.0))
+    assert peak == pytest.approx(264e-9, rel=1e-4)
+    assert keep_alive == pytest.approx(12.6e-9, rel=1e-3)
+    assert slope == pytest.approx(14.5, rel=1e-4) and centre == pytest.approx(0.004, abs=1e-6)
 
 
 def test_bump_fit_centre_keeps_its_sign():
+    assert pixel_fit(pixel_sweep(mirror=True))[2] == pytest.approx(-0.004, abs=1e-6)
     for shift in (0.006, -0.006):
         currents = [model.delbruck(x, 100e-9, 14.0, shift, 0.0) for x in SWEEP]
-        assert model.fit_bump(SWEEP, currents)[2] == pytest.approx(shift, abs=2e-4)
+        assert model.fit_bump(SWEEP, currents)[2] == pytest.approx(shift, abs=1e-6)
 
 
-def test_bump_fit_replica_shape():
-    currents = [2 * model.delbruck(x, 139e-9, 15.2, 0.0, 6.5e-9) + 2 * model.delbruck(-x, 139e-9, 15.2, 0.0, 6.5e-9)
-                for x in SWEEP]
-    peak, slope, _, keep_alive = model.fit_bump(SWEEP, currents, lambda bump, x: 2 * bump(x) + 2 * bump(-x))
-    assert peak == pytest.approx(139e-9, rel=0.01)
-    assert slope == pytest.approx(15.2, rel=0.01)
-    assert keep_alive == pytest.approx(6.5e-9, rel=0.02)
+def test_bump_fit_rejects_a_negated_sweep():
+    with pytest.raises(MeasureError):
+        pixel_fit([-value for value in pixel_sweep()])
 
 
 def test_bump_fit_rejects_bad_sweeps():
@@ -60,14 +74,103 @@ def test_bump_fit_rejects_bad_sweeps():
         model.fit_bump(SWEEP, [1e-9 * n for n in range(101)])
     with pytest.raises(MeasureError):
         model.fit_bump(list(reversed(SWEEP)), [model.delbruck(x, 1e-7, 14.0, 0.0, 0.0) for x in SWEEP])
+    with pytest.raises(MeasureError):
+        model.fit_bump(SWEEP, pixel_sweep()[:-1])
+
+
+def test_bump_fit_rejects_garbled_data():
+    garbled = pixel_sweep()
+    garbled[40] = float("nan")
+    with pytest.raises(MeasureError):
+        pixel_fit(garbled)
+    # a square pulse is no bump
+    with pytest.raises(MeasureError):
+        model.fit_bump(SWEEP, [100e-9 if abs(x) < 0.05 else 1e-9 for x in SWEEP])
+
+
+# REPLICA
+
+def replica_sweep(peak=133.5e-9, slope=14.53, centre=0.12e-3, keep_alive=6.1e-9):
+    return [2 * model.delbruck(x, peak, slope, centre, keep_alive) for x in SWEEP]
+
+
+def test_replica_fit_known_answer():
+    first = replica_sweep()
+    second = replica_sweep()
+    total = [a + b + 7e-12 for a, b in zip(first, second)]
+    peak, slope, centre, keep_alive = model.fit_replica(SWEEP, first, second, total)
+    assert peak == pytest.approx(133.5e-9, rel=1e-4)
+    assert slope == pytest.approx(14.53, rel=1e-4)
+    assert centre == pytest.approx(0.12e-3, abs=1e-6)
+    assert keep_alive == pytest.approx(6.1e-9, rel=1e-3)
+
+
+def test_replica_fit_centre_is_not_even():
+    # a centre of either sign is found, which the sum of both signs could not tell apart
+    for centre in (5e-3, -5e-3):
+        first = replica_sweep(centre=centre)
+        total = [2 * value for value in first]
+        assert model.fit_replica(SWEEP, first, first, total)[2] == pytest.approx(centre, abs=1e-6)
+
+
+@pytest.mark.parametrize("change", [{"centre": 2e-3}, {"peak": 140e-9}, {"slope": 15.2}])
+def test_replica_fit_rejects_unequal_signs_in_both_orders(change):
+    one, other = replica_sweep(), replica_sweep(**change)
+    total = [a + b for a, b in zip(one, other)]
+    with pytest.raises(MeasureError):
+        model.fit_replica(SWEEP, one, other, total)
+    with pytest.raises(MeasureError):
+        model.fit_replica(SWEEP, other, one, total)
+
+
+def test_replica_fit_rejects_switches_that_miss_the_line_current():
+    first = replica_sweep()
+    with pytest.raises(MeasureError):
+        model.fit_replica(SWEEP, first, first, [3 * value for value in first])
+    with pytest.raises(MeasureError):
+        model.fit_replica(SWEEP, first, first[:-1], [2 * value for value in first])
+
+
+def test_replica_switches_in_the_schematic():
+    text = (Path(__file__).resolve().parent.parent / "ip" / "replica.sp").read_text()
+    assert model.replica_switches(text, flat=False) == ["@n.xbc.xrep.xmo1.nsg13_lv_pmos[ids]",
+                                                        "@n.xbc.xrep.xmo3.nsg13_lv_pmos[ids]"]
+
+
+def test_replica_switches_in_a_flat_column():
+    text = (CASES / "model_bumpcol_flat.sp").read_text()
+    assert model.replica_switches(text, flat=True) == ["@n.xbc.x144.nsg13_lv_pmos[ids]",
+                                                       "@n.xbc.x511.nsg13_lv_pmos[ids]"]
+
+
+def test_replica_switches_missing_or_extra_fail():
+    text = (CASES / "model_bumpcol_flat.sp").read_text()
+    with pytest.raises(MeasureError):
+        model.replica_switches(text.replace("VSS BLR VDD", "VSS NET9 VDD"), flat=True)
+    with pytest.raises(MeasureError):
+        model.replica_switches(text.replace("X12 NET3", "X12 BLR"), flat=True)
+    with pytest.raises(MeasureError):
+        model.replica_switches(text, flat=False)
+    with pytest.raises(MeasureError):
+        model.replica_switches(text.replace(".ends", ""), flat=True)
 
 
 def test_line_and_load_known_answers():
     assert model.fit_line([0, 1, 2], [1.0, 3.0, 5.0]) == pytest.approx((2.0, 1.0))
+    assert model.fit_line([0, 1, 2], [5.0, 3.0, 1.0]) == pytest.approx((-2.0, 5.0))
     currents = [5e-9 * (1 + n / 20) for n in range(41)]
     slope, at_10n = model.fit_load(currents, [0.225 + 0.033 * math.log(i / 10e-9) for i in currents])
     assert slope == pytest.approx(0.033)
     assert at_10n == pytest.approx(0.225)
+
+
+def test_line_fit_rejects_short_or_flat_input():
+    with pytest.raises(MeasureError):
+        model.fit_line([1.0], [2.0])
+    with pytest.raises(MeasureError):
+        model.fit_line([1.0, 1.0, 1.0], [1.0, 2.0, 3.0])
+    with pytest.raises(MeasureError):
+        model.fit_line([0.0, 1.0, 2.0], [1.0, float("nan"), 3.0])
 
 
 def test_load_fit_rejects_a_falling_drop_and_bad_currents():
@@ -152,6 +255,16 @@ def test_model_comparator_offset_moves_the_threshold_both_ways(tmp_path):
     higher = model_run(tmp_path, ideal(ComparatorOffset=shift))["pp"]
     lower = model_run(tmp_path, ideal(ComparatorOffset=-shift))["pp"]
     assert higher > 125 and lower < 115
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="the model runs in Icarus")
+def test_model_replica_centre_is_an_a_minus_b(tmp_path):
+    # every unit bump of the replica peaks at A-B = ReplicaCentre, so a positive centre brings the
+    # replica's current up at the programmed difference and the threshold down by centre / gain
+    higher = model_run(tmp_path, ideal(ReplicaCentre=-5e-3))["pp"]
+    lower = model_run(tmp_path, ideal(ReplicaCentre=5e-3))["pp"]
+    assert lower == pytest.approx(120.0 - 5.0 / 0.87, abs=0.3)
+    assert higher == pytest.approx(120.0 + 5.0 / 0.87, abs=0.3)
 
 
 # OPERATING POINT FOR NODESETS

@@ -1,0 +1,310 @@
+"""64-column bench: the target column read with the 62 further columns of the array on its shared lines.
+
+The further columns are the project's own blocks, lumped. Each block's subcircuit is copied with every
+kit device multiplied by the count of columns that it stands for (kit MOS by m=, wire estimates by
+value, capacitors without m by repeated instances), so that one lumped column carries the charge and
+current of all of them on the row lines, VBP, VBN, VBNC, A, B, EQ and CLK. The column deck has the
+left column's pixels but not its bump column and comparator, so pixels stand for 62 columns and bump
+columns and comparators for 63.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from column import (CYCLE, EDGE_TIME, ROWS, TARGET, TIMING, Column, read_bit, sequencer_read,  # noqa: E402
+                    thresholds)
+from measure import ClockedSearch, MeasureError, latch_bit, level_at, localparams, read_table  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+COLUMNS = 64
+PIXEL_COPIES = COLUMNS - 2
+UNIT_COPIES = COLUMNS - 1
+BLOCKS = ["pixel.sp", "bump.sp", "bumpunit.sp", "replica.sp", "comparator.sp"]
+KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+KIT_REPEATED = ("cap_cmim",)      # kit cells without a multiplier
+# wire estimate of a row or bias line across one column, 20 um at about 0.2 fF/um
+WIRE_PER_COLUMN = 4e-15
+# the threshold of each deck is bisected to this, so that a 2 mV shift can be seen
+RESOLUTION = 0.5e-3
+# step limit of the read over a whole step, the sequencer clock's half period; it judges a flat area
+# far from the threshold and the level of VBN, not a crossing
+STEP_LIMIT = 50e-9
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+# LUMPED BLOCKS
+
+def subcircuits(text):
+    """Subcircuit definitions of a netlist, {name: (ports, body lines)}, continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            if current is not None or len(words) < 3:
+                raise MeasureError(f"unexpected '{line[:40]}'")
+            current = (words[1], words[2:], [])
+        elif words[0].lower() == ".ends":
+            if current is None:
+                raise MeasureError(".ends without .subckt")
+            found[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None:
+            current[2].append(line)
+    if current is not None:
+        raise MeasureError(f"subcircuit {current[0]} has no .ends")
+    return found
+
+
+def value(word):
+    """A SPICE number such as 8f or 2.5e-15."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnum])?", word.lower())
+    if not match:
+        raise MeasureError(f"{word} is not a value")
+    scale = 1e6 if match[2] == "meg" else SUFFIX.get(match[2], 1.0)
+    return float(match[1]) * scale
+
+
+def lumped_name(name, copies):
+    return f"{name}_x{copies}"
+
+
+def lumped(definitions, name, copies, done=None):
+    """Netlist text of subcircuit name standing for copies instances, with what it instances."""
+    if name not in definitions:
+        raise MeasureError(f"no subcircuit {name}")
+    done = {} if done is None else done
+    if (name, copies) in done:
+        return ""
+    done[(name, copies)] = True
+    ports, body = definitions[name]
+    out, nested = [f".subckt {lumped_name(name, copies)} {' '.join(ports)}"], []
+    for line in body:
+        words = line.split()
+        kind = words[0][0].upper()
+        if kind == "X":
+            model = [word for word in words[1:] if "=" not in word][-1]
+            if model in definitions:
+                words[words.index(model)] = lumped_name(model, copies)
+                nested.append(lumped(definitions, model, copies, done))
+                out.append(" ".join(words))
+            elif model in KIT_MOS:
+                if any(word.lower().startswith("m=") for word in words):
+                    raise MeasureError(f"{words[0]} already has a multiplier")
+                out.append(" ".join(words + [f"m={copies}"]))
+            elif model in KIT_REPEATED:
+                out += [" ".join([f"{words[0]}c{index}"] + words[1:]) for index in range(copies)]
+            else:
+                raise MeasureError(f"{words[0]}: no way to lump a {model}")
+        elif kind == "C":
+            if len(words) != 4:
+                raise MeasureError(f"{words[0]}: a capacitor needs two nodes and a value")
+            out.append(f"{words[0]} {words[1]} {words[2]} {value(words[3]) * copies:.6e}")
+        else:
+            raise MeasureError(f"{words[0]}: no way to lump this element")
+    out.append(f".ends {lumped_name(name, copies)}")
+    return "\n".join([text for text in nested if text] + out)
+
+
+def block_definitions():
+    definitions = {}
+    for file in BLOCKS:
+        definitions.update(subcircuits((ROOT / "ip" / file).read_text()))
+    return definitions
+
+
+def pixel_ports(definitions):
+    """Connections of a lumped pixel by port name, for either form of the pixel."""
+    return definitions["pixel"][0]
+
+
+# THE ARRAY AROUND THE COLUMN
+
+def further_columns(definitions):
+    """Lines inside the column subcircuit for the further columns, all of them reading a flat dark area.
+
+    Every further pixel of a read row sits at the reset level through its own 10 kohm, and the others
+    are held in reset. Idle bump units of all rows stand on row 0's enable lines, which never switch
+    in these reads.
+    """
+    ports = pixel_ports(definitions)
+    pixel = lumped_name("pixel", PIXEL_COPIES)
+    lines = ["* FURTHER COLUMNS, LUMPED"]
+    for r in range(ROWS):
+        nodes = {"SN": f"SNF{r}", "OUT": f"OUTF{r}", "RST_N": f"RSTN{r}", "WB": f"WB{r}", "VBN": "VBN",
+                 "VDD": "VDD", "VSS": "VSS"}
+        missing = [port for port in ports if port not in nodes]
+        if missing:
+            raise MeasureError(f"the pixel has ports the array bench does not know: {missing}")
+        lines.append(f"XFP{r} {' '.join(nodes[port] for port in ports)} {pixel}")
+        if r in (TARGET - 1, TARGET):
+            lines += [f"VSNF{r} SNF{r}_s VSS {{vdd}}", f"RSNF{r} SNF{r}_s SNF{r} {10e3 / PIXEL_COPIES:.6g}"]
+    unit, idle = lumped_name("bumpunit", UNIT_COPIES), lumped_name("bumpunit", UNIT_COPIES * (ROWS - 1))
+    lines += [f"XFU{TARGET} OUTF{TARGET} OUTF{TARGET - 1} OUTF{TARGET} ENO{TARGET} ENN{TARGET} BLF VBP VDD VSS {unit}",
+              f"XFUI OUTF0 OUTF0 OUTF0 ENO0 ENN0 BLF VBP VDD VSS {idle}",
+              f"XFR A B BLRF VBP VBNC VDD VSS {lumped_name('replica', UNIT_COPIES)}",
+              f"XFC BLF BLRF EQ CLK EDGEF VBNC VDD VSS {lumped_name('comparator', UNIT_COPIES)}"]
+
+    # wire estimates of the shared lines across the further columns
+    wire = WIRE_PER_COLUMN * PIXEL_COPIES
+    shared = [f"{name}{r}" for r in range(ROWS) for name in ("WB", "ENO", "ENN", "RSTN")]
+    for index, node in enumerate(shared + ["VBP", "VBN", "VBNC", "A", "B", "EQ", "CLK"]):
+        lines.append(f"CWF{index} {node} VSS {wire:.6e}")
+    return lines
+
+
+def array_netlist():
+    """The column subcircuit with the further columns inside, as column_array, and the lumped blocks."""
+    definitions, done = block_definitions(), {}
+    blocks = [lumped(definitions, name, copies, done) for name, copies in (
+        ("pixel", PIXEL_COPIES), ("bumpunit", UNIT_COPIES), ("bumpunit", UNIT_COPIES * (ROWS - 1)),
+        ("replica", UNIT_COPIES), ("comparator", UNIT_COPIES))]
+    text = (ROOT / "ip" / "column.sp").read_text()
+    if text.count(".subckt column ") != 1 or text.count(".ends column") != 1:
+        raise MeasureError("ip/column.sp does not hold one column subcircuit")
+    text = text.replace(".subckt column ", ".subckt column_array ")
+    text = text.replace(".ends column", "\n".join(further_columns(definitions)) + "\n.ends column_array")
+    return text + "\n" + "\n".join(blocks) + "\n"
+
+
+class ArrayColumn(Column):
+    """The column deck with column_array in place of column."""
+
+    def __init__(self, folder, header, netlist, vdd, limits):
+        super().__init__(folder, header, netlist, vdd, limits)
+        self.array = Path(folder) / "column_array.sp"
+        self.array.write_text(array_netlist())
+
+    def _common(self, title):
+        lines = super()._common(title)
+        include = f'.include "{ROOT}/ip/column.sp"'
+        if include not in lines:
+            raise MeasureError("the column deck no longer includes ip/column.sp")
+        lines[lines.index(include)] = f'.include "{self.array}"'
+        for index, line in enumerate(lines):
+            if line.startswith("XS ") and line.endswith(" column"):
+                lines[index] = line[:-len("column")] + "column_array"
+                return lines
+        raise MeasureError("the column deck has no column instance")
+
+
+def clocked_threshold(bench, name, dc):
+    """Clocked threshold (sign pp) bisected to RESOLUTION from a DC crossing found elsewhere."""
+    search = ClockedSearch(dc, resolution=RESOLUTION)
+    round_number = 0
+    while not search.done():
+        round_number += 1
+        wanted = search.wanted()
+        waves = bench.reads(f"{name}_r{round_number}", [sequencer_read("pp", d) for d in wanted], rest=True)
+        for d, wave in zip(wanted, waves):
+            search.record(d, read_bit(wave, bench.vdd))
+    low, high = search.bracket()
+    return {"thr": search.value(), "low": low, "high": high}
+
+
+# A WHOLE STEP
+
+def step_read(bench, start=50e-9):
+    """A flat dark area read over a whole step, from the end of the previous read to the sample.
+
+    At the start row k-2 turns off and row k (the target) turns on, as the sequencer moves WORD,
+    the two rows are released a step later and row k is read. Returns the printed lines: the edge
+    bit and VBN before the swap, at its lowest and at the comparator clock.
+    """
+    cycles = localparams((ROOT / "rtl" / "sequencer.sv").read_text(), ("StepCycles", "ReadStart", "ReadEnd"))
+    release = start + (cycles["StepCycles"] - cycles["ReadEnd"]) * CYCLE
+    read = release + cycles["ReadStart"] * CYCLE
+    clock, sample = read + TIMING["clock"], read + TIMING["sample"]
+    top = "{vdd}"
+
+    def pulse(before, after, at):
+        return f"PULSE({before} {after} {at:.6g} {EDGE_TIME:.3g} {EDGE_TIME:.3g} 1 2)"
+
+    lines = bench._common("array step")
+    for r in range(ROWS):
+        word = {TARGET - 2: pulse(top, 0, start), TARGET - 1: top, TARGET: pulse(0, top, start)}.get(r, "0")
+        reset = pulse(0, top, release) if r in (TARGET - 1, TARGET) else "0"
+        enable = pulse(0, top, read) if r == TARGET else "0"
+        for name, node, source in (("W", "WORD", word), ("E", "EN", enable), ("R", "RSTIN", reset)):
+            lines += [f"V{name}{r} {name}{r}_s 0 {source}", f"R{name}{r} {name}{r}_s {node}{r} 2k"]
+    high = TIMING["end"] - TIMING["clock"] - EDGE_TIME
+    lines += [f"VEQ EQ_s 0 {pulse(top, 0, read + TIMING['eq'])}", "REQ EQ_s EQ 2k",
+              f"VCK CLK_s 0 PULSE(0 {top} {clock:.6g} {EDGE_TIME:.3g} {EDGE_TIME:.3g} {high:.6g} 1)",
+              "RCK CLK_s CLK 2k"]
+    lines += bench._sense({})
+    lines += [".ic v(xs.xcmpb.q)=0 v(xs.xcmpb.qb)={vdd}", ".control", "set num_threads=1",
+              "save v(edgeb) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbn)",
+              f"tran 2n {sample + 5e-9:.6g} 0 {STEP_LIMIT:.3g}",
+              "wrdata array_step.dat v(edgeb) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbn)", ".endc"]
+    bench._run("array_step", lines, {"tran": 1})
+    times, edge, ln, lp, vbn = read_table(bench.folder / "array_step.dat", 4)
+    lowest = min(value for time, value in zip(times, vbn) if start <= time <= clock)
+    return [f"flat_edges = {int(latch_bit(times, edge, ln, lp, bench.vdd, sample))}",
+            f"vbn_rest_mv = {level_at(times, vbn, start) * 1e3:.2f}",
+            f"vbn_lowest_mv = {lowest * 1e3:.2f}",
+            f"vbn_clock_mv = {level_at(times, vbn, clock) * 1e3:.2f}"]
+
+
+# MAIN
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    limits = {"dc": 1, "op": 1, "tran": 8}
+    try:
+        for name in ("slice", "array"):
+            (folder / name).mkdir(exist_ok=True)
+        slice_bench = Column(folder / "slice", header, netlist, vdd, limits)
+        array_bench = ArrayColumn(folder / "array", header, netlist, vdd, {"op": 1, "tran": 9})
+    except (OSError, MeasureError) as error:
+        print(f"thr_mv, slice_thr_mv and shift_mv not measured: {error}")
+        return 1
+
+    # The array's clocked search starts from the column's own DC crossing, because the further
+    # columns add only capacitance and gate leakage to the DC state; the reads confirm or bisect it.
+    result = thresholds(slice_bench, "slice", {"pp": ("pp", 0.0)}, resolution=RESOLUTION)["pp"]
+    if not isinstance(result, dict):
+        print(f"thr_mv, slice_thr_mv and shift_mv not measured: slice: {result}")
+        return 1
+    found = {"slice": result}
+    try:
+        found["array"] = clocked_threshold(array_bench, "array", result["dc"])
+    except MeasureError as error:
+        print(f"thr_mv and shift_mv not measured: array: {error}")
+        return 1
+    for name, label in (("array", "thr"), ("slice", "slice_thr")):
+        result = found[name]
+        print(f"{label}_mv = {result['thr'] * 1e3:.2f}")
+        print(f"{label}_low_mv = {result['low'] * 1e3:.2f}")
+        print(f"{label}_high_mv = {result['high'] * 1e3:.2f}")
+    print(f"slice_dc_mv = {found['slice']['dc'] * 1e3:.2f}")
+    print(f"shift_mv = {(found['array']['thr'] - found['slice']['thr']) * 1e3:.2f}")
+
+    # flat dark area over a whole step, from the row swap to the sample
+    try:
+        for line in step_read(array_bench):
+            print(line)
+    except MeasureError as error:
+        print(f"flat_edges not measured: {error}")
+        return 1
+    print(f"note: {COLUMNS} columns, {PIXEL_COPIES} further pixel columns and {UNIT_COPIES} further bump "
+          f"columns lumped; {slice_bench.runs + array_bench.runs} ngspice runs, "
+          f"{slice_bench.count['tran'] + array_bench.count['tran']} transients")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -17,14 +17,14 @@ The edge rule is that of the bump circuit edge detector ("Image Edge Detector Ba
 
 | block | file | ports | content |
 |---|---|---|---|
-| pixel | ip/pixel.sp | SN OUT RST_N WB VDD VSS | PMOS hard reset, NMOS follower (0.43u/10u), NMOS load (two stacks of 4u/1u) on the row line WB, 100 fF MIM on the sense node |
-| rowdrv | ip/rowdrv.sp | WORD EN RST_IN WB EN_OUT EN_N RST_N VBN VDD VSS | WB switched between VBN and VSS, EN and its complement, reset buffer |
+| pixel | ip/pixel.sp | SN OUT RST_N WB VBN VDD VSS | PMOS hard reset, NMOS follower (0.43u/10u), NMOS load (two stacks of 4u/1u) with its gates on VBN and a row switch on WB at its source, 100 fF MIM on the sense node |
+| rowdrv | ip/rowdrv.sp | WORD EN RST_IN WB EN_OUT EN_N RST_N VDD VSS | buffers of WB, EN and its complement and the reset, each sized for 64 columns |
 | bump | ip/bump.sp | IN1 IN2 COR EN_N VBP VDD VSS | Delbruck bump: gated tail of two bias units, PMOS pair, NMOS mirror diodes each with a keep-alive of a few nA, split correlator |
 | bumpunit | ip/bumpunit.sp | T U L EN EN_N BL VBP VDD VSS | two bumps (T-U, T-L), a stacked PMOS output switch on EN_N and an idle pull-up of the correlator drain |
 | replica | ip/replica.sp | A B BLR VBP VBN VDD VSS | four pixel followers on each of A and B, two bumps of two unit bumps each |
 | bumpcol | ip/bumpcol.sp | OUT[0:15] LIN[0:15] EN[0:15] EN_N[0:15] A B BL BLR VBP VBN VDD VSS | 16 bump units and the replica at the foot; the drawn block (layout/bumpcol.py) |
 | comparator | ip/comparator.sp | BL BLR EQ CLK EDGE VBN VDD VSS | always-on diode loads (one on BL, two on BLR), EQ switch, preamp, StrongARM latch, SR hold |
-| biasgen | ip/biasgen.sp | VBP VBN VBNC VDD VSS | rppd beta multiplier in weak inversion with start-up, cascoded mirrors; VBN for the row lines, VBNC for the comparators and replicas |
+| biasgen | ip/biasgen.sp | VBP VBN VBNC VDD VSS | rppd beta multiplier in weak inversion with start-up, cascoded mirrors; VBN for the pixel loads, VBNC for the comparators and replicas |
 | progdiff | ip/progdiff.sp | VREF A B VBP VDD VSS | VREF divider, telescopic OTA, A = VDD - I R3, B = A - I R2 |
 | column | ip/column.sp | SNA[0:15] SNB[0:15] WORD[0:15] EN[0:15] RSTIN[0:15] EQ CLK VREF EDGEB VDD VSS | the target column whole with the left column's pixels, row drivers, biasgen and progdiff, for the column benches |
 | slice | ip/slice.sp | SNA[0:15] SNB[0:15] WORD[0:15] EN[0:15] RSTIN[0:15] EQ CLK VREF EDGEA EDGEB VDD VSS | two columns, 16 row drivers, biasgen and progdiff |
@@ -33,11 +33,17 @@ The edge rule is that of the bump circuit edge detector ("Image Edge Detector Ba
 
 The slice places its pixels, bump columns and comparators directly, with no column level between them, because ngspice renames a supply node in subcircuit calls of more than about 100 nodes (see Design failures, 'Supply node renamed in large subcircuit calls'). The column benches (threshold, sigma, decision, range and model) read the target column of ip/column.sp, which is the slice without the left column's bump column and comparator, at half the cost of a read (see Design failures, 'CI over its CPU budget'). The slice benches run the whole slice.
 
-The bias lines are defined by their unit devices: VBP is the gate of a diode PMOS W=2u L=2u carrying 0.3 uA at typical, and VBN and VBNC the gates of diode NMOS W=4u L=1u carrying 0.25 uA each. Only the row lines WB switch onto VBN, so the preamp tails and the replica's loads on VBNC do not see the dip of a read. Ratios are separate instances of the unit device.
+The bias lines are defined by their unit devices: VBP is the gate of a diode PMOS W=2u L=2u carrying 0.3 uA at typical, and VBN and VBNC the gates of diode NMOS W=4u L=1u carrying 0.25 uA each. The gates of every pixel load sit on VBN at every row, and a read only closes the row switches at their sources, so no read moves load gate charge onto a bias line. The preamp tails and the replica's loads sit on VBNC. Ratios are separate instances of the unit device.
 
 ## Timing
 
-The sequencer runs from a 10 MHz clock, 200 cycles a row. At step k it releases the reset of rows k and k-1, lets them integrate for 16 us, asserts WORD on both rows and EN on row k alone, holds EQ for 400 ns more while the unit turns on, drops EQ, clocks the comparator 1.7 us after WORD, samples EDGE 200 ns after that, and then resets both rows. A frame is 16 steps (320 us). Row 0 has no upper neighbour, so its bit is not judged, and the left column of the slice has L tied to its own T.
+The sequencer runs from a 10 MHz clock, 200 cycles a row. WORD keeps exactly two rows on. At step k rows k-1 and k are on, and the sequencer releases their reset, lets them integrate for 16 us, asserts EN on row k alone, holds EQ for 400 ns more while the unit turns on, drops EQ, clocks the comparator 1.7 us after EN, samples EDGE 200 ns after that, and then resets both rows. At that moment WORD moves on by a row: row k-1 turns off and row k+1, still in reset, turns on. A row's load therefore turns on a whole step before its row is read, and its kick on VBN meets another row's turn-off. A frame is 16 steps (320 us). Row 0 has no upper neighbour, so its bit is not judged, and the left column of the slice has L tied to its own T.
+
+## Array
+
+An array tiles the column 64 times at a 20 um pixel pitch and shares VBP, VBN, VBNC, A, B, the row lines, EQ, the comparator clock and the sequencer. The array bench (benches/array_column.py) reads the column of ip/column.sp with the 62 further pixel columns and 63 further bump columns and comparators of a 64-column array on those lines. Each further block is the project's own subcircuit lumped into one instance: every kit device in it carries m= the number of columns that it stands for, its wire estimates are scaled by the same number, and a capacitor without a multiplier is repeated. The further columns read a flat dark area. The bench prints the clocked threshold (sign pp) of the 64-column read and of the column alone, each bisected to 0.5 mV, and their difference. It then reads a flat dark area over a whole step, from the row swap at the end of the previous read to the sample, and prints its edge bit and VBN before the swap, at its lowest and at the clock. Two rows of the project's own in signoff/sawgrass.toml judge it at every corner: the difference within 2 mV (array_threshold) and no edge in the flat area (array_flat).
+
+The bench loads the lines of a read, not the array's start-up: the start-up bench still loads A, B, VBP and VBNC with the two columns of the slice, and A and B of 64 columns carry 32 times the replica followers' gates.
 
 ## Layout
 
