@@ -207,7 +207,7 @@ def clocked_threshold(bench, name, dc):
     while not search.done():
         round_number += 1
         wanted = search.wanted()
-        waves = bench.reads(f"{name}_r{round_number}", [sequencer_read("pp", d) for d in wanted], rest=True)
+        waves = bench.reads(f"{name}_r{round_number}", [sequencer_read("pp", d) for d in wanted])
         for d, wave in zip(wanted, waves):
             search.record(d, read_bit(wave, bench.vdd))
     low, high = search.bracket()
@@ -243,7 +243,7 @@ def step_read(bench, start=50e-9):
     lines += [f"VEQ EQ_s 0 {pulse(top, 0, read + TIMING['eq'])}", "REQ EQ_s EQ 2k",
               f"VCK CLK_s 0 PULSE(0 {top} {clock:.6g} {EDGE_TIME:.3g} {EDGE_TIME:.3g} {high:.6g} 1)",
               "RCK CLK_s CLK 2k"]
-    lines += bench._sense({})
+    lines += bench._sense({}) + bench._nodesets()
     lines += [".ic v(xs.xcmpb.q)=0 v(xs.xcmpb.qb)={vdd}", ".control", "set num_threads=1",
               "save v(edgeb) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbn)",
               f"tran 2n {sample + 5e-9:.6g} 0 {STEP_LIMIT:.3g}",
@@ -268,7 +268,7 @@ def main():
         for name in ("slice", "array"):
             (folder / name).mkdir(exist_ok=True)
         slice_bench = Column(folder / "slice", header, netlist, vdd, limits)
-        array_bench = ArrayColumn(folder / "array", header, netlist, vdd, {"op": 1, "tran": 9})
+        array_bench = ArrayColumn(folder / "array", header, netlist, vdd, {"tran": 9})
     except (OSError, MeasureError) as error:
         print(f"thr_mv, slice_thr_mv and shift_mv not measured: {error}")
         return 1
@@ -280,6 +280,11 @@ def main():
         print(f"thr_mv, slice_thr_mv and shift_mv not measured: slice: {result}")
         return 1
     found = {"slice": result}
+
+    # The array's reads start from nodesets of the column's own operating point at rest, which the
+    # slice's sweep wrote; the further columns' nodes have none. An operating point of the array
+    # deck from nothing failed every stepping method at ss_cold.
+    array_bench.rest = slice_bench.rest
     try:
         found["array"] = clocked_threshold(array_bench, "array", result["dc"])
     except MeasureError as error:

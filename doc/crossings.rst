@@ -59,8 +59,10 @@ output to ``build/crossings/results.txt``. The configuration sits outside
 Results
 -------
 
-One run, on the schematic, of the design with the quiet VBNC line for the
-comparators and replicas. Every row was met.
+One run of ``make crossings`` on commit f837f2e: the bump column simulated
+from its extraction, the other blocks from their schematics, the pixel loads
+on a static VBN with WORD keeping two rows on, and progdiff's output branch
+at 1 uA. Every row was met.
 
 .. list-table::
    :header-rows: 1
@@ -72,42 +74,42 @@ comparators and replicas. Every row was met.
      - Met
    * - stability
      - ss_cold
-     - 80.2 deg, loop gain 66.9 dB
+     - 80.7 deg, loop gain 61.2 dB
      - at least 60 deg
      - yes
    * - stability
      - ff_hot_1v08
-     - 75.3 deg, loop gain 57.2 dB
+     - 76.2 deg, loop gain 53.0 dB
      - at least 60 deg
      - yes
    * - stability
      - ss_cold_bcs
-     - 77.4 deg, loop gain 65.7 dB
+     - 78.0 deg, loop gain 59.7 dB
      - at least 60 deg
      - yes
    * - stability
      - ff_hot_wcs
-     - 78.2 deg, loop gain 60.5 dB
+     - 78.8 deg, loop gain 60.6 dB
      - at least 60 deg
      - yes
    * - startup
      - ss_cold
-     - 8.66 us
+     - 9.70 us
      - at most 20 us
      - yes
    * - startup
      - ff_hot_1v08
-     - 5.91 us
+     - 6.90 us
      - at most 20 us
      - yes
    * - startup
      - ss_cold_bcs
-     - 7.28 us
+     - 8.09 us
      - at most 20 us
      - yes
    * - startup
      - ff_hot_wcs
-     - 7.66 us
+     - 8.69 us
      - at most 20 us
      - yes
    * - decision
@@ -122,7 +124,7 @@ comparators and replicas. Every row was met.
      - yes
    * - decision
      - ss_cold_bcs
-     - 501 ns
+     - 601 ns
      - at most 2000 ns
      - yes
    * - decision
@@ -132,6 +134,11 @@ comparators and replicas. Every row was met.
      - yes
 
 The loop gain stays above the 50 dB design target at every crossing. It is
-lowest with fast devices at 85 C, where it falls to 57.2 dB at 1.08 V. The
-decision bench also printed a preamp gain of 10.5 to 14.7 and a preamp tail
-drain-source voltage of 419 to 891 mV.
+lowest with fast devices at 85 C and 1.08 V, 53.0 dB, 4 dB less than before
+the output branch of progdiff was halved in resistance. The decision bench
+also printed a preamp gain of 10.5 to 14.7 and a preamp tail drain-source
+voltage of 419 to 891 mV.
+
+The previous run, on the schematic bump column before the array work, met
+every row as well (stability 75.3 to 80.2 deg, startup 5.91 to 8.66 us,
+decision 500 to 601 ns).

@@ -59,7 +59,7 @@ The slice (ip/slice.sp) has these pins. Logic levels are 0 and VDD.
    * - WORD[0:15]
      - input
      - logic
-     - row r's follower loads on (rows k and k-1 of a read)
+     - row r's follower loads on (two rows at every moment, rows k-1 and k during the read of row k)
    * - EN[0:15]
      - input
      - logic
@@ -290,7 +290,11 @@ Timing of a read
 
 The sequencer runs from a 10 MHz clock, 200 cycles a row step (20 us), 16
 steps a frame (320 us). At step k it releases the resets of rows k and k-1
-together, so T and U integrate for the same time. The read follows.
+together, so T and U integrate for the same time. WORD keeps exactly two rows
+on: rows k-1 and k until the end of the read of row k, then rows k and k+1.
+A row's load therefore turns on while the row is still in reset, a whole step
+before its read, and at the same instant as another row's load turns off. The
+read follows.
 
 .. list-table::
    :header-rows: 1
@@ -298,12 +302,15 @@ together, so T and U integrate for the same time. The read follows.
    * - cycle of the step
      - time after release
      - event
+   * - 180 of step k-1
+     - -2.0 us
+     - WORD moves from row k-2 to row k, in reset
    * - 0
      - 0
      - resets of rows k and k-1 released
    * - 160
      - 16.0 us
-     - WORD on rows k and k-1, EN on row k
+     - EN on row k
    * - 164
      - 16.4 us
      - EQ falls, once the unit has turned on
@@ -315,7 +322,7 @@ together, so T and U integrate for the same time. The read follows.
      - edge bit of row k taken into edge_bits[k]
    * - 180
      - 18.0 us
-     - WORD, EN and comparator clock fall, EQ rises, rows k and k-1 back in reset
+     - EN and comparator clock fall, EQ rises, rows k and k-1 back in reset, WORD moves from row k-1 to row k+1
 
 Row 0 has no upper neighbour, so its U input is its own output and its bit is
 not judged. The left column of the slice is at the array's left edge, so its L

@@ -251,8 +251,11 @@ at -j 2 and 165 CPU minutes.
 Results
 -------
 
-The 200-seed campaign has not been run yet. It is run once, on the final
-circuit, and its figures go in this table.
+One run of ``make mismatch`` on the circuit of commit f837f2e, except that
+progdiff's output branch still had its 40 kohm units (the 20 kohm units came
+later, for the array's leakage on A and B, with the same ratio). Its source
+record lists the checksum of every block file read. The bump column is the
+extracted layout and the other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -267,24 +270,42 @@ circuit, and its figures go in this table.
    * - tt
      - 200
      - clocked, DC
-     - not run
-     - not run
-     - not run
-     - not run
+     - 119.72 mV
+     - 7.11 mV (6.48 to 7.89 mV)
+     - 98.4 to 141.1 mV
+     - 0
    * - ss_cold
      - 40
      - clocked, DC
-     - not run
-     - not run
-     - not run
-     - not run
+     - 119.74 mV
+     - 7.15 mV (5.86 to 9.19 mV)
+     - 98.3 to 141.2 mV
+     - 0
    * - ff_hot
      - 40
      - clocked, DC
-     - not run
-     - not run
-     - not run
-     - not run
+     - 119.47 mV
+     - 8.40 mV (6.88 to 10.78 mV)
+     - 94.3 to 144.7 mV
+     - 0
+
+Every seed printed both figures, and at every corner the clocked reads 3 mV
+either side confirmed the seed's DC crossing, so the clocked and DC figures
+are the same numbers. The clocked figure is known to within those 3 mV, and
+the comparator's clocked share no longer shows at this resolution. Mean
+plus and minus 3 sigma stays inside 90 to 150 mV at every corner, with 4.3 mV
+to spare at ff_hot. The runs took 150, 30 and 31 CPU minutes (75 minutes of
+wall time at -j 2 for tt).
+
+The 200-seed sigma at tt is 7.11 mV. For a true sigma of 7.1 mV, a 40-seed
+estimate falls between about 5.8 and 9.1 mV in 95 of 100 runs. The CI runs
+of commits 71907d2 (5.53 mV) and f787e21 (7.85 mV) were 40-seed runs of an
+earlier circuit whose draws fell on the devices in two orders. 7.85 mV lies
+inside that interval and 5.53 mV just under it, so the two figures read as
+two draws of one spread, the first of them a low one, rather than as a
+change of the design. The ff_hot figure over 40 seeds (8.40 mV) is not a
+paired rerun of the 6.22 mV in the table above, because the pixel and row
+driver gained and lost devices in between and moved every draw after them.
 
 To show that the script reads real outputs, we ran the target's tt part once
 with 10 seeds, ``make mismatch MISMATCH_CORNERS=tt MISMATCH_SEEDS_tt=10``, on

@@ -26,8 +26,9 @@ bit in any seed. Each seed's wrong rows are in its ``post.log``.
 Results
 -------
 
-One run with three seeds, on the schematic, with the slice bench of the
-25 ns step limit and the step marks of the sequencer hook-up.
+One run with three seeds on commit f837f2e: the bump column simulated from
+its extraction, the pixel loads on a static VBN with WORD keeping two rows on,
+and the slice bench's 50 ns step limit.
 
 .. list-table::
    :header-rows: 1
@@ -39,14 +40,29 @@ One run with three seeds, on the schematic, with the slice bench of the
    * - 1
      - 0
      - none
-     - 18.8 uW
+     - 22.2 uW
    * - 2
      - 0
      - none
-     - 20.1 uW
+     - 21.5 uW
    * - 3
      - 0
      - none
-     - 20.2 uW
+     - 21.9 uW
 
-No seed missed a bit, so there is no miss to list.
+No seed missed a bit, so there is no miss to list. The power is about 1.5 uW
+above the earlier run's because two rows of followers are now on at every
+moment and progdiff's output branch carries 1 uA.
+
+The earlier run, on the schematic bump column with the slice's 25 ns step
+limit, gave no wrong bit either (18.8, 20.1 and 20.2 uW).
+
+Tolerance bench at ss_cold and ff_hot
+-------------------------------------
+
+CI runs the tolerance bench (slice_tol) at tt alone, as its row asks. It reads
+the 15 judged pixels of the step pattern in the column at the slice deck's own
+tolerances and ten times tighter. We ran it once at the other two corners on
+commit f837f2e, with ``signoff sim signoff/sawgrass.toml slice_tol --corner C``:
+at ss_cold and at ff_hot no decision moved, and no read was wrong at either
+tolerance (moved_bits 0, wrong_bits 0 and 0).
