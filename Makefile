@@ -28,7 +28,7 @@ bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
-	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q pytest
+	python3 -c 'import pytest, numpy, scipy' 2>/dev/null || python3 -m pip install -q pytest numpy scipy
 	python3 -m pytest -q tests
 
 # the row sequencer through the kit's stock OpenROAD flow, into build/flow/
