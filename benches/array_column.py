@@ -14,8 +14,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from column import (CYCLE, EDGE_TIME, ROWS, TARGET, TIMING, Column, read_bit, sequencer_read,  # noqa: E402
-                    thresholds)
+from column import (CYCLE, EDGE_TIME, ROWS, TARGET, TIMING, WHERE, Column, read_bit,  # noqa: E402
+                    sequencer_read, thresholds)
 from measure import ClockedSearch, MeasureError, latch_bit, level_at, localparams, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -200,6 +200,33 @@ class ArrayColumn(Column):
         raise MeasureError("the column deck has no column instance")
 
 
+def fallback(log):
+    """Fails a run whose operating point converged only by ngspice's transient fallback."""
+    try:
+        text = Path(log).read_text().lower()
+    except OSError as error:
+        raise MeasureError(f"no log {log}: {error}") from None
+    if "transient op started" in text:
+        raise MeasureError(f"{Path(log).name}: the operating point converged only by ngspice's transient fallback")
+
+
+def rest_point(bench, column_rest):
+    """Operating point of the array deck at rest, from nodesets of the column's own, for the reads.
+
+    From nothing, the array deck's operating point failed every stepping method at ss_cold, and a
+    read that started from the column's nodesets alone fell back to a transient one. With the
+    array's own point as nodesets the reads converge at once.
+    """
+    bench.rest = column_rest
+    target = {WHERE[key]: f"V{WHERE[key]} {WHERE[key]}_s 0 {{vdd}}" for key in WHERE}
+    idle = f"PULSE(0 {{vdd}} 1 {EDGE_TIME:.3g} {EDGE_TIME:.3g} 1 2)"
+    lines = bench._common("array rest") + bench._rows(True, idle) + bench._sense(target) + bench._nodesets()
+    lines += [".control", "set num_threads=1", "op", "set filetype=ascii", "write array_rest.raw", ".endc"]
+    bench._run("array_rest", lines, {"op": 1})
+    fallback(bench.folder / "array_rest.log")
+    bench.rest = bench.folder / "array_rest.raw"
+
+
 def clocked_threshold(bench, name, dc):
     """Clocked threshold (sign pp) bisected to RESOLUTION from a DC crossing found elsewhere."""
     search = ClockedSearch(dc, resolution=RESOLUTION)
@@ -208,6 +235,7 @@ def clocked_threshold(bench, name, dc):
         round_number += 1
         wanted = search.wanted()
         waves = bench.reads(f"{name}_r{round_number}", [sequencer_read("pp", d) for d in wanted])
+        fallback(bench.folder / f"{name}_r{round_number}.log")
         for d, wave in zip(wanted, waves):
             search.record(d, read_bit(wave, bench.vdd))
     low, high = search.bracket()
@@ -249,6 +277,7 @@ def step_read(bench, start=50e-9):
               f"tran 2n {sample + 5e-9:.6g} 0 {STEP_LIMIT:.3g}",
               "wrdata array_step.dat v(edgeb) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbn)", ".endc"]
     bench._run("array_step", lines, {"tran": 1})
+    fallback(bench.folder / "array_step.log")
     times, edge, ln, lp, vbn = read_table(bench.folder / "array_step.dat", 4)
     lowest = min(value for time, value in zip(times, vbn) if start <= time <= clock)
     return [f"flat_edges = {int(latch_bit(times, edge, ln, lp, bench.vdd, sample))}",
@@ -268,7 +297,7 @@ def main():
         for name in ("slice", "array"):
             (folder / name).mkdir(exist_ok=True)
         slice_bench = Column(folder / "slice", header, netlist, vdd, limits)
-        array_bench = ArrayColumn(folder / "array", header, netlist, vdd, {"tran": 9})
+        array_bench = ArrayColumn(folder / "array", header, netlist, vdd, {"op": 1, "tran": 9})
     except (OSError, MeasureError) as error:
         print(f"thr_mv, slice_thr_mv and shift_mv not measured: {error}")
         return 1
@@ -281,11 +310,8 @@ def main():
         return 1
     found = {"slice": result}
 
-    # The array's reads start from nodesets of the column's own operating point at rest, which the
-    # slice's sweep wrote; the further columns' nodes have none. An operating point of the array
-    # deck from nothing failed every stepping method at ss_cold.
-    array_bench.rest = slice_bench.rest
     try:
+        rest_point(array_bench, slice_bench.rest)
         found["array"] = clocked_threshold(array_bench, "array", result["dc"])
     except MeasureError as error:
         print(f"thr_mv and shift_mv not measured: array: {error}")

@@ -443,3 +443,32 @@ ff_hot then gave 120.02 against 118.52 mV (1.5 mV), and the progdiff loop
 kept 75.6 to 80.7 degrees of phase margin and 59.7 to 62.9 dB of loop gain.
 The rest of the shift comes from leakage into VBN and VBP, which raised them
 by 3.6 and 7.6 mV in the array deck.
+
+Start-up bench's operating point at ss_cold
+-------------------------------------------
+
+With the pixel loads of every row now on VBN, the start-up bench loads VBN
+with the gates of the slice's 128 load devices in place of 16. At ss_cold its
+operating point, which gives the running reference's final values, then
+failed every stepping method and fell back to a transient one; signoff notes
+this for the startup bench. The same deck with 16 or 32 load devices
+converged by gmin stepping, and gave the running tail current and A-B as
+208.67 nA and 119.884 mV, against 208.70 nA and 119.884 mV from the fallback.
+The ramps themselves start dead (uic) and use no operating point. Nodesets on
+the dead copies, more gmin and source steps, noopiter and one wide device in
+place of many did not make the 128-device deck converge. The bench keeps the
+true load and the fallback, because its values agree with a converged point to
+0.02%, and a dead reference still prints no figure.
+
+Array deck's operating point at ss_cold
+---------------------------------------
+
+The array deck, with its lumped further columns, is harder to solve than the
+column's. At ss_cold its operating point from nothing failed every stepping
+method, and so did one read that started from nodesets of the column's own
+point at rest. That read's transient fallback went unnoticed in the first CI
+run of the bench, and so did the same fallback in the read over a whole step,
+which then started with VBN 12 mV high and read a flat area as an edge. The
+bench now solves the array deck at rest once, from the column's nodesets,
+and starts every read and the step from that point, and a run whose
+operating point falls back to a transient one fails.

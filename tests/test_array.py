@@ -86,3 +86,14 @@ def test_further_columns_reject_an_unknown_pixel_port():
     definitions["pixel"] = (ports + ["EXTRA"], body)
     with pytest.raises(MeasureError):
         array_column.further_columns(definitions)
+
+
+def test_fallback_of_the_operating_point_fails(tmp_path):
+    good, bad = tmp_path / "good.log", tmp_path / "bad.log"
+    good.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    bad.write_text("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n")
+    array_column.fallback(good)
+    with pytest.raises(MeasureError):
+        array_column.fallback(bad)
+    with pytest.raises(MeasureError):
+        array_column.fallback(tmp_path / "missing.log")

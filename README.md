@@ -55,9 +55,9 @@ signoff/bumpcol.toml judges the drawn column on its own (DRC, LVS, capacitance e
 
 ## Model
 
-model/ holds the column as real-number SystemVerilog, one file a block, each written as its equations: the followers' gain and offset, the Delbruck bump with the keep-alive of its mirror diodes (I0, kappa/2UT, centre and keep-alive), the replica's four unit bumps at the programmed difference, the comparator's diode loads and input offset, and a latch that takes the bit 1 ns after the clock. The sense node falls linearly from VDD after its reset is released. The model has no settling term. The clocked threshold lies within 5 mV of the DC crossing at every corner point, and the 4.5 mV by which the read at ss_cold, -40 C, 1.08 V falls short of settling is carried by the agreement row (see Design failures, 'Model without the read's settling at ss_cold').
+model/ holds the column as real-number SystemVerilog, one file a block, each written as its equations: the followers' gain and offset, the Delbruck bump with the keep-alive of its mirror diodes (I0, kappa/2UT, centre and keep-alive), the replica's four unit bumps at the programmed difference, the comparator's diode loads and input offset, and a latch that takes the bit 1 ns after the clock. The sense node falls linearly from VDD after its reset is released. The model has no settling term, and the agreement row carries whatever the read at ss_cold falls short of settling (see Design failures, 'Model without the read's settling at ss_cold'). The replica's two signs are fitted apart, each at its own output switch, so its centre and slope are those of the cell.
 
-The bench model (benches/model.py) characterises pixel, bump column, progdiff and comparator at the bench's corner through the sign-off header and netlist, writes column_params.sv into its run folder, finds the model's threshold in Icarus by bisection of clocked reads (benches/model_threshold_tb.sv), simulates the transistor threshold of the same column in the same run, and prints both with their difference. model/column_params.sv is the committed copy at tt, made by `make model_params`, which the logic bench reads. The bench frames reads 16 x 16 frames of steps, ramps and seeded noise through 16 model columns and their sequencers, at each corner's own parameters, and compares the bits with a Python reference of the bump rule (both differences beyond 120 mV).
+The bench model (benches/model.py) characterises pixel, bump column, progdiff and comparator at the bench's corner through the sign-off header and netlist, writes column_params.sv into its run folder, finds the model's threshold in Icarus by bisection of clocked reads (benches/model_threshold_tb.sv), simulates the transistor threshold of the same column in the same run, bisected to a clocked bracket of 0.5 mV, and prints both with their difference and the bracket. model/column_params.sv is the committed copy at tt, made by `make model_params`, which the logic bench reads. The bench frames reads 16 x 16 frames of steps, ramps and seeded noise through 16 model columns and their sequencers, at each corner's own parameters, and compares the bits with a Python reference of the bump rule: the decision contour of two sech^2 against the replica's, at the corner's temperature. Pixels within 5 mV of the contour are not judged, and every miss is listed.
 
 ## Logic and flow
 
@@ -67,7 +67,7 @@ flow/run.py takes the sequencer through the kit's stock OpenROAD flow (ihp-sg13g
 
 ## Quick start
 
-The project needs the kit in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with XSPICE and the Icarus shim, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Python 3 with pytest (and matplotlib for the plots), KLayout's Python module (`$PYTHON_EXE`, or the klayout package from PyPI, which .ci/run installs where the module is missing), and the sign-off command `signoff`. On a fresh machine:
+The project needs the kit in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with XSPICE and the Icarus shim, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Python 3 with pytest, numpy and scipy (and matplotlib for the plots), KLayout's Python module (`$PYTHON_EXE`, or the klayout package from PyPI, which .ci/run installs where the module is missing), and the sign-off command `signoff`. On a fresh machine:
 
 ```
 make layout     # the drawn bump column, build/gds/bumpcol.gds
@@ -75,7 +75,7 @@ make slice      # the whole slice at typical, with its edge bits and power
 make test       # unit tests of the benches' measurements
 ```
 
-`make bench BENCH=decision CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make flow` runs the sequencer's flow into build/flow/, `make model_params` regenerates the committed tt parameters of the model, and `make plots RUN=build/signoff/sawgrass LABEL="..."` redraws the datasheet's plots from one whole sign-off run (it installs matplotlib where it is missing). `bash .ci/run` is what CI runs. Two targets run outside CI and are recorded in doc/: `make crossings` runs the shortest bench of each block at the corners where process, supply, temperature and passives cross (doc/crossings.rst), and `make slice_mismatch` runs the slice pattern over fixed mismatch seeds (doc/slice_mismatch.rst).
+`make bench BENCH=decision CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `make flow` runs the sequencer's flow into build/flow/, `make model_params` regenerates the committed tt parameters of the model, and `make plots RUN=build/signoff/sawgrass LABEL="..."` redraws the datasheet's plots from one whole sign-off run (it installs matplotlib where it is missing). `bash .ci/run` is what CI runs. Three targets run outside CI and are recorded in doc/: `make crossings` runs the shortest bench of each block at the corners where process, supply, temperature and passives cross (doc/crossings.rst), `make slice_mismatch` runs the slice pattern over fixed mismatch seeds (doc/slice_mismatch.rst), and `make mismatch` runs the sigma bench over 200 seeds at tt and 40 at ss_cold and ff_hot (doc/mismatch.rst).
 
 ## Sign-off
 
