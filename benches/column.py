@@ -230,7 +230,7 @@ class Column:
         """Clocked reads, one transient each, in one ngspice run; the hold latch starts at no edge.
 
         Each read is a dict of sign, d (the difference), level (of T below the reset level), clock
-        (the clock's delay after WORD, None for none) and stop (after WORD); levels, a dict of the
+        (the clock's delay after EN, None for none) and stop (after EN); levels, a dict of the
         T, U and L sense-node voltages, may stand in for sign, d and level. Returns per read the
         times and EDGE, the clock, the latch outputs ln and lp, VBNC, the preamp output, BL and BLR.
         rest first finds the operating point at rest in a run of its own where no sweep has, so that

@@ -18,7 +18,8 @@ and tends to about 90 mV on each axis.
 The column is delivered as a 2 x 16 slice (a left-edge column and a target
 column), with one bias generator, one programmed-difference block, 16 row
 drivers and the row sequencer. An array tiles the column 64 times and shares
-the bias lines, the row lines and the sequencer.
+the bias lines, the row lines and the sequencer; the column has been simulated
+with the 62 further columns of a 64-column array on those lines (see Array).
 
 Block diagram
 -------------
@@ -125,15 +126,17 @@ each corner.
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the CI run of commit 71907d2
+Every figure in this section comes from the CI run of commit 27f6291
 (``bash .ci/run`` on a clean clone, ``signoff run`` on signoff/sawgrass.toml
 and signoff/bumpcol.toml). In every transistor figure the bump column is the
 extracted layout (capacitance only) and the other blocks are schematics. The
 column benches read the target column of ip/column.sp, and the slice benches
 the whole slice. Thresholds are clocked thresholds at the sense nodes, the
 equal difference \|T-U\| = \|T-L\| at which the comparator trips, for the four
-signs of the two differences. The columns min, typ and max run over the
-corners, with typ at tt.
+signs of the two differences. Where the clocked reads 3 mV either side of the
+DC crossing agreed with it, the threshold is the DC crossing and is known
+within 3 mV. The columns min, typ and max run over the corners, with typ at
+tt.
 
 .. list-table::
    :header-rows: 1
@@ -147,35 +150,35 @@ corners, with typ at tt.
      - bench
    * - edge threshold
      - 3 corners, -40 and 85 C, 1.08 and 1.32 V, 4 signs
-     - 114.9 mV
-     - 118.9 to 119.8 mV
+     - 118.3 mV
+     - 118.8 to 119.8 mV
      - 119.8 mV
      - 90 to 150 mV
      - threshold
-   * - clocked threshold less DC crossing
+   * - clocked reads at the DC crossing plus and minus 3 mV
      - same points
-     - -4.5 mV
-     - 0 mV
-     - 0 mV
+     - agree
+     - agree
+     - agree
      - 
      - threshold
    * - threshold sigma
      - tt, 40 mismatch seeds, sign pp
      - 
-     - 5.53 mV (mean 120.4 mV)
+     - 7.41 mV
      - 
      - 12 mV
      - sigma
-   * - decision time, word to a valid bit at 20 mV overdrive
+   * - decision time, EN to a valid bit at 20 mV overdrive
      - each corner, sign pp
-     - 500.1 ns
+     - 500.0 ns
      - 500.3 ns
-     - 700.9 ns
+     - 600.9 ns
      - 2000 ns
      - decision
    * - margin of the decision to the sequencer's clock
      - each corner
-     - 1000 ns
+     - 1100 ns
      - 1200 ns
      - 1200 ns
      - 
@@ -197,43 +200,43 @@ corners, with typ at tt.
    * - slice power, one row every 20 us
      - tt, 1.2 V, 27 C
      - 
-     - 20.37 uW
+     - 21.96 uW
      - 
      - 25 uW
      - slice
-   * - edge bits moved by tolerances ten times tighter
-     - tt
+   * - decisions of the pattern's 15 judged pixels moved by tolerances ten times tighter
+     - tt, read in the column
      - 
      - 0
      - 
      - 0
      - slice_tol
-   * - start-up settling, worst of a 1 us and a 1 ms ramp
+   * - start-up settling from a dead circuit, worst of a 1 us and a 1 ms ramp
      - each corner
-     - 6.89 us
-     - 8.24 us
-     - 9.55 us
+     - 7.13 us
+     - 8.43 us
+     - 9.70 us
      - 20 us
      - startup
    * - phase margin of the progdiff loop
      - each corner
-     - 74.9 deg
-     - 78.3 deg
-     - 80.2 deg
+     - 75.6 deg
+     - 78.9 deg
+     - 80.7 deg
      - 60 deg
      - stability
    * - model and transistor thresholds, absolute difference
-     - each corner, sign pp
-     - 1.53 mV
-     - 1.53 mV
-     - 5.83 mV
+     - each corner, sign pp, transistor bracket 0.5 mV
+     - 0.88 mV
+     - 0.88 mV
+     - 1.38 mV
      - 10 mV
      - model
-   * - model frames agreeing with the bump rule
-     - each corner, 7 frames of 16 x 16
-     - 98.81 %
-     - 99.11 %
-     - 99.23 %
+   * - model frames agreeing with the bump rule's contour
+     - each corner, 7 frames of 16 x 16, pixels 5 mV or more from the contour
+     - 100 %
+     - 100 %
+     - 100 %
      - 98 % (stretch)
      - frames
    * - threshold of the drawn column alone, at its pixel inputs
@@ -243,6 +246,20 @@ corners, with typ at tt.
      - 106.2 mV
      - 90 to 150 mV
      - column_threshold
+   * - 64-column threshold less the column's own
+     - each corner, sign pp, brackets of 0.5 mV
+     - -0.75 mV
+     - +0.38 mV
+     - +1.50 mV
+     - +/-2 mV (the project's row)
+     - array
+   * - edge bits of a flat dark area read by the 64-column array over a step
+     - each corner
+     - 
+     - 0
+     - 0
+     - 0 (the project's row)
+     - array
 
 The stretch row threshold_tight (105 to 135 mV) holds at every point. The
 threshold of the drawn column alone is lower because it is taken at the
@@ -260,9 +277,9 @@ Design figures printed beside the rows, from the same run:
      - ff_hot
      - design target
    * - preamp gain at the crossing
-     - 12.25
-     - 14.7
-     - 10.5
+     - 12.24
+     - 14.66
+     - 10.46
      - 10
    * - preamp tail drain-source voltage
      - 658 mV
@@ -277,13 +294,14 @@ Design figures printed beside the rows, from the same run:
    * - flat dark pixel's bump tail drain-source voltage, lowest of 4 points
      - 83 mV
      - 73 mV
-     - 95 mV
+     - 94 mV
      - 4 UT (80 mV at -40 C)
 
-The threshold sigma is the spread of one run's 40 seeds. The CI run of
-commit f787e21, whose column benches still simulated both bump columns of the
-slice and so drew the mismatch of each device in another order, gave
-7.85 mV. ngspice has no noise in transient, and no noise figure is given.
+The threshold sigma is the spread of one run's 40 seeds. Over 200 seeds at tt
+outside CI it is 7.11 mV (6.48 to 7.89 mV at 95%), 7.15 mV over 40 seeds at
+ss_cold and 8.40 mV over 40 at ff_hot, with mean plus and minus 3 sigma
+inside 90 to 150 mV at each corner (doc/mismatch.rst). ngspice has no noise
+in transient, and no noise figure is given.
 
 Timing of a read
 ----------------
@@ -328,21 +346,80 @@ Row 0 has no upper neighbour, so its U input is its own output and its bit is
 not judged. The left column of the slice is at the array's left edge, so its L
 input is its own T.
 
-The decision takes 500 ns after WORD at tt and ff_hot and 700 ns at ss_cold,
+The decision takes 500 ns after EN at tt and ff_hot and 600 ns at ss_cold,
 measured as the first clock at which the preamp output has cleared the
 latch's own offset of about 15 mV on the right side at 20 mV of overdrive,
 plus the latch's resolution. The sequencer clocks the comparator 1.7 us after
-WORD, 1.0 to 1.2 us later. The read's waveforms are plotted below.
+EN, 1.1 to 1.2 us later. The read's waveforms are plotted below.
 
 Power
 -----
 
-The 2 x 16 slice draws 20.37 uW at tt, 1.2 V and 27 C, with one row read
+The 2 x 16 slice draws 21.96 uW at tt, 1.2 V and 27 C, with one row read
 every 20 us, from every supply and the reference (slice bench, averaged over
 a whole 320 us frame). The sequencer's output buffers have their own supply in
-the bench and are not counted. The design target was 15 uW. In an array the
+the bench and are not counted. Two rows of followers are on at every moment (0.25 uA
+each a pixel), and progdiff's output branch carries 1 uA so that A and B hold
+against the gate leakage of 64 columns of replicas. The design target was
+15 uW. In an array the
 bias generator and progdiff are shared, and each further column adds its
 pixels, bump column and comparator.
+
+Array
+-----
+
+An array tiles the column 64 times at the 20 um pixel pitch and shares VBP,
+VBN, VBNC, A, B, the row lines, EQ and the comparator clock. The pixel loads'
+gates sit on VBN at every row, and a read closes only the row switches at
+their sources, so no read moves load gate charge onto a bias line. WORD
+keeps two rows on and moves by one row at the end of each read, so a row's
+load turns on in reset a whole step before its read, against another row's
+turn-off. The row drivers are sized for 64 columns.
+
+The array bench reads the column with the 62 further pixel columns and 63
+further bump columns and comparators of a 64-column array lumped on those
+lines (each block's own subcircuit with every kit device multiplied by the
+columns it stands for), all reading a flat dark area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - threshold (sign pp), 64 columns
+     - 119.55 mV
+     - 117.69 mV
+     - 120.02 mV
+     - 
+   * - threshold (sign pp), the column alone
+     - 119.18 mV
+     - 118.44 mV
+     - 118.52 mV
+     - 
+   * - difference
+     - +0.38 mV
+     - -0.75 mV
+     - +1.50 mV
+     - +/-2 mV
+   * - flat dark area read over a whole step
+     - no edge
+     - no edge
+     - no edge
+     - no edge
+   * - VBN at rest, lowest after the row swap, at the clock
+     - 184.4, 179.6, 184.6 mV
+     - 275.9, 269.2, 275.9 mV
+     - 105.8, 102.2, 105.9 mV
+     - 
+
+Thresholds are bisected to 0.5 mV. At ff_hot the 64-column threshold is
+higher mostly because the gate leakage of 64 replicas' followers loads A and
+B through progdiff's resistors; the rest comes from leakage into VBN and
+VBP. Not simulated for 64 columns: the start-up of A and B, which carry 32
+times the replica followers' gates of the slice.
 
 Model
 -----
@@ -362,7 +439,7 @@ block, each written as its equations.
    * - bumpunit.sv
      - T-U and T-L bumps onto the bitline while EN is high, the idle unit's leakage otherwise
    * - replica.sv
-     - replica followers at A and B, and four unit bumps (two on A-B, two on B-A)
+     - replica followers at A and B, and four unit bumps (two on A-B, two on B-A, each pair with its own sign of the centre)
    * - comparator.sv
      - diode loads (VSG at 10 nA plus n UT ln(I / 10 nA), BLR shared by two), EQ, preamp input offset, latch with hold
    * - column.sv
@@ -376,7 +453,10 @@ column with the comparator's loads holding BL and BLR, progdiff and the
 comparator), writes the parameters into its run folder, and finds the model's
 threshold by bisection of clocked reads in Icarus. In the same run it
 simulates the transistor threshold of the same column (sign T brighter than
-both neighbours), so the agreement row compares like with like.
+both neighbours), bisected to a clocked bracket of 0.5 mV, so the agreement
+row compares like with like. The replica's two signs are read at their own
+output switches and fitted apart, so its centre and slope are those of the
+cell, and every fit is a least-squares fit of scipy.
 
 The parameters at tt, from the committed model/column_params.sv (made by
 ``make model_params`` on the extracted column), are these.
@@ -396,8 +476,8 @@ The parameters at tt, from the committed model/column_params.sv (made by
    * - UpperPeak, UpperSlope, UpperKeepAlive
      - 131.9 nA, 14.48 /V, 6.33 nA
      - T-U bump: I0, kappa/2UT, keep-alive (the T-L bump is the same)
-   * - ReplicaPeak, ReplicaSlope, ReplicaKeepAlive
-     - 138.7 nA, 15.24 /V, 6.46 nA
+   * - ReplicaPeak, ReplicaSlope, ReplicaCentre, ReplicaKeepAlive
+     - 133.5 nA, 14.53 /V, 0.12 mV, 6.12 nA
      - each of the replica's four unit bumps
    * - ProgA, ProgB
      - 1.1001 V, 0.9802 V
@@ -412,38 +492,40 @@ The parameters at tt, from the committed model/column_params.sv (made by
      - 0.0 mV
      - preamp input offset, BL - BLR at the trip
 
-The model's thresholds for sign pp were 120.93, 120.72 and 120.38 mV at tt,
-ss_cold and ff_hot, against clocked transistor thresholds of 119.40, 114.90
-and 118.75 mV. At ss_cold the transistor DC crossing is 119.40 mV, so the
-5.8 mV there is the read's settling, which the model leaves out (see Design
-failures, 'Model without the read's settling at ss_cold').
+The model's thresholds for sign pp were 120.06, 119.52 and 119.91 mV at tt,
+ss_cold and ff_hot, against clocked transistor thresholds of 119.18, 118.44
+and 118.52 mV (brackets of 0.37 mV). At ss_cold the transistor DC crossing is
+119.37 mV, so 0.9 mV of the 1.08 mV there is the read's settling, which the
+model leaves out (see Design failures, 'Model without the read's settling at
+ss_cold').
 
 The frames bench reads seven frames through 16 model columns with the
 sequencer at each corner's own parameters: a bright square, 4 x 4 tiles, a
 horizontal and a diagonal ramp, a diagonal staircase of 170 mV steps, and
 seeded noise of 40 and 100 mV on mid-grey. It compares the bits with a Python
-reference of the bump rule, both differences beyond 120 mV. Steps, ramps and
-the staircase agree everywhere. The misses, listed by the bench, are in the
-noise frames, where a pixel has one difference between about 90 and 120 mV
-and the other well beyond, which the bump sum calls an edge and the
-reference does not: 15 of 240 pixels of the 100 mV frame at tt.
+reference of the bump rule, the decision contour of two sech^2 against the
+replica's at the corner's temperature, and leaves out the pixels within 5 mV
+of the contour (the model's agreement with the transistors, scaled by the
+contour's slope). Of 1663 to 1669 judged pixels a corner, none was missed,
+and 11 to 17 were not judged.
 
 To use the model, compile model/column_params.sv first (a package), then the
 block files, with ``iverilog -g2012``. A testbench sets each pixel's discharge
 rate (``rate``, V/ns) and drives the column's word, en, rst_row_n, eq and
 comp_clk, for example from the sequencer. ``make model_params`` regenerates
 the committed tt parameters. Note that the model has no mismatch and no noise,
-that its read has no settling term (the clocked threshold lies within 5 mV of
-the DC crossing, and 4.5 mV under it at ss_cold, -40 C, 1.08 V), and that an
-idle follower's output is taken at VDD.
+that its read has no settling term (the clocked threshold lies 0.9 mV under
+the DC crossing at ss_cold, -40 C, 1.08 V), and that a follower without WORD
+is taken at VDD.
 
 Logic
 -----
 
 The row sequencer (rtl/sequencer.sv) is synthesisable SystemVerilog. Its
 testbench (benches/logic_tb.sv) runs it around two column models through
-three frames and checks WORD, EN, EQ, the comparator clock and the row resets
-cycle by cycle against cycle numbers written out in the testbench, and the
+three frames and checks WORD (two rows at every cycle), EN, EQ, the comparator
+clock and the row resets cycle by cycle against cycle numbers written out in
+the testbench, and the
 edge bits of a 16-row step pattern after each frame: 0 failures. The reset
 test (benches/reset_tb.sv) finds no unknown output bit during or after reset,
 with the clock running or stopped.
@@ -459,16 +541,16 @@ derate.
      - value
      - limit
    * - setup slack, slow and fast
-     - 77.42 and 78.78 ns
+     - 77.79 and 78.95 ns
      - 0 ns
    * - hold slack, slow and fast
-     - 0.323 and 0.105 ns
+     - 0.320 and 0.104 ns
      - 0 ns
    * - routing DRC and antenna violations
      - 0
      - 0
    * - die
-     - 154.5 x 154.5 um, 374 cells without fillers
+     - 158.4 x 158.4 um, 382 cells without fillers
      - 
 
 Four slips are planted as faults, and the same run caught each of them: the
@@ -505,22 +587,25 @@ Plots
 .. image:: read_waveforms.png
 
 The plots are drawn by ``make plots`` (doc/plots.py) from the data of the
-CI run of commit 71907d2: the threshold at each corner against temperature
+CI run of commit 27f6291: the threshold at each corner against temperature
 and supply, the threshold histogram over 40 seeds, and one read at tt with BL,
 BLR and the preamp output at 20 mV on either side of the clocked threshold.
 
 Rows not met and targets missed
 -------------------------------
 
-Every binding and stretch row of the specification is met, and
-signoff/pending lists nothing. These design targets are missed:
+Every binding and stretch row of the specification and both rows of the
+project's own (array_threshold, array_flat) are met, and signoff/pending lists
+nothing. These design targets are missed:
 
 * The flat dark pixel's bump tail has 73 mV of drain-source voltage at
   ss_cold, -40 C, 1.08 V, against 4 UT (80 mV).
 * The bump unit is drawn 20 x 76 um against 20 x 16 um.
-* Slice power is 20.4 uW against the 15 uW target, within the 25 uW row.
+* Slice power is 21.96 uW against the 15 uW target, within the 25 uW row.
 
 Not simulated: noise (ngspice has none in transient), the slice's step
-pattern under mismatch in CI (three seeds outside CI, doc/slice_mismatch.rst,
-schematic column), and the crossings with the extracted column (outside CI,
-doc/crossings.rst, schematic column).
+pattern under mismatch in CI (three seeds outside CI, doc/slice_mismatch.rst),
+the crossings in CI (outside CI, doc/crossings.rst), and the 64-column
+start-up. The unit's matched pairs are drawn in opposite directions and the
+unit does not fit a 20 um pixel; both are open for the layout work
+(doc/design_review.rst, R22 and R27).

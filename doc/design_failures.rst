@@ -329,6 +329,13 @@ the followers turning on with WORD. A settling term that follows the read
 needs those dynamics in the model, so the fitted term was left out, and the
 ss_cold agreement carries the read's settling.
 
+Once WORD turned on a whole step ahead of the read (see 'Bias line of the
+pixel loads with 64 columns'), the followers no longer turn on with the read.
+With the transistor threshold bisected to 0.5 mV, the clocked threshold at
+ss_cold, -40 C, 1.08 V lies 0.9 mV under the DC crossing (118.25 to 118.62
+against 119.37 mV), and the model agrees to 1.08 mV there (CI run of commit
+27f6291). Bisected on the circuit before that change it lay 3.2 mV under.
+
 Bias line of the pixel loads with 64 columns
 --------------------------------------------
 
@@ -363,10 +370,11 @@ and 16 us later it was within 0.1 mV of its rest level (1 mV without the
 turn-off). The follower is then on through its own reset, so its turn-on no
 longer couples into the sense node, and a dark pixel keeps about 30 mV more
 of its range at the clock. Two rows of followers are on at every moment, which
-adds about 0.9 uA to the slice. The array bench now gives (runs of this
-change, 0.5 mV brackets): tt 119.25 against 119.18 mV, ss_cold 117.39
-against 118.44 mV, and no edge in a flat dark area read over a whole step,
-with VBN back at its rest level at the clock.
+adds about 0.9 uA to the slice. In the CI run of commit 27f6291, with the
+later changes below, the 64-column threshold differs from the column's own by
++0.38, -0.75 and +1.50 mV at tt, ss_cold and ff_hot (0.5 mV brackets), a
+flat dark area read over a whole step gives no edge at any corner, and VBN is
+back within 0.05 mV of its rest level at the clock.
 
 Replica fit hid its centre
 --------------------------

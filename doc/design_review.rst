@@ -101,9 +101,13 @@ of the specification was eased.
        logic clock is a digital oscillator, which cut the frame from 598 s to
        65 s for the hook-up alone. Reads start from nodesets of the rows at
        rest, and the column benches leave out the left column's bump column
-       and comparator (Design failures, 'CI over its CPU budget').
-     - the CI run's own time, recorded in the README (commit 71907d2: 28
-       minutes on 8 cores, 148 CPU minutes)
+       and comparator (Design failures, 'CI over its CPU budget'). A
+       clean-clone run of commit 1957dd4 still used 248 CPU minutes; the
+       tolerance bench now reads the pattern's triples in the column, and the
+       slice's step limit is the clock's half period (Design failures,
+       'Tolerance bench ran the whole slice twice').
+     - the CI run's own time, recorded in the README (commit 27f6291: 24
+       minutes on 8 cores, 156 CPU minutes, the array bench included)
    * - R12
      - An idle bump's mirror diodes decay between reads, so the no-edge side
        is late at ss_cold.

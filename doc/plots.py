@@ -219,13 +219,13 @@ def read_text(path):
 
 
 def read_timing():
-    """WORD's time in the traces and the sequencer's EQ release and comparator clock after WORD."""
+    """EN's time in the traces (the read's start) and the sequencer's EQ release and comparator clock after it."""
     sys.path.insert(0, str(ROOT / "benches"))
     try:
         import column
     except Exception as error:
         raise PlotError(f"benches/column.py gives no read timing: {error}") from None
-    return {"word": column.T_WORD, "eq": column.TIMING["eq"], "clock": column.TIMING["clock"]}
+    return {"start": column.T_READ, "eq": column.TIMING["eq"], "clock": column.TIMING["clock"]}
 
 
 # RUN FOLDER
@@ -325,7 +325,7 @@ def collect_reads(run, timing, gaps):
             gaps.add(f"no {path}")
             return None
         trace = read_trace(read_text(path), path)
-        if trace["time"][-1] < timing["word"] + timing["clock"] - 1e-12:
+        if trace["time"][-1] < timing["start"] + timing["clock"] - 1e-12:
             raise PlotError(f"{path} ends before the sequencer's clock, so it was made with another sequencer")
         traces.append(trace)
     if any(name not in trace for trace in traces for name in BITLINES):
@@ -440,7 +440,7 @@ def plot_reads(plt, reads, timing, words, label, gaps, path):
 
     for side, style, name, level in sides:
         trace = reads[side]
-        times = [(t - timing["word"]) * 1e6 for t in trace["time"]]
+        times = [(t - timing["start"]) * 1e6 for t in trace["time"]]
         for bitline, color in zip(BITLINES, ("tab:blue", "tab:orange")):
             if bitline in trace:
                 upper.plot(times, trace[bitline], color=color, linestyle=style, linewidth=1.0,
@@ -461,11 +461,11 @@ def plot_reads(plt, reads, timing, words, label, gaps, path):
         axes.grid(True, color="0.9", linewidth=0.6)
         if axes is lower or bitlines:
             axes.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), borderaxespad=0, fontsize=7.5, frameon=False)
-    end = max(reads[side]["time"][-1] for side in ("edge", "none")) - timing["word"]
-    lower.set_xlim(-timing["word"] * 1e6, (max(end, timing["clock"]) + 50e-9) * 1e6)
+    end = max(reads[side]["time"][-1] for side in ("edge", "none")) - timing["start"]
+    lower.set_xlim(-timing["start"] * 1e6, (max(end, timing["clock"]) + 50e-9) * 1e6)
     upper.set_ylabel("bitline (V)")
     lower.set_ylabel("preamp out (mV)")
-    lower.set_xlabel("time after WORD (µs)")
+    lower.set_xlabel("time after EN (µs)")
     upper.set_title(f"Read at {reads['corner']}, sign pp, {OVERDRIVE_MV} mV about the clocked threshold",
                     fontsize=10)
     caption(figure, label, words, gaps)

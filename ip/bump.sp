@@ -3,7 +3,7 @@
 .subckt bump IN1 IN2 COR EN_N VBP VDD VSS
 
 * tail, two bias units for 0.6 uA
-* At -40 C the threshold current is a few nA, and with one unit the bitline had not settled 1.7 us after WORD.
+* At -40 C the threshold current is a few nA, and with one unit the bitline had not settled at the clock.
 XMT1 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMT2 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -1,4 +1,4 @@
-// 3T pixel with hard reset, source follower and row-biased load, as real numbers.
+// 3T pixel with hard reset, source follower and row-switched load, as real numbers.
 `timescale 1ns / 1ps
 
 module pixel_model

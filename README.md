@@ -83,35 +83,42 @@ make test       # unit tests of the benches' measurements
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives every figure with its conditions. Every figure below comes from the CI run (`bash .ci/run` on a clean clone) of commit 71907d2, which ran `signoff run` whole on signoff/sawgrass.toml and signoff/bumpcol.toml and ended SIGNOFF PASS for both. In the transistor benches the bump column is the extracted layout (capacitance only) and every other block is the schematic; signoff labels such figures 'met on the schematic' because the other blocks are schematics. Threshold figures are clocked thresholds at the sense nodes.
+The datasheet (doc/datasheet.rst) gives every figure with its conditions. Every figure below comes from the CI run (`bash .ci/run` on a clean clone with an empty HOME) of commit 27f6291, which ran `signoff run` whole on signoff/sawgrass.toml and signoff/bumpcol.toml and ended SIGNOFF PASS for both. In the transistor benches the bump column is the extracted layout (capacitance only) and every other block is the schematic; signoff labels such figures 'met on the schematic' because the other blocks are schematics. Threshold figures are clocked thresholds at the sense nodes. Where a clocked threshold is given as the DC crossing, the clocked reads 3 mV either side confirmed it, so it is known within 3 mV; the model and array benches bisect their clocked brackets to 0.5 mV.
 
 | figure | bench | corner | netlist | value | limit |
 |---|---|---|---|---|---|
-| threshold, 4 signs at -40 and 85 C, 1.08 and 1.32 V (48 values) | threshold | tt, ss_cold, ff_hot | extracted column | 114.9 to 119.8 mV | 90 to 150 mV |
-| clocked threshold less DC crossing | threshold | every point | extracted column | 0 mV, except -4.5 mV at ss_cold, -40 C, 1.08 V for signs pp and mp | (design target 5 mV) |
-| threshold sigma, 40 seeds | sigma | tt | extracted column | 5.53 mV | 12 mV |
-| decision time at thr +20 and -20 mV, and margin to the sequencer's clock | decision | tt, ss_cold, ff_hot | extracted column | 500, 701, 500 ns; 1200, 1000, 1200 ns | 2000 ns |
-| preamp gain, preamp tail drain-source voltage | decision | tt, ss_cold, ff_hot | extracted column | 12.25, 14.7, 10.5; 658, 430, 876 mV | (design targets 10, 80 mV) |
+| threshold, 4 signs at -40 and 85 C, 1.08 and 1.32 V (48 values) | threshold | tt, ss_cold, ff_hot | extracted column | 118.3 to 119.8 mV, each within 3 mV | 90 to 150 mV |
+| clocked reads at the DC crossing plus and minus 3 mV | threshold | every point | extracted column | agree with DC for every sign | |
+| threshold sigma, 40 seeds | sigma | tt | extracted column | 7.41 mV | 12 mV |
+| decision time at thr +20 and -20 mV, and margin to the sequencer's clock | decision | tt, ss_cold, ff_hot | extracted column | 500, 601, 500 ns; 1200, 1100, 1200 ns | 2000 ns |
+| preamp gain, preamp tail drain-source voltage | decision | tt, ss_cold, ff_hot | extracted column | 12.24, 14.66, 10.46; 658, 430, 876 mV | (design targets 10, 80 mV) |
 | sense-node span (every level down to 300 mV good) | range | ss_cold | extracted column | 421.3 mV | 200 mV |
-| flat dark pixel's bump tail drain-source voltage | threshold | every point | extracted column | 73 mV at ss_cold, -40 C, 1.08 V, 83 mV at tt, -40 C, 1.08 V, 95 mV or more elsewhere | (design target 4 UT, 80 mV at -40 C) |
+| flat dark pixel's bump tail drain-source voltage | threshold | every point | extracted column | 73 mV at ss_cold, -40 C, 1.08 V, 83 mV at tt, -40 C, 1.08 V, 94 mV or more elsewhere | (design target 4 UT, 80 mV at -40 C) |
 | edge bits wrong, 16-row pattern (pattern, function_tt) | slice | tt, ss_cold, ff_hot | extracted column | 0, 0, 0 | 0 |
-| slice power | slice | tt | extracted column | 20.4 uW | 25 uW |
-| edge bits moved by tolerances ten times tighter | slice_tol | tt | extracted column | 0 | 0 |
-| start-up settling, worst of 1 us and 1 ms ramps | startup | tt, ss_cold, ff_hot | extracted column loads | 8.2, 9.6, 6.9 us | 20 us |
-| progdiff loop phase margin | stability | tt, ss_cold, ff_hot | extracted column loads | 78.3, 80.2, 74.9 deg | 60 deg |
-| model threshold less transistor threshold, sign pp | model | tt, ss_cold, ff_hot | model and extracted column | 1.53, 5.83, 1.63 mV | 10 mV |
-| model frames agreeing with the bump rule | frames | tt, ss_cold, ff_hot | model | 99.11, 99.23, 98.81 % | 98 % (stretch) |
+| slice power | slice | tt | extracted column | 21.96 uW | 25 uW |
+| decisions of the pattern's 15 pixels moved by tolerances ten times tighter | slice_tol | tt | extracted column | 0 | 0 |
+| start-up settling, worst of 1 us and 1 ms ramps, from a dead circuit | startup | tt, ss_cold, ff_hot | extracted column loads | 8.43, 9.70, 7.13 us | 20 us |
+| progdiff loop phase margin, DC loop gain | stability | tt, ss_cold, ff_hot | extracted column loads | 78.9, 80.7, 75.6 deg; 62.9, 61.2, 59.7 dB | 60 deg |
+| model threshold less transistor threshold (0.5 mV bracket), sign pp | model | tt, ss_cold, ff_hot | model and extracted column | 0.88, 1.08, 1.38 mV | 10 mV |
+| model frames agreeing with the bump rule's contour, pixels 5 mV or more from it | frames | tt, ss_cold, ff_hot | model | 100, 100, 100 %, no miss | 98 % (stretch) |
+| 64-column threshold less the column's alone (0.5 mV brackets) | array | tt, ss_cold, ff_hot | extracted column, 62 further columns lumped | +0.38, -0.75, +1.50 mV | 2 mV (the project's row) |
+| flat dark area read by the 64-column array over a whole step | array | tt, ss_cold, ff_hot | same | no edge at any corner | no edge (the project's row) |
 | logic bench failures, unknowns after reset | logic | | RTL and model | 0, 0 | 0 |
-| setup and hold slack (worst of slow and fast), violations | flow | slow, fast | routed sequencer | 77.42 ns, 0.105 ns, 0 | 0 ns, 0 ns, 0 |
+| setup and hold slack (worst of slow and fast), violations | flow | slow, fast | routed sequencer | 77.79 ns, 0.104 ns, 0 | 0 ns, 0 ns, 0 |
 | column threshold at its pixel inputs, 4 signs, 12 points | column_threshold | tt, ss_cold, ff_hot | extracted column | 101.5 to 106.2 mV | 90 to 150 mV |
 | DRC, LVS, planted faults | bumpcol, sawgrass | | layout | clean, match, all four caught | |
 
-The column threshold is lower than the slice's because it is taken at the pixel outputs, after the followers, whose gain the replica's own followers cancel at the sense nodes. The model agrees with the transistors to 5.8 mV at ss_cold because the read there settles 4.5 mV short of its DC crossing, which the model leaves out (see Design failures).
+The column threshold is lower than the slice's because it is taken at the pixel outputs, after the followers, whose gain the replica's own followers cancel at the sense nodes. With WORD on a step ahead of the read, the read at ss_cold settles: its clocked threshold, bisected in the model bench, lies 0.9 mV under the DC crossing, against 4.5 mV when the followers turned on with the read.
 
-Outside CI, one run of each target gave: every crossing corner met its row (doc/crossings.rst, schematic column), and three mismatch seeds of the slice pattern gave no wrong bit (doc/slice_mismatch.rst, schematic column).
+Outside CI, one run of each target on commit f837f2e gave the following (the bump column extracted in every run):
 
-Every row of the specification is met, and signoff/pending lists nothing. The stretch rows threshold_tight (105 to 135 mV) and frames hold at every point.
+- every crossing corner met its row (doc/crossings.rst);
+- three mismatch seeds of the slice pattern gave no wrong bit (doc/slice_mismatch.rst);
+- the tolerance bench at ss_cold and ff_hot moved no decision (doc/slice_mismatch.rst);
+- the sigma campaign gave 7.11 mV (6.48 to 7.89 mV at 95%) over 200 seeds at tt, 7.15 mV over 40 seeds at ss_cold and 8.40 mV over 40 at ff_hot, with mean plus and minus 3 sigma inside 90 to 150 mV at each (doc/mismatch.rst). That run's progdiff still had its 40 kohm units.
 
-Design targets missed: the flat dark pixel's tail headroom is 73 mV at ss_cold, -40 C, 1.08 V against 4 UT (80 mV), the bump unit is drawn 20 x 76 um against 20 x 16 um (see Layout), and slice power is 20.4 uW against the 15 uW target.
+Every row of the specification and both rows of the project's own are met, and signoff/pending lists nothing. The stretch rows threshold_tight (105 to 135 mV) and frames hold at every point.
 
-CI took 28 minutes on 8 cores for commit 71907d2 and used 148 CPU minutes, within the 200 that CI aims at. The CI run of commit b96f95f, which changed only documents, the plot script and its tests, gave the same values for every row in 29 minutes and 146 CPU minutes. The slices take the largest share (three slice runs and the two side-by-side runs of slice_tol), then the 40 sigma seeds and the 12 threshold runs.
+Design targets missed: the flat dark pixel's tail headroom is 73 mV at ss_cold, -40 C, 1.08 V against 4 UT (80 mV), the bump unit is drawn 20 x 76 um against 20 x 16 um (see Layout), and slice power is 21.96 uW against the 15 uW target. Open from the review of the built specification (doc/design_review.rst): the unit's matched pairs conduct in opposite directions (R22) and the unit does not fit its pixel (R27), both for the layout work that follows.
+
+CI took 24 minutes on 8 cores for commit 27f6291 and used 156 CPU minutes (user plus system, as .ci/run prints them), with nothing else simulating on the machine. The three slice runs take the largest share, about 10 CPU minutes each, then the 40 sigma seeds at about 0.75 CPU minutes each, the 12 threshold runs at about 2 each and the three array runs at about 7 each. The tolerance bench, which now reads the pattern's 15 triples in the column at two tolerances side by side, takes about 6 CPU minutes where the two whole slices took 48. These shares are from single runs of each bench outside CI.
