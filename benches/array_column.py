@@ -14,8 +14,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from column import (CYCLE, EDGE_TIME, ROWS, TARGET, TIMING, WHERE, Column, read_bit,  # noqa: E402
-                    sequencer_read, thresholds)
+from column import (CYCLE, EDGE_TIME, ROWS, TARGET, TIMING, Column, read_bit, sequencer_read,  # noqa: E402
+                    thresholds)
 from measure import ClockedSearch, MeasureError, latch_bit, level_at, localparams, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -125,11 +125,6 @@ def block_definitions():
     return definitions
 
 
-def pixel_ports(definitions):
-    """Connections of a lumped pixel by port name, for either form of the pixel."""
-    return definitions["pixel"][0]
-
-
 # THE ARRAY AROUND THE COLUMN
 
 def further_columns(definitions):
@@ -139,7 +134,7 @@ def further_columns(definitions):
     are held in reset. Idle bump units of all rows stand on row 0's enable lines, which never switch
     in these reads.
     """
-    ports = pixel_ports(definitions)
+    ports = definitions["pixel"][0]
     pixel = lumped_name("pixel", PIXEL_COPIES)
     lines = ["* FURTHER COLUMNS, LUMPED"]
     for r in range(ROWS):
@@ -218,13 +213,7 @@ def rest_point(bench, column_rest):
     array's own point as nodesets the reads converge at once.
     """
     bench.rest = column_rest
-    target = {WHERE[key]: f"V{WHERE[key]} {WHERE[key]}_s 0 {{vdd}}" for key in WHERE}
-    idle = f"PULSE(0 {{vdd}} 1 {EDGE_TIME:.3g} {EDGE_TIME:.3g} 1 2)"
-    lines = bench._common("array rest") + bench._rows(True, idle) + bench._sense(target) + bench._nodesets()
-    lines += [".control", "set num_threads=1", "op", "set filetype=ascii", "write array_rest.raw", ".endc"]
-    bench._run("array_rest", lines, {"op": 1})
-    fallback(bench.folder / "array_rest.log")
-    bench.rest = bench.folder / "array_rest.raw"
+    fallback(bench.rest_point("array_rest"))
 
 
 def clocked_threshold(bench, name, dc):

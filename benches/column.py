@@ -75,6 +75,10 @@ T_STOP = T_SAMPLE + 5e-9
 
 # DECKS AND RUNS
 
+# the comparator clock held low for a read's rest state, and the triple's sources at the reset level
+IDLE_CLOCK = f"PULSE(0 {{vdd}} 1 {EDGE_TIME:.3g} {EDGE_TIME:.3g} 1 2)"
+REST_SENSE = {WHERE[key]: f"V{WHERE[key]} {WHERE[key]}_s 0 {{vdd}}" for key in WHERE}
+
 def failures(log):
     """Lines of an ngspice log that void its run."""
     return [line for line in log.splitlines()
@@ -91,7 +95,6 @@ class Column:
         self.count = {"dc": 0, "op": 0, "tran": 0}
         self.runs = 0
         self.rest = None
-        self.probes = []         # further nodes that every read returns after its own eight
 
         # the extracted column is flat, so its inner nets are named x1_n rather than x1.n
         unit = f"xu{TARGET}"
@@ -236,18 +239,12 @@ class Column:
         rest first finds the operating point at rest in a run of its own where no sweep has, so that
         every read starts from its nodesets.
         """
-        target = {WHERE[key]: f"V{WHERE[key]} {WHERE[key]}_s 0 {{vdd}}" for key in WHERE}
-        idle = f"PULSE(0 {{vdd}} 1 {EDGE_TIME:.3g} {EDGE_TIME:.3g} 1 2)"
         if rest and self.rest is None:
-            lines = self._common(f"{name} rest") + self._rows(True, idle) + self._sense(target)
-            lines += [".control", "set num_threads=1", "op", "set filetype=ascii", f"write {name}_rest.raw", ".endc"]
-            self._run(f"{name}_rest", lines, {"op": 1})
-            self.rest = self.folder / f"{name}_rest.raw"
-        probes = "".join(f" v({node})" for node in self.probes)
-        lines = self._common(f"{name} reads") + self._rows(True, idle) + self._sense(target) + self._nodesets()
+            self.rest_point(f"{name}_rest")
+        lines = self._common(f"{name} reads") + self._rows(True, IDLE_CLOCK) + self._sense(REST_SENSE) + self._nodesets()
         lines += [".ic v(xs.xcmpb.q)=0 v(xs.xcmpb.qb)={vdd}", ".control", "set num_threads=1",
                   "save v(edgeb) v(clk) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbnc) v(xs.xcmpb.pop) v(xs.xcmpb.pon) "
-                  "v(xs.blb) v(xs.blrb)" + probes]
+                  "v(xs.blb) v(xs.blrb)"]
         high = TIMING["end"] - TIMING["clock"] - EDGE_TIME
         for index, read in enumerate(reads):
             levels = read.get("levels") or {key: self.vdd - read["level"] - offset * read["d"]
@@ -259,10 +256,21 @@ class Column:
                       f"tran 2n {T_READ + read['stop']:.6g} 0 {MAX_STEP:.3g}",
                       "let out = v(xs.xcmpb.pop) - v(xs.xcmpb.pon)",
                       f"wrdata {name}_{index}.dat v(edgeb) v(clk) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbnc) out "
-                      "v(xs.blb) v(xs.blrb)" + probes]
+                      "v(xs.blb) v(xs.blrb)"]
         lines.append(".endc")
         self._run(name, lines, {"tran": len(reads)})
-        return [read_table(self.folder / f"{name}_{index}.dat", 8 + len(self.probes)) for index in range(len(reads))]
+        return [read_table(self.folder / f"{name}_{index}.dat", 8) for index in range(len(reads))]
+
+    def rest_point(self, name):
+        """Operating point of the rows at rest in a run of its own, written whole for the reads' nodesets.
+
+        It starts from the nodesets of an earlier point where there is one. Returns the run's log.
+        """
+        lines = self._common(f"{name} point") + self._rows(True, IDLE_CLOCK) + self._sense(REST_SENSE) + self._nodesets()
+        lines += [".control", "set num_threads=1", "op", "set filetype=ascii", f"write {name}.raw", ".endc"]
+        self._run(name, lines, {"op": 1})
+        self.rest = self.folder / f"{name}.raw"
+        return self.folder / f"{name}.log"
 
 
 def rest_voltages(path):
