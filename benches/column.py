@@ -12,9 +12,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (ClockedSearch, MeasureError, dip, first_settled, latch_bit,  # noqa: E402
-                     level_at, localparams, range_levels, read_table, resolution, rising_crossing,
-                     slope_at, worst)
+from measure import (ClockedSearch, MeasureError, decision_time, dip, first_settled,  # noqa: E402
+                     latch_bit, level_at, localparams, range_levels, read_table, resolution,
+                     rising_crossing, slope_at, worst)
 
 ROOT = Path(__file__).resolve().parent.parent
 ROWS = 16
@@ -91,6 +91,7 @@ class Column:
     def __init__(self, folder, header, netlist, vdd, limits, options=OPTIONS):
         self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
         self.options = options
+        self.word_ahead = True   # clocked reads: read rows' WORD on before EN, else rising with it
         self.limits = dict(limits)
         self.count = {"dc": 0, "op": 0, "tran": 0}
         self.runs = 0
@@ -109,7 +110,11 @@ class Column:
                 f"XS {sense} {rows} EQ CLK VREF EDGEB VDD 0 column", NODESET]
 
     def _rows(self, clocked, clock):
-        """Row, reset, EQ and clock controls, each through 2 kohm; in a clocked read they follow the sequencer."""
+        """Row, reset, EQ and clock controls, each through 2 kohm; in a clocked read they follow the sequencer.
+
+        Without word_ahead the read rows' WORD rises with EN in a clocked read, and their loads are
+        off at rest.
+        """
         lines = []
         top = "{vdd}"
 
@@ -122,8 +127,9 @@ class Column:
 
         for r in range(ROWS):
             read = r in (TARGET, TARGET - 1)
-            # WORD is on a whole step ahead of the read, as the sequencer does it
-            drive(f"W{r}", f"WORD{r}", top if read else 0, top if read else 0, T_READ)
+            # WORD is on a whole step ahead of the read, as the sequencer does it, unless the read
+            # starts from rows at rest with their loads off
+            drive(f"W{r}", f"WORD{r}", top if read and self.word_ahead else 0, top if read else 0, T_READ)
             drive(f"E{r}", f"EN{r}", 0, top if r == TARGET else 0, T_READ)
             drive(f"R{r}", f"RSTIN{r}", top if read else 0, top if read else 0, T_READ)
         drive("EQ", "EQ", top, 0, T_EQ)
@@ -388,19 +394,20 @@ def threshold_bench(bench):
 
 # DECISION
 
-def decision_reads(bench, signs, thr, overdrive=0.02, limit=3):
+def decision_reads(bench, signs, thr, overdrive=0.02, limit=3, name="decision"):
     """Earliest clock delay at which the reads at the clocked threshold plus and minus overdrive are right.
 
     One unclocked read a side gives the preamp output over the whole read. The candidate delay is the
     earliest clock cycle after EQ from which the output stays on the right side up to the sequencer's
     clock. A single-clock read at the candidate confirms it, with a second one where the output later
     comes closer to the decision than at the candidate; a wrong read moves the candidate a cycle later.
-    Returns per (sign, expect) the delay, the latch's resolution there and the dip of VBN.
+    Delays count from the read's start, EN, and the reads take the bench's rows as they are set.
+    Returns per (sign, expect) the delay, the latch's resolution there and the dip of VBNC.
     """
     sides = [(sign, expect) for sign in signs for expect in (True, False)]
     levels = {side: thr[side[0]] + (overdrive if side[1] else -overdrive) for side in sides}
-    traces = bench.reads("decision_trace", [{"sign": sign, "d": levels[(sign, expect)], "level": 0.0, "clock": None,
-                                             "stop": TIMING["clock"] + 5e-9} for sign, expect in sides])
+    traces = bench.reads(f"{name}_trace", [{"sign": sign, "d": levels[(sign, expect)], "level": 0.0, "clock": None,
+                                            "stop": TIMING["clock"] + 5e-9} for sign, expect in sides])
     grid = [TIMING["eq"] + index * CYCLE for index in range(round((TIMING["clock"] - TIMING["eq"]) / CYCLE) + 1)]
     found, pending = {}, {}
     for side, wave in zip(sides, traces):
@@ -420,7 +427,7 @@ def decision_reads(bench, signs, thr, overdrive=0.02, limit=3):
             later = [clock for clock in grid if clock >= delay]
             closest = min(later, key=lambda clock: level_at(times, signed, clock))
             wanted += [(side, delay)] + ([(side, closest)] if closest != delay else [])
-        waves = bench.reads(f"decision_check{checks}", [
+        waves = bench.reads(f"{name}_check{checks}", [
             {"sign": side[0], "d": levels[side], "level": 0.0, "clock": clock, "stop": clock + 60e-9}
             for side, clock in wanted])
         right = {}
@@ -440,31 +447,65 @@ def decision_reads(bench, signs, thr, overdrive=0.02, limit=3):
     return found
 
 
+def word_rest(bench, name):
+    """Sets the bench's clocked reads to turn the read rows' WORD on with EN, from their own point at rest.
+
+    The point starts from the nodesets of the point with WORD on, and is refused where it converged
+    only by ngspice's transient fallback.
+    """
+    bench.word_ahead = False
+    try:
+        log = bench.rest_point(name).read_text().lower()
+    except OSError as error:
+        raise MeasureError(f"{name}: no log of the point at rest: {error}") from None
+    if "transient op started" in log:
+        raise MeasureError(f"{name}: the point at rest converged only by ngspice's transient fallback")
+
+
+def decision_lines(found, suffix=""):
+    """Printed figures of one set of decision reads; suffix marks the set."""
+    timed = decision_time({f"{sign}_{'edge' if expect else 'none'}": value
+                           for (sign, expect), value in found.items()}, TIMING["clock"])
+    dips = {f"{sign}_{'edge' if expect else 'none'}": value["vbn_dip"] for (sign, expect), value in found.items()}
+    lines = [f"time{suffix}_ns = {timed['time'] * 1e9:.1f}", f"margin{suffix}_ns = {timed['margin'] * 1e9:.1f}",
+             f"vbnc_dip{suffix}_mv = {worst(dips)[1] * 1e3:.2f}"]
+    lines += [f"time{suffix}_{key}_ns = {value * 1e9:.1f}" for key, value in sorted(timed["times"].items())]
+    return lines, timed["worst"]
+
+
 def decision_bench(bench, signs):
+    """Printed lines of the decision, yielded as they are found.
+
+    The sequencer's figure from EN comes first, so that it is printed even where the reads timed
+    from WORD fail.
+    """
     cases = {sign: (sign, 0.0) for sign in signs}
     # the preamp's gain is a slope at the crossing, so this sweep keeps 5 mV steps
     results = thresholds(bench, "decision", cases, sweep=FINE_SWEEP)
     for sign, result in results.items():
         if not isinstance(result, dict):
             raise MeasureError(f"no clocked threshold for {sign}: {result}")
-    lines = []
     pp = results.get("pp")
     if pp is not None:
         d, out, bitline, ptail = pp["data"]
         dc = pp["dc"]
-        lines += [f"preamp_gain = {slope_at(d, out, dc) / slope_at(d, bitline, dc):.2f}",
-                  f"ptail_vds_mv = {level_at(d, ptail, dc) * 1e3:.1f}"]
-    found = decision_reads(bench, signs, {sign: results[sign]["thr"] for sign in signs})
-    totals = {f"{sign}_{'edge' if expect else 'none'}": value["delay"] + value["resolution"]
-              for (sign, expect), value in found.items()}
-    name, total = worst(totals)
-    delay = max(value["delay"] for value in found.values())
-    lines += [f"time_ns = {total * 1e9:.1f}", f"margin_ns = {(TIMING['clock'] - delay) * 1e9:.1f}",
-              f"vbnc_dip_mv = {worst({str(key): value['vbn_dip'] for key, value in found.items()})[1] * 1e3:.2f}"]
-    for key, value in sorted(totals.items()):
-        lines.append(f"time_{key}_ns = {value * 1e9:.1f}")
-    lines.append(f"note: worst read {name}, signs {' '.join(signs)}")
-    return lines
+        yield f"preamp_gain = {slope_at(d, out, dc) / slope_at(d, bitline, dc):.2f}"
+        yield f"ptail_vds_mv = {level_at(d, ptail, dc) * 1e3:.1f}"
+    thr = {sign: results[sign]["thr"] for sign in signs}
+    shown = ", ".join(f"{sign} {value * 1e3:.2f} mV" for sign, value in thr.items())
+    yield (f"note: overdrive of 20 mV either way of the clocked threshold of the sequencer's read "
+           f"(WORD on a step ahead, clock {TIMING['clock'] * 1e9:.0f} ns after EN): {shown}")
+
+    # sequencer's read, WORD on a step ahead and timed from EN
+    lines, name = decision_lines(decision_reads(bench, signs, thr), "_en")
+    yield from lines
+    yield f"note: time_en_ns is the sequencer's read from EN with WORD on a step ahead, worst read {name}"
+
+    # the row's read, WORD of both rows rising with EN from rest with the loads off
+    word_rest(bench, "decision_word_rest")
+    lines, name = decision_lines(decision_reads(bench, signs, thr, name="decision_word"))
+    yield from lines
+    yield f"note: time_ns counts from WORD, which rises with EN from rows at rest with their loads off, worst read {name}"
 
 
 # SENSE-NODE RANGE
@@ -517,7 +558,7 @@ def main(mode):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     limits = {"threshold": {"dc": 5, "op": 2, "tran": 20}, "sigma": {"dc": 1, "op": 1, "tran": 5},
-              "decision": {"dc": 1, "op": 1, "tran": 12}, "range": {"dc": 2, "op": 2, "tran": 7}}
+              "decision": {"dc": 1, "op": 2, "tran": 24}, "range": {"dc": 2, "op": 2, "tran": 7}}
     if mode not in limits:
         print(f"unknown bench {mode}", file=sys.stderr)
         return 2

@@ -317,6 +317,33 @@ def worst(named, largest=True):
     return max(values, key=lambda item: item[1]) if largest else min(values, key=lambda item: item[1])
 
 
+# DECISION TIME
+
+def decision_time(found, clock):
+    """Worst read of a decision: its name and time, the margin to the clock and every read's time.
+
+    found gives per read the confirmed clock delay after the read's start and the latch's
+    resolution there. A read's time is the sum of the two. The margin is that of the latest delay
+    to the sequencer's clock instant, so it can't be negative.
+    """
+    if not found:
+        raise MeasureError("no decision read to time")
+    totals, delays = {}, {}
+    for name, value in found.items():
+        try:
+            delay, latch = value["delay"], value["resolution"]
+        except (KeyError, TypeError):
+            raise MeasureError(f"{name} has no confirmed delay and resolution") from None
+        for label, number in (("delay", delay), ("resolution", latch)):
+            if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
+                raise MeasureError(f"{name}: {label} is {number!r}, not a number")
+        if not 0 <= delay <= clock:
+            raise MeasureError(f"{name}: delay {delay * 1e9:.1f} ns is outside the read (clock at {clock * 1e9:.1f} ns)")
+        totals[name], delays[name] = delay + latch, delay
+    name, total = worst(totals)
+    return {"worst": name, "time": total, "margin": clock - max(delays.values()), "times": totals}
+
+
 # SENSE-NODE RANGE
 
 def range_levels(thresholds, low, high):

@@ -135,7 +135,8 @@ def run_deck(folder, name, lines):
 
 def head(title, header, netlist):
     return [title, f'.include "{header}"', f'.include "{netlist}"', OPTIONS, "VDD VDD 0 {vdd}",
-            "XBIAS VBP VBN VBNC VDD 0 biasgen"]
+            "XBIAS PB NB NBC VBP VBN VBNC VDD 0 biasgen", "XCBA PB NB NBC VBP VBN VBNC VDD 0 colbias",
+            "XCBB PB NB NBC VBP VBN VBNC VDD 0 colbias"]
 
 
 def subcircuit(text, name):

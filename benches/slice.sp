@@ -27,7 +27,7 @@ CEDGEA EDGEA 0 5f
 
 * The bias generator has a zero-current state as well, and its start-up acts only in a
 * transient, so the operating point is steered into the running state.
-.nodeset v(xs.xbias.pg)={vdd-0.4} v(xs.xbias.n1)=0.2 v(xs.xbias.nc)=0.45 v(xs.vbp)={vdd-0.4}
+.nodeset v(xs.pb)={vdd-0.4} v(xs.nb)=0.2 v(xs.nbc)=0.45 v(xs.vbp)={vdd-0.4}
 + v(xs.vbn)=0.2 v(xs.xbias.kick)=0 v(xs.xbias.run)={vdd}
 
 * hold latches start in a known state

@@ -1,63 +1,29 @@
-"""Judged pixels of the step pattern read in the column at the slice's tolerances and at ten times tighter ones."""
-
 import os
 import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
-from column import T_SAMPLE, TARGET, TIMING, Column  # noqa: E402
-from measure import MeasureError, latch_bit  # noqa: E402
-from pattern import EXPECTED, INCLUDE, ROWS, corner_drops  # noqa: E402
+from column import failures  # noqa: E402
+from measure import MeasureError, bit_errors, moved_bits  # noqa: E402
+from pattern import EXPECTED  # noqa: E402
+from slice_post import measured_bits  # noqa: E402
 
+DECK = HERE / "slice.sp"
 OPTION = re.compile(r"(?im)^\.option\s+(.*)$")
+TRAN = re.compile(r"(?im)^\.tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+INCLUDE = re.compile(r"(?i)^\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$")
+SIM_ARGS = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")')
 TOLERANCES = ("reltol", "abstol", "vntol")
 FACTOR = 10
+ROWS = list(range(1, len(EXPECTED)))
 
-
-# PATTERN AS READS
-
-def dark_levels(text):
-    """Sense-node level of a dark pixel at the comparator clock, per calibrated corner, from the pattern's include."""
-    found = {}
-    for corner, level in re.findall(r"(?m)^\* (\S+): dark level at the clock (\S+) V\b", text):
-        if corner in found:
-            raise MeasureError(f"two dark levels for {corner}")
-        try:
-            found[corner] = float(level)
-        except ValueError:
-            raise MeasureError(f"dark level {level} of {corner} is not a number") from None
-    if not found:
-        raise MeasureError("the pattern's include gives no dark level")
-    return found
-
-
-def pattern_triples(corner, text):
-    """T, U and L levels in volts of every judged pixel at a corner, with the expected bit.
-
-    Row r of the pattern is read with T at B[r], U at B[r-1] and L at A[r], each the dark level
-    less its drop.
-    """
-    try:
-        drops = corner_drops(text)
-    except ValueError as error:
-        raise MeasureError(str(error)) from None
-    darks = dark_levels(text)
-    if corner not in drops or corner not in darks:
-        raise MeasureError(f"the pattern is not calibrated at {corner}")
-    dark, table = darks[corner], drops[corner][1]
-    triples = []
-    for r in range(1, ROWS):
-        levels = {"T": dark - table[r][1] * 1e-3, "U": dark - table[r - 1][1] * 1e-3, "L": dark - table[r][0] * 1e-3}
-        triples.append((r, levels, EXPECTED[r]))
-    return triples
-
-
-def pattern_reads(triples):
-    """Reads of the triples in the column's row TARGET, clocked and sampled as the sequencer does."""
-    return [{"levels": levels, "clock": TIMING["clock"], "stop": TIMING["sample"] + 5e-9} for _, levels, _ in triples]
+# Both runs take 25 ns because the tight run met a time reversal in d_cosim with the deck's own 50 ns.
+STEP_LIMIT = "25n"
 
 
 # OPTIONS
@@ -88,34 +54,86 @@ def slice_options(text):
     return lines[0].strip()
 
 
-# DECISIONS
+def tran_line(text, limit=None):
+    """The .tran line of the slice deck, with its step limit replaced by limit when one is given."""
+    lines = TRAN.findall(text)
+    if len(lines) != 1:
+        raise MeasureError(f"the slice deck has {len(lines)} .tran lines with a step limit")
+    step, stop, start, own = lines[0]
+    return f".tran {step} {stop} {start} {limit or own}"
 
-def decision(wave, vdd):
-    """The read's bit at the sequencer's sample, or None where the latch has not decided.
 
-    A run that ends before the sample has no bit at all and raises.
+# DECKS
+
+def resolved(text, folder):
+    """An include's text with $ROOT resolved, and each file that d_cosim loads linked into folder.
+
+    ngspice lowers the case of a path in sim_args, so the logic is loaded through a link in the
+    run folder rather than by its whole path.
     """
-    times, edge, _, ln, lp = wave[:5]
-    if times[-1] < T_SAMPLE:
-        raise MeasureError(f"the read ends at {times[-1] * 1e9:.0f} ns, before the sample")
-    try:
-        return int(latch_bit(times, edge, ln, lp, vdd, T_SAMPLE))
-    except MeasureError:
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), text)
+
+    def link(match):
+        target = Path(match[2])
+        if not target.is_absolute() or not target.is_file():
+            raise MeasureError(f"d_cosim has no {target}; build it with make rtl")
+        place = Path(folder) / target.name
+        place.unlink(missing_ok=True)
+        place.symlink_to(target)
+        return f"{match[1]}./{target.name}{match[3]}"
+
+    return SIM_ARGS.sub(link, text)
+
+
+def slice_deck(text, folder, header, netlist, options, tran, base=HERE):
+    """The slice deck on the corner's header and netlist, its includes read in, at these options and .tran line.
+
+    Includes are found from base, the deck's own folder.
+    """
+    lines = text.splitlines()
+    deck = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    for line in lines[1:]:
+        include = INCLUDE.match(line)
+        if include:
+            path = base / include[1]
+            if not path.is_file():
+                raise MeasureError(f"the slice deck includes {include[1]}, which is not there")
+            deck.append(resolved(path.read_text(), folder))
+        elif OPTION.match(line):
+            deck.append(f".option {options}")
+        elif TRAN.match(line):
+            deck.append(tran)
+        else:
+            deck.append(line)
+    if any("$ROOT" in line for line in deck):
+        raise MeasureError("the slice deck still holds $ROOT")
+    return "\n".join(deck) + "\n"
+
+
+def simulate(folder, name, deck):
+    """One ngspice run of a deck in folder; returns its log, or None when the run failed."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    bad = failures(log)
+    if done.returncode or bad:
+        print(f"ngspice failed in {name}: {bad[:2] or done.returncode}", file=sys.stderr)
         return None
+    return log
 
 
-def moved_bits(first, second):
-    """Decisions that differ between two runs of the same reads; an undecided read in either counts."""
-    if len(first) != len(second) or not first:
-        raise MeasureError(f"{len(first)} decisions against {len(second)}")
-    return sum(1 for one, other in zip(first, second) if one is None or other is None or one != other)
+# BITS
 
-
-def wrong_bits(bits, expected):
-    """Decisions that differ from the pattern's expected bits; an undecided read counts."""
-    if len(bits) != len(expected) or not bits:
-        raise MeasureError(f"{len(bits)} decisions for {len(expected)} expected bits")
-    return sum(1 for bit, want in zip(bits, expected) if bit is None or bit != want)
+def compare(logs, vdd):
+    """Moved bits between the bench and the tight run, and wrong bits of each against the pattern."""
+    levels = {name: measured_bits(log, ROWS) for name, log in logs.items()}
+    return {
+        "moved_bits": moved_bits(levels["bench"], levels["tight"], vdd),
+        "wrong_bits": bit_errors(EXPECTED[1:], levels["bench"], vdd),
+        "wrong_bits_tight": bit_errors(EXPECTED[1:], levels["tight"], vdd),
+    }
 
 
 # MAIN
@@ -124,44 +142,31 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ["SIGNOFF_CORNER"]
     try:
-        triples = pattern_triples(corner, INCLUDE.read_text())
-        options = slice_options((HERE / "slice.sp").read_text())
-        runs = {"bench": f".option {options}", "tight": f".option {tightened(options, FACTOR)}"}
+        text = DECK.read_text()
+        options = slice_options(text)
+        runs = {"bench": options, "tight": tightened(options, FACTOR)}
+        tran = tran_line(text, STEP_LIMIT)
+        decks = {name: slice_deck(text, folder, header, netlist, runs[name], tran, DECK.parent) for name in runs}
     except (MeasureError, OSError) as error:
-        print(f"moved_bits not measured: {error}")
-        return 0
-    reads = pattern_reads(triples)
-
-    # the two tolerances side by side, each its own ngspice process
-    def run(name):
-        bench = Column(folder, header, netlist, vdd, {"op": 1, "tran": len(reads)}, options=runs[name])
-        return bench.reads(f"tol_{name}", reads, rest=True)
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(run, name) for name in runs}
-    try:
-        waves = {name: future.result() for name, future in futures.items()}
-    except MeasureError as error:
         print(f"moved_bits not measured: {error}")
         return 1
 
+    # both tolerances side by side, each its own ngspice process
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        logs = dict(zip(decks, pool.map(lambda name: simulate(folder, f"tol_{name}", decks[name]), decks)))
+    if None in logs.values():
+        print("moved_bits not measured: a slice run failed")
+        return 1
+
     try:
-        bits = {name: [decision(wave, vdd) for wave in waves[name]] for name in runs}
-        expected = [want for _, _, want in triples]
-        moved = moved_bits(bits["bench"], bits["tight"])
-        wrong = {name: wrong_bits(bits[name], expected) for name in runs}
+        figures = compare(logs, vdd)
     except MeasureError as error:
         print(f"moved_bits not measured: {error}")
         return 0
-    print(f"moved_bits = {moved}")
-    print(f"wrong_bits = {wrong['bench']}")
-    print(f"wrong_bits_tight = {wrong['tight']}")
-    for name in runs:
-        shown = " ".join("-" if bit is None else str(bit) for bit in bits[name])
-        print(f"note: {name} reads of rows 1 to {ROWS - 1} in row {TARGET} of the column: {shown}")
-    print(f"note: {runs['bench']} against {runs['tight']}, corner {corner}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    print(f"note: whole slice with '.option {runs['bench']}' against '.option {runs['tight']}', both at '{tran}'")
     return 0
 
 

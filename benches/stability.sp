@@ -9,7 +9,9 @@ vreference vref_source 0 {vref}
 rreference vref_source vref 1k
 
 * BIAS
-xbias vbp vbn vbnc vdd 0 biasgen
+xbias pb nb nbc vbp vbn vbnc vdd 0 biasgen
+xcolumn_bias_a pb nb nbc vbp vbn vbnc vdd 0 colbias
+xcolumn_bias_b pb nb nbc vbp vbn vbnc vdd 0 colbias
 
 * LOOP, BROKEN BETWEEN R1 AND THE OTA INPUT
 xdivider vref ref cascode 0 progdiff_divider
@@ -64,7 +66,7 @@ rpixels_top vdd pixels 2.5meg
 rpixels_bottom pixels 0 7.5meg
 
 * The bias generator has a zero-current state, so the operating point is steered to the running one.
-.nodeset v(xbias.pg)={vdd-0.4} v(xbias.n1)=0.2 v(xbias.nc)=0.45 v(vbp)={vdd-0.4} v(vbn)=0.2 v(xbias.kick)=0 v(xbias.run)={vdd}
+.nodeset v(pb)={vdd-0.4} v(nb)=0.2 v(nbc)=0.45 v(vbp)={vdd-0.4} v(vbn)=0.2 v(xbias.kick)=0 v(xbias.run)={vdd}
 
 .control
 set num_threads=1

@@ -33,7 +33,9 @@ cwire_blr BLR VSS 20f
 
 * BIAS SYSTEM WITH ITS LOADS
 .subckt bias_system VDD VREF VBP VBN A B TAIL VSS
-xbias VBP VBN VBNC VDD VSS biasgen
+xbias PB NB NBC VBP VBN VBNC VDD VSS biasgen
+xcolumn_bias_a PB NB NBC VBP VBN VBNC VDD VSS colbias
+xcolumn_bias_b PB NB NBC VBP VBN VBNC VDD VSS colbias
 xpd VREF A B VBP VDD VSS progdiff
 xcolumn VBN VBNC VSS column_bias_load
 * bump columns of the slice, every unit idle, with the replica at the foot of each
@@ -57,10 +59,12 @@ xtail TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 .ends bias_system
 
 * RUNNING CORE
-* biasgen, progdiff and the tail copy alone, for the running reference: the column loads are gates
-* and move no DC value, and this copy is read only at the operating point
+* biasgen, the column bias cells, progdiff and the tail copy alone, for the running reference: the
+* slice's column loads are gates and move no DC value, and this copy is read only at the operating point
 .subckt bias_core VDD VREF VBP VBN A B TAIL VSS
-xbias VBP VBN VBNC VDD VSS biasgen
+xbias PB NB NBC VBP VBN VBNC VDD VSS biasgen
+xcolumn_bias_a PB NB NBC VBP VBN VBNC VDD VSS colbias
+xcolumn_bias_b PB NB NBC VBP VBN VBNC VDD VSS colbias
 xpd VREF A B VBP VDD VSS progdiff
 xtail TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends bias_core
@@ -95,7 +99,7 @@ rref_run ref_run vref_run 1k
 xrun vdd_run vref_run vbp_run vbn_run a_run b_run tail_run 0 bias_core
 vtail_run tail_run hold_run dc -0.5
 ehold_run hold_run 0 vdd_run 0 1
-.nodeset v(xrun.xbias.pg)={vdd-0.4} v(xrun.xbias.n1)=0.2 v(xrun.xbias.nc)=0.45 v(vbp_run)={vdd-0.4} v(vbn_run)=0.2 v(xrun.xbias.kick)=0 v(xrun.xbias.run)={vdd}
+.nodeset v(xrun.pb)={vdd-0.4} v(xrun.nb)=0.2 v(xrun.nbc)=0.45 v(vbp_run)={vdd-0.4} v(vbn_run)=0.2 v(xrun.xbias.kick)=0 v(xrun.xbias.run)={vdd}
 
 .control
 set num_threads=1

@@ -75,7 +75,10 @@ XBCB OUTB0 OUTB1 OUTB2 OUTB3 OUTB4 OUTB5 OUTB6 OUTB7 OUTB8 OUTB9 OUTB10 OUTB11 O
 XCMPB BLB BLRB EQ CLK EDGEB VBNC VDD VSS comparator
 
 * BIAS AND PROGRAMMED DIFFERENCE
-XBIAS VBP VBN VBNC VDD VSS biasgen
+* each column's own bias diodes on the shared lines
+XCBA PB NB NBC VBP VBN VBNC VDD VSS colbias
+XCBB PB NB NBC VBP VBN VBNC VDD VSS colbias
+XBIAS PB NB NBC VBP VBN VBNC VDD VSS biasgen
 XPD VREF A B VBP VDD VSS progdiff
 
 .ends slice

@@ -10,10 +10,6 @@ sys.path.insert(0, str(ROOT / "crossings"))
 import limits  # noqa: E402
 import pattern  # noqa: E402
 import slice_post  # noqa: E402
-import slice_tol  # noqa: E402
-from measure import MeasureError, read_table  # noqa: E402
-
-CASES = Path(__file__).resolve().parent / "cases"
 
 
 # DECISION CONTOUR
@@ -187,117 +183,6 @@ def test_slice_post_garbled_log_gives_no_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     slice_post.main()
     assert "bit_errors =" not in capsys.readouterr().out
-
-
-# TOLERANCE BENCH
-
-SLICE_OPTIONS = "reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2"
-
-
-def test_tolerance_triples_of_a_known_row():
-    triples = slice_tol.pattern_triples("tt", (CASES / "tol_pattern.inc").read_text())
-    assert [row for row, _, _ in triples] == list(range(1, 16))
-    row, levels, expected = triples[7]
-    # dark level 1.161 V; T is B8 (205 mV down), U is B7 (240 mV down), L is A8 (25 mV down)
-    assert row == 8 and expected == 0
-    assert levels["T"] == pytest.approx(0.956, abs=1e-6)
-    assert levels["U"] == pytest.approx(0.921, abs=1e-6)
-    assert levels["L"] == pytest.approx(1.136, abs=1e-6)
-    assert triples[6][2] == 1
-
-
-def test_tolerance_triples_follow_the_corner():
-    text = (CASES / "tol_pattern.inc").read_text()
-    levels = slice_tol.pattern_triples("ss_cold", text)[7][1]
-    assert levels["T"] == pytest.approx(1.0586 - 0.1946, abs=1e-6)
-    with pytest.raises(MeasureError):
-        slice_tol.pattern_triples("ff_hot", text)
-
-
-def test_tolerance_triples_without_dark_level_or_drops_fail():
-    text = (CASES / "tol_pattern.inc").read_text()
-    with pytest.raises(MeasureError):
-        slice_tol.pattern_triples("tt", "\n".join(line for line in text.splitlines() if "dark level" not in line))
-    with pytest.raises(MeasureError):
-        slice_tol.pattern_triples("tt", text.replace("* drop tt row 5 ", "* drop tt row x5 "))
-    with pytest.raises(MeasureError):
-        slice_tol.dark_levels(text.replace("1.1610 V", "1.1x10 V"))
-
-
-def test_tolerance_reads_follow_the_sequencer():
-    triples = slice_tol.pattern_triples("tt", (CASES / "tol_pattern.inc").read_text())
-    reads = slice_tol.pattern_reads(triples)
-    assert len(reads) == 15
-    assert reads[0]["clock"] == pytest.approx(1.7e-6) and reads[0]["stop"] == pytest.approx(1.905e-6)
-    assert reads[7]["levels"] is triples[7][1]
-
-
-def test_tightened_options_known_answer():
-    tight = slice_tol.tightened(SLICE_OPTIONS, 10)
-    assert tight == "reltol=0.0001 abstol=1e-13 vntol=1e-07 method=gear maxord=2"
-
-
-def test_tightened_options_missing_twice_or_garbled_fail():
-    with pytest.raises(MeasureError):
-        slice_tol.tightened("reltol=1e-3 abstol=1e-12 method=gear", 10)
-    with pytest.raises(MeasureError):
-        slice_tol.tightened(SLICE_OPTIONS + " reltol=1e-4", 10)
-    with pytest.raises(MeasureError):
-        slice_tol.tightened("reltol=1e-3 abstol=small vntol=1e-6", 10)
-
-
-def test_slice_options_takes_the_one_option_line():
-    assert slice_tol.slice_options(f"title\n.option {SLICE_OPTIONS}\n.end\n") == SLICE_OPTIONS
-    with pytest.raises(MeasureError):
-        slice_tol.slice_options("title\n.end\n")
-    with pytest.raises(MeasureError):
-        slice_tol.slice_options(f"title\n.option {SLICE_OPTIONS}\n.option klu\n")
-
-
-def test_decision_of_recorded_reads():
-    assert slice_tol.decision(read_table(CASES / "tol_read_edge.dat", 8), 1.2) == 1
-    assert slice_tol.decision(read_table(CASES / "tol_read_no_edge.dat", 8), 1.2) == 0
-    assert slice_tol.decision(read_table(CASES / "tol_read_undecided.dat", 8), 1.2) is None
-
-
-def test_decision_of_garbled_short_or_missing_run_fails(tmp_path):
-    with pytest.raises(MeasureError):
-        read_table(CASES / "tol_read_garbled.dat", 8)
-    with pytest.raises(MeasureError):
-        read_table(tmp_path / "tol_bench_0.dat", 8)
-    with pytest.raises(MeasureError):
-        slice_tol.decision(read_table(CASES / "tol_read_short.dat", 8), 1.2)
-
-
-def test_moved_bits_known_answer():
-    bench = [0, 1, 0, 1, 0]
-    assert slice_tol.moved_bits(bench, list(bench)) == 0
-    assert slice_tol.moved_bits(bench, [0, 1, 1, 1, 0]) == 1
-    assert slice_tol.moved_bits([1, 0, 0, 1, 0], [0, 1, 0, 1, 0]) == 2
-    assert slice_tol.moved_bits([0, 1, 0, 1, 0], [1, 0, 0, 1, 0]) == 2
-
-
-def test_undecided_read_counts_as_moved_and_wrong():
-    assert slice_tol.moved_bits([0, None, 1], [0, 0, 1]) == 1
-    assert slice_tol.moved_bits([0, 0, 1], [0, 0, None]) == 1
-    assert slice_tol.wrong_bits([0, None, 1], [0, 0, 1]) == 1
-
-
-def test_wrong_bits_at_both_tolerances_do_not_move():
-    expected = [0, 1, 1, 0]
-    both = [0, 0, 1, 0]
-    assert slice_tol.moved_bits(both, list(both)) == 0
-    assert slice_tol.wrong_bits(both, expected) == 1
-    assert slice_tol.wrong_bits([1, 0, 0, 1], expected) == 4
-
-
-def test_moved_and_wrong_bits_of_unequal_lengths_fail():
-    with pytest.raises(MeasureError):
-        slice_tol.moved_bits([0, 1], [0])
-    with pytest.raises(MeasureError):
-        slice_tol.moved_bits([], [])
-    with pytest.raises(MeasureError):
-        slice_tol.wrong_bits([0, 1, 0], [0, 1])
 
 
 # CROSSING LIMITS
