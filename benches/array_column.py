@@ -14,12 +14,13 @@ array start-up bench, from the same blocks.
 
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from column import (CYCLE, EDGE_TIME, ROWS, TARGET, TIMING, Column, read_bit, sequencer_read,  # noqa: E402
-                    thresholds)
+from column import (CYCLE, EDGE_TIME, MAX_STEP, ROWS, SIGNS, TARGET, TIMING, WHERE, Column, failures,  # noqa: E402
+                    read_bit, rest_voltages, sequencer_read, thresholds)
 from measure import ClockedSearch, MeasureError, latch_bit, level_at, localparams, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,9 +34,9 @@ KIT_REPEATED = ("cap_cmim",)      # kit cells without a multiplier
 WIRE_PER_COLUMN = 4e-15
 # the threshold of each deck is bisected to this, so that a 2 mV shift can be seen
 RESOLUTION = 0.5e-3
-# step limit of the read over a whole step, the sequencer clock's half period; it judges a flat area
-# far from the threshold and the level of VBN, not a crossing
-STEP_LIMIT = 50e-9
+# step limit of the reads over a whole step: that of the reads that found the bracket, because these
+# read its ends again
+STEP_LIMIT = MAX_STEP
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -238,12 +239,18 @@ def clocked_threshold(bench, name, dc):
 
 # A WHOLE STEP
 
-def step_read(bench, start=50e-9):
-    """A flat dark area read over a whole step, from the end of the previous read to the sample.
+def step_levels(vdd, sign="pp", d=0.0):
+    """Sense-node sources of a step read, T, U and L at a sign's difference d; at none, a flat dark area."""
+    return {WHERE[key]: f"V{WHERE[key]} {WHERE[key]}_s 0 {vdd - offset * d:.6f}" for key, offset in SIGNS[sign].items()}
+
+
+def step_read(bench, cases, start=50e-9, name="array_step"):
+    """Reads over a whole step, from the end of the previous read to the sample, one transient each.
 
     At the start row k-2 turns off and row k (the target) turns on, as the sequencer moves WORD,
-    the two rows are released a step later and row k is read. Returns the printed lines: the edge
-    bit and VBN before the swap, at its lowest and at the comparator clock.
+    the two rows are released a step later and row k is read. cases gives per read its sense-node
+    sources (step_levels); all share one ngspice run. Returns per read the edge bit at the sample
+    and VBN before the swap, at its lowest and at the comparator clock.
     """
     cycles = localparams((ROOT / "rtl" / "sequencer.sv").read_text(), ("StepCycles", "ReadStart", "ReadEnd"))
     release = start + (cycles["StepCycles"] - cycles["ReadEnd"]) * CYCLE
@@ -254,30 +261,131 @@ def step_read(bench, start=50e-9):
     def pulse(before, after, at):
         return f"PULSE({before} {after} {at:.6g} {EDGE_TIME:.3g} {EDGE_TIME:.3g} 1 2)"
 
+    labels = list(cases)
+    if not labels:
+        raise MeasureError("no step read asked for")
+    sources = {node for levels in cases.values() for node in levels}
     lines = bench._common("array step")
     for r in range(ROWS):
         word = {TARGET - 2: pulse(top, 0, start), TARGET - 1: top, TARGET: pulse(0, top, start)}.get(r, "0")
         reset = pulse(0, top, release) if r in (TARGET - 1, TARGET) else "0"
         enable = pulse(0, top, read) if r == TARGET else "0"
-        for name, node, source in (("W", "WORD", word), ("E", "EN", enable), ("R", "RSTIN", reset)):
-            lines += [f"V{name}{r} {name}{r}_s 0 {source}", f"R{name}{r} {name}{r}_s {node}{r} 2k"]
+        for kind, node, source in (("W", "WORD", word), ("E", "EN", enable), ("R", "RSTIN", reset)):
+            lines += [f"V{kind}{r} {kind}{r}_s 0 {source}", f"R{kind}{r} {kind}{r}_s {node}{r} 2k"]
     high = TIMING["end"] - TIMING["clock"] - EDGE_TIME
     lines += [f"VEQ EQ_s 0 {pulse(top, 0, read + TIMING['eq'])}", "REQ EQ_s EQ 2k",
               f"VCK CLK_s 0 PULSE(0 {top} {clock:.6g} {EDGE_TIME:.3g} {EDGE_TIME:.3g} {high:.6g} 1)",
               "RCK CLK_s CLK 2k"]
-    lines += bench._sense({}) + bench._nodesets()
+    lines += bench._sense(cases[labels[0]]) + bench._nodesets()
     lines += [".ic v(xs.xcmpb.q)=0 v(xs.xcmpb.qb)={vdd}", ".control", "set num_threads=1",
-              "save v(edgeb) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbn)",
-              f"tran 2n {sample + 5e-9:.6g} 0 {STEP_LIMIT:.3g}",
-              "wrdata array_step.dat v(edgeb) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbn)", ".endc"]
-    bench._run("array_step", lines, {"tran": 1})
-    fallback(bench.folder / "array_step.log")
-    times, edge, ln, lp, vbn = read_table(bench.folder / "array_step.dat", 4)
-    lowest = min(value for time, value in zip(times, vbn) if start <= time <= clock)
-    return [f"flat_edges = {int(latch_bit(times, edge, ln, lp, bench.vdd, sample))}",
-            f"vbn_rest_mv = {level_at(times, vbn, start) * 1e3:.2f}",
-            f"vbn_lowest_mv = {lowest * 1e3:.2f}",
-            f"vbn_clock_mv = {level_at(times, vbn, clock) * 1e3:.2f}"]
+              "save v(edgeb) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbn)"]
+    for label in labels:
+        if set(cases[label]) != set(cases[labels[0]]):
+            raise MeasureError(f"step read {label} sets other sense nodes than {labels[0]}")
+        for node in sorted(sources):
+            words = cases[label][node].split()
+            lines.append(f"alter @v{node.lower()}[dc] = {words[-1]}")
+        lines += [f"tran 2n {sample + 5e-9:.6g} 0 {STEP_LIMIT:.3g}",
+                  f"wrdata {name}_{label}.dat v(edgeb) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbn)"]
+    lines.append(".endc")
+    bench._run(name, lines, {"tran": len(labels)})
+    fallback(bench.folder / f"{name}.log")
+    found = {}
+    for label in labels:
+        times, edge, ln, lp, vbn = read_table(bench.folder / f"{name}_{label}.dat", 4)
+        found[label] = {"bit": int(latch_bit(times, edge, ln, lp, bench.vdd, sample)),
+                        "vbn_rest": level_at(times, vbn, start),
+                        "vbn_lowest": min(value for time, value in zip(times, vbn) if start <= time <= clock),
+                        "vbn_clock": level_at(times, vbn, clock)}
+    return found
+
+
+def step_lines(found, bracket):
+    """Printed figures of the step reads: the flat area's, and the bracket's ends read from the swap.
+
+    bracket gives the clocked threshold's low and high reads held at rest, which read no edge and an
+    edge. VBN's step is the largest move from rest at the clock over all the reads.
+    """
+    missing = {"flat", "low", "high"} - set(found)
+    if missing:
+        raise MeasureError(f"no step read of {', '.join(sorted(missing))}")
+    flat = found["flat"]
+    misses = sum(found[end]["bit"] != bit for end, bit in (("low", 0), ("high", 1)))
+    steps = {label: value["vbn_clock"] - value["vbn_rest"] for label, value in found.items()}
+    label, step = max(steps.items(), key=lambda item: abs(item[1]))
+    kick = max(value["vbn_rest"] - value["vbn_lowest"] for value in found.values())
+    return [f"flat_edges = {flat['bit']}",
+            f"step_low_bit = {found['low']['bit']}", f"step_high_bit = {found['high']['bit']}",
+            f"step_misses = {misses}",
+            f"vbn_rest_mv = {flat['vbn_rest'] * 1e3:.2f}",
+            f"vbn_kick_mv = {kick * 1e3:.2f}",
+            f"vbn_step_mv = {step * 1e3:.3f}",
+            f"note: the bracket's ends {bracket['low'] * 1e3:.2f} and {bracket['high'] * 1e3:.2f} mV read over a "
+            f"whole step from the row swap; VBN at the clock less at rest is worst in the {label} read"]
+
+
+# TAIL CURRENT
+
+# source-drain voltage of the bump tail in a read, about that of a flat area; both decks' currents
+# are taken at the same one, so only VBP and VDD differ between them
+TAIL_DROP = 0.3
+
+def tail_probe(definitions, vbp):
+    """Lines of the bump's tail devices, copied from its subcircuit, with their gates on vbp at the given
+    levels and their drains held at the tail's working level through 0 V sources.
+
+    vbp gives per label the VDD and VBP of a deck's point at rest; the currents are i(vtp_label).
+    """
+    tail = [line.split() for line in definitions["bump"][1] if line.split()[2:4] == ["VBP", "VDD"]
+            and line.split()[1] == "TAIL"]
+    if not tail:
+        raise MeasureError("the bump has no tail device on VBP")
+    lines = []
+    for label, (vdd, gate) in vbp.items():
+        # the supply, then a 0 V source into the devices' sources that reads their current
+        lines += [f"VTD_{label} vdd_{label} 0 {vdd:.6f}", f"VTG_{label} vbp_{label} 0 {gate:.6f}",
+                  f"VTP_{label} vdd_{label} vs_{label} 0", f"VTS_{label} tail_{label} 0 {vdd - TAIL_DROP:.6f}"]
+        for words in tail:
+            lines.append(" ".join([f"{words[0]}_{label}", f"tail_{label}", f"vbp_{label}", f"vs_{label}",
+                                   f"vs_{label}"] + words[5:]))
+    return lines
+
+
+def tail_current(folder, header, netlist, rests, name="tail"):
+    """The bump tail's current at each deck's VDD and VBP at rest, in one operating point of its own.
+
+    rests gives per label the rest point's raw file. Returns per label the current in amperes.
+    """
+    vbp = {}
+    for label, path in rests.items():
+        voltages = rest_voltages(path)
+        try:
+            vbp[label] = (voltages["vdd"], voltages["xs.vbp"])
+        except KeyError as error:
+            raise MeasureError(f"{Path(path).name} has no {error}") from None
+    lines = ["tail current of the bump at rest", f'.include "{header}"', f'.include "{netlist}"']
+    lines += tail_probe(block_definitions(), vbp)
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"print i(vtp_{label})" for label in vbp] + [".endc", ".end"]
+    path = Path(folder) / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if done.returncode or failures(log):
+        raise MeasureError(f"{name}: ngspice failed: {failures(log)[:2] or done.returncode}")
+    return {label: printed_current(log, f"vtp_{label}") for label in vbp}
+
+
+def printed_current(log, source):
+    """The value of 'i(source) = X' printed once in an ngspice log."""
+    found = re.findall(rf"(?im)^i\({re.escape(source)}\)\s*=\s*(\S+)\s*$", log)
+    if len(found) != 1:
+        raise MeasureError(f"i({source}) is printed {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"i({source}) = {found[0]} is not a number") from None
 
 
 # LOADS OF THE ARRAY START-UP
@@ -322,7 +430,7 @@ def main():
         for name in ("slice", "array"):
             (folder / name).mkdir(exist_ok=True)
         slice_bench = Column(folder / "slice", header, netlist, vdd, limits)
-        array_bench = ArrayColumn(folder / "array", header, netlist, vdd, {"op": 1, "tran": 9})
+        array_bench = ArrayColumn(folder / "array", header, netlist, vdd, {"op": 1, "tran": 11})
     except (OSError, MeasureError) as error:
         print(f"thr_mv, slice_thr_mv and shift_mv not measured: {error}")
         return 1
@@ -349,12 +457,25 @@ def main():
     print(f"slice_dc_mv = {found['slice']['dc'] * 1e3:.2f}")
     print(f"shift_mv = {(found['array']['thr'] - found['slice']['thr']) * 1e3:.2f}")
 
-    # flat dark area over a whole step, from the row swap to the sample
+    # the target column's tail current at rest, in the array against the column alone
     try:
-        for line in step_read(array_bench):
+        tails = tail_current(folder, header, netlist, {"slice": slice_bench.rest, "array": array_bench.rest})
+    except MeasureError as error:
+        print(f"tail_na and tail_shift_pct not measured: {error}")
+        return 1
+    print(f"tail_na = {tails['array'] * 1e9:.2f}")
+    print(f"slice_tail_na = {tails['slice'] * 1e9:.2f}")
+    print(f"tail_shift_pct = {(tails['array'] / tails['slice'] - 1) * 100:.3f}")
+
+    # a flat dark area and the threshold's bracket, each over a whole step from the row swap to the sample
+    bracket = found["array"]
+    cases = {"flat": step_levels(vdd), "low": step_levels(vdd, "pp", bracket["low"]),
+             "high": step_levels(vdd, "pp", bracket["high"])}
+    try:
+        for line in step_lines(step_read(array_bench, cases), bracket):
             print(line)
     except MeasureError as error:
-        print(f"flat_edges not measured: {error}")
+        print(f"flat_edges, step_misses and vbn_step_mv not measured: {error}")
         return 1
     print(f"note: {COLUMNS} columns, {PIXEL_COPIES} further pixel columns and {UNIT_COPIES} further bump "
           f"columns lumped; {slice_bench.runs + array_bench.runs} ngspice runs, "

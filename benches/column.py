@@ -7,6 +7,7 @@ times its own read.
 """
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -25,6 +26,8 @@ EDGE_TIME = 5e-9                 # rise and fall of every control
 LATCH_OFFSET = 0.015
 
 # Node offsets below the reset level, in units of the difference, for each sign of (T-U, T-L)
+# A sense node falls with light: pp has T darker than both neighbours, mm brighter than both,
+# pm darker than U and brighter than L, mp the reverse.
 SIGNS = {
     "pp": {"T": 0, "U": 1, "L": 1},
     "mm": {"T": 1, "U": 0, "L": 0},
@@ -79,6 +82,12 @@ T_STOP = T_SAMPLE + 5e-9
 IDLE_CLOCK = f"PULSE(0 {{vdd}} 1 {EDGE_TIME:.3g} {EDGE_TIME:.3g} 1 2)"
 REST_SENSE = {WHERE[key]: f"V{WHERE[key]} {WHERE[key]}_s 0 {{vdd}}" for key in WHERE}
 
+def refuse_fallback(name, log):
+    """Fails a run whose operating point converged only by ngspice's transient fallback."""
+    if "transient op started" in log.lower():
+        raise MeasureError(f"{name}: the operating point converged only by ngspice's transient fallback")
+
+
 def failures(log):
     """Lines of an ngspice log that void its run."""
     return [line for line in log.splitlines()
@@ -92,6 +101,7 @@ class Column:
         self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
         self.options = options
         self.word_ahead = True   # clocked reads: read rows' WORD on before EN, else rising with it
+        self.refuse_fallback = False   # fail a run whose operating point needed the transient fallback
         self.limits = dict(limits)
         self.count = {"dc": 0, "op": 0, "tran": 0}
         self.runs = 0
@@ -113,7 +123,9 @@ class Column:
         """Row, reset, EQ and clock controls, each through 2 kohm; in a clocked read they follow the sequencer.
 
         Without word_ahead the read rows' WORD rises with EN in a clocked read, and their loads are
-        off at rest.
+        off at rest; rows HELD_ROWS, far from the read, hold WORD on instead, as the sequencer always
+        keeps two rows on. With no row on at all, ngspice found the point at rest at ss_cold only by its
+        transient fallback.
         """
         lines = []
         top = "{vdd}"
@@ -128,8 +140,10 @@ class Column:
         for r in range(ROWS):
             read = r in (TARGET, TARGET - 1)
             # WORD is on a whole step ahead of the read, as the sequencer does it, unless the read
-            # starts from rows at rest with their loads off
-            drive(f"W{r}", f"WORD{r}", top if read and self.word_ahead else 0, top if read else 0, T_READ)
+            # starts from rows at rest with their loads off; then two other rows hold WORD on
+            held = r in HELD_ROWS and clocked and not self.word_ahead
+            drive(f"W{r}", f"WORD{r}", top if (read and self.word_ahead) or held else 0,
+                  top if read or held else 0, T_READ)
             drive(f"E{r}", f"EN{r}", 0, top if r == TARGET else 0, T_READ)
             drive(f"R{r}", f"RSTIN{r}", top if read else 0, top if read else 0, T_READ)
         drive("EQ", "EQ", top, 0, T_EQ)
@@ -172,6 +186,8 @@ class Column:
         if done.returncode or bad:
             print(f"ngspice failed in {name}: {bad[:2] or done.returncode}", file=sys.stderr)
             sys.exit(1)
+        if self.refuse_fallback:
+            refuse_fallback(name, done.stdout + done.stderr)
 
     def sweeps(self, name, cases, sweep=SWEEP, levels=None, flat=False):
         """DC sweeps of the difference, one per (case, sign) with T stepped down by the case's level.
@@ -233,6 +249,8 @@ class Column:
             return []
         values = rest_voltages(self.rest)
         held = {"xs.xcmpb.q", "xs.xcmpb.qb"}
+        if not self.word_ahead:
+            values = rows_at_rest(values)
         return [f".nodeset v({node})={value:.6g}" for node, value in values.items() if node not in held]
 
     def reads(self, name, reads, rest=False):
@@ -277,6 +295,31 @@ class Column:
         self._run(name, lines, {"op": 1})
         self.rest = self.folder / f"{name}.raw"
         return self.folder / f"{name}.log"
+
+
+# nodes of one row's pixels, row line and the row driver's WORD half; the reset half follows RSTIN
+ROW_NODE = re.compile(r"^xs\.(outa|outb|wb|xpa|xpb|xrd)(\d+)(\.word_n|\.ld\d|\.ls)?$")
+# rows that hold WORD on while the read rows start with their loads off, far from the read
+HELD_ROWS = (0, 1)
+
+
+def rows_at_rest(values, rows=(TARGET - 1, TARGET) + HELD_ROWS):
+    """Node voltages without the pixel, row-line and WORD driver nodes of rows whose WORD differs.
+
+    A point where the read rows' WORD is low and the held rows' is high starts from these, taken
+    from the point with the read rows on, and finds those rows' nodes itself. Nodesets of the read
+    rows taken from an idle row's left its operating point to ngspice's transient fallback at ss_cold.
+    """
+    found, dropped = {}, set()
+    for node, value in values.items():
+        match = ROW_NODE.match(node)
+        if match and int(match[2]) in rows and (match[1] != "xrd" or match[3]):
+            dropped.add(int(match[2]))
+        else:
+            found[node] = value
+    if dropped != set(rows):
+        raise MeasureError(f"no node of row {', '.join(str(row) for row in sorted(set(rows) - dropped))} in the point at rest")
+    return found
 
 
 def rest_voltages(path):
@@ -450,16 +493,13 @@ def decision_reads(bench, signs, thr, overdrive=0.02, limit=3, name="decision"):
 def word_rest(bench, name):
     """Sets the bench's clocked reads to turn the read rows' WORD on with EN, from their own point at rest.
 
-    The point starts from the nodesets of the point with WORD on, and is refused where it converged
+    The point starts from the nodesets of the point with WORD on, less the rows whose WORD differs.
+    This point and every later run of the bench are refused where their operating point converged
     only by ngspice's transient fallback.
     """
     bench.word_ahead = False
-    try:
-        log = bench.rest_point(name).read_text().lower()
-    except OSError as error:
-        raise MeasureError(f"{name}: no log of the point at rest: {error}") from None
-    if "transient op started" in log:
-        raise MeasureError(f"{name}: the point at rest converged only by ngspice's transient fallback")
+    bench.refuse_fallback = True
+    bench.rest_point(name)
 
 
 def decision_lines(found, suffix=""):

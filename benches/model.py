@@ -398,7 +398,7 @@ def model_thresholds(folder, params_file):
 # TRANSISTORS
 
 def spice_threshold(folder, header, netlist, vdd):
-    """Clocked threshold of the transistor column, T brighter than both neighbours (sign pp), in mV.
+    """Clocked threshold of the transistor column, T darker than both neighbours (sign pp), in mV.
 
     Returns the middle of the clocked bracket, its ends and the DC crossing.
     """

@@ -85,13 +85,27 @@ def resolved(text, folder):
     return SIM_ARGS.sub(link, text)
 
 
-def slice_deck(text, folder, header, netlist, options, tran, base=HERE):
+def kit_cells():
+    """The kit's standard-cell netlist, which the sequencer's buffers in the slice deck need.
+
+    The bench's netlist holds the project's cells only; sign-off adds this one to a deck of its own.
+    """
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MeasureError("PDK_ROOT is not set, so the kit's standard cells can't be found")
+    path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise MeasureError(f"the kit has no {path}")
+    return path
+
+
+def slice_deck(text, folder, header, netlist, options, tran, base=HERE, cells=None):
     """The slice deck on the corner's header and netlist, its includes read in, at these options and .tran line.
 
-    Includes are found from base, the deck's own folder.
+    Includes are found from base, the deck's own folder; cells is the kit's standard-cell netlist.
     """
     lines = text.splitlines()
-    deck = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    deck = [lines[0], f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells or kit_cells()}"']
     for line in lines[1:]:
         include = INCLUDE.match(line)
         if include:

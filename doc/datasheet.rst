@@ -133,7 +133,10 @@ extracted layout (capacitance only) and the other blocks are schematics. The
 column benches read the target column of ip/column.sp, and the slice benches
 the whole slice. Thresholds are clocked thresholds at the sense nodes, the
 equal difference \|T-U\| = \|T-L\| at which the comparator trips, for the four
-signs of the two differences. Where the clocked reads 3 mV either side of the
+signs of the two differences. A sense node falls with light, so a brighter
+pixel sits lower. The signs are named by T-U and T-L in sense-node volts:
+pp has T darker than both neighbours (U and L the difference below T), mm T
+brighter than both, pm T darker than U and brighter than L, mp the reverse. Where the clocked reads 3 mV either side of the
 DC crossing agreed with it, the threshold is the DC crossing and is known
 within 3 mV. The columns min, typ and max run over the corners, with typ at
 tt.
@@ -452,7 +455,7 @@ header and netlist (pixel with its row driver and bias, the extracted bump
 column with the comparator's loads holding BL and BLR, progdiff and the
 comparator), writes the parameters into its run folder, and finds the model's
 threshold by bisection of clocked reads in Icarus. In the same run it
-simulates the transistor threshold of the same column (sign T brighter than
+simulates the transistor threshold of the same column (sign pp, T darker than
 both neighbours), bisected to a clocked bracket of 0.5 mV, so the agreement
 row compares like with like. The replica's two signs are read at their own
 output switches and fitted apart, so its centre and slope are those of the

@@ -12,7 +12,9 @@ XMSF VDD SN OUT VSS sg13_lv_nmos w=0.43u l=10u ng=1 as=0.146p ad=0.146p ps=1.54u
 * load, two stacks of two bias units, so 16 um^2 carry one unit's current
 * Its current error reaches OUT multiplied by gm(load)/gm(follower), about 2.6. A single 8u by 2u
 * device has a lower threshold than the 4u by 1u unit that sets VBN, and drew three times the current.
-* The gates stay on VBN at every row, so that a read moves no load gate charge onto the bias line.
+* The gates stay on VBN at every row; only the row switch at the sources moves. Turning a row's
+* load on and another's off in the swap still kicks VBN by a few mV through the gate-channel
+* capacitance, and VBN recovers within the step (array bench).
 XMLD1 OUT VBN LD1 VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMLD2 LD1 VBN LS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMLD3 OUT VBN LD2 VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

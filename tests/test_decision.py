@@ -70,13 +70,14 @@ def test_rows_word_with_en(tmp_path):
     column_bench.word_ahead = False
     rising = column_bench._rows(True, column.IDLE_CLOCK)
 
-    # only the two read rows' WORD differ, and only in a clocked read
+    # only the WORD of the two read rows and the two held rows differ, and only in a clocked read
     changed = [(one, other) for one, other in zip(ahead, rising) if one != other]
     pulse = f"PULSE(0 {{vdd}} {column.T_READ:.6g} {column.EDGE_TIME:.3g} {column.EDGE_TIME:.3g} 1 2)"
-    assert changed == [(f"VW{r} W{r}_s 0 {{vdd}}", f"VW{r} W{r}_s 0 {pulse}") for r in (column.TARGET - 1, column.TARGET)]
+    assert changed == ([(f"VW{r} W{r}_s 0 0", f"VW{r} W{r}_s 0 {{vdd}}") for r in column.HELD_ROWS]
+                       + [(f"VW{r} W{r}_s 0 {{vdd}}", f"VW{r} W{r}_s 0 {pulse}") for r in (column.TARGET - 1, column.TARGET)])
     assert f"VE{column.TARGET} E{column.TARGET}_s 0 {pulse}" in rising
     assert column_bench._rows(False, None) == sweep
-    assert "VW0 W0_s 0 0" in rising and "VW0 W0_s 0 0" in ahead
+    assert "VW3 W3_s 0 0" in rising and "VW3 W3_s 0 0" in ahead
 
 
 # READS OF A DECISION
@@ -143,22 +144,36 @@ def test_decision_reads_without_a_right_read_fails():
 # POINT AT REST WITH THE LOADS OFF
 
 class RestBench:
-    def __init__(self, log):
-        self.word_ahead, self.log, self.points = True, log, []
+    def __init__(self):
+        self.word_ahead, self.refuse_fallback, self.points = True, False, []
 
     def rest_point(self, name):
-        self.points.append((name, self.word_ahead))
-        return self.log
+        self.points.append((name, self.word_ahead, self.refuse_fallback))
 
 
-def test_word_rest_takes_its_own_point():
-    rest = RestBench(CASES / "decision_rest_clean.log")
+def test_word_rest_takes_its_own_point_and_refuses_fallbacks():
+    rest = RestBench()
     column.word_rest(rest, "decision_word_rest")
-    assert rest.points == [("decision_word_rest", False)] and rest.word_ahead is False
+    assert rest.points == [("decision_word_rest", False, True)]
 
 
-def test_word_rest_refuses_a_fallback_or_missing_log(tmp_path):
+def test_refuse_fallback_of_recorded_logs():
+    column.refuse_fallback("clean", (CASES / "decision_rest_clean.log").read_text())
     with pytest.raises(MeasureError):
-        column.word_rest(RestBench(CASES / "decision_rest_fallback.log"), "decision_word_rest")
+        column.refuse_fallback("fallback", (CASES / "decision_rest_fallback.log").read_text())
+
+
+REST = {"vdd": 1.2, "xs.vbn": 0.3, "xs.outb8": 0.5, "xs.outa7": 0.5, "xs.wb8": 1.2, "xs.xpb8.ls": 0.02,
+        "xs.xrd8.word_n": 0.0, "xs.xrd8.rst_mid": 0.0, "xs.outb3": 0.93, "xs.outb0": 0.93, "xs.wb1": 0.0,
+        "xs.outb18": 0.9}
+
+
+def test_rows_at_rest_drops_the_rows_whose_word_differs():
+    found = column.rows_at_rest(REST, rows=(7, 8, 0, 1))
+    assert set(found) == {"vdd", "xs.vbn", "xs.xrd8.rst_mid", "xs.outb3", "xs.outb18"}
+    assert found["xs.vbn"] == 0.3
+
+
+def test_rows_at_rest_without_a_rows_nodes_fails():
     with pytest.raises(MeasureError):
-        column.word_rest(RestBench(tmp_path / "none.log"), "decision_word_rest")
+        column.rows_at_rest(REST, rows=(7, 8, 0, 1, 2))

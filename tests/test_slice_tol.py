@@ -67,9 +67,11 @@ def test_slice_deck_has_what_the_bench_changes():
 def test_deck_reads_its_includes_on_the_header_and_netlist(tmp_path):
     text = (CASES / "tol_deck.sp").read_text()
     tran = slice_tol.tran_line(text, "25n")
-    deck = slice_tol.slice_deck(text, tmp_path, "/h/header.spice", "/n/cells.spice", "reltol=1e-4", tran, CASES)
+    deck = slice_tol.slice_deck(text, tmp_path, "/h/header.spice", "/n/cells.spice", "reltol=1e-4", tran, CASES,
+                                "/k/std.spice")
     lines = deck.splitlines()
-    assert lines[:3] == ["tolerance bench deck (test input)", '.include "/h/header.spice"', '.include "/n/cells.spice"']
+    assert lines[:4] == ["tolerance bench deck (test input)", '.include "/h/header.spice"', '.include "/n/cells.spice"',
+                         '.include "/k/std.spice"']
     assert lines.count(".option reltol=1e-4") == 1 and not any("reltol=1e-3" in line for line in lines)
     assert ".tran 5n 1u 0 25n" in lines and ".tran 5n 1u 0 50n" not in lines
     assert "R1 a 0 1k" in lines and not any(line.startswith(".include tol_deck") for line in lines)
@@ -80,11 +82,24 @@ def test_deck_reads_its_includes_on_the_header_and_netlist(tmp_path):
 def test_deck_with_a_missing_include_or_logic_fails(tmp_path):
     text = (CASES / "tol_deck.sp").read_text()
     with pytest.raises(MeasureError):
-        slice_tol.slice_deck(text.replace("tol_deck.inc", "tol_none.inc"), tmp_path, "h", "n", "", ".tran", CASES)
+        slice_tol.slice_deck(text.replace("tol_deck.inc", "tol_none.inc"), tmp_path, "h", "n", "", ".tran", CASES, "k")
     include = (CASES / "tol_deck.inc").read_text().replace("tol_deck.inc", "tol_none.vvp")
     (tmp_path / "tol_deck.inc").write_text(include)
     with pytest.raises(MeasureError):
-        slice_tol.slice_deck(text, tmp_path, "h", "n", "", ".tran", tmp_path)
+        slice_tol.slice_deck(text, tmp_path, "h", "n", "", ".tran", tmp_path, "k")
+
+
+def test_kit_cells_without_a_kit_fail(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(MeasureError):
+        slice_tol.kit_cells()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(MeasureError):
+        slice_tol.kit_cells()
+    cells = tmp_path / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    cells.parent.mkdir(parents=True)
+    cells.write_text("* cells\n")
+    assert slice_tol.kit_cells() == cells
 
 
 # BITS
