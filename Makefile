@@ -77,13 +77,14 @@ MISMATCH_CORNERS ?= tt ss_cold ff_hot
 MISMATCH_SEEDS_tt ?= 200
 MISMATCH_SEEDS_ss_cold ?= 40
 MISMATCH_SEEDS_ff_hot ?= 40
+MISMATCH_JOBS ?= 2
 .PHONY: mismatch
 mismatch: layout
 	python3 -c 'import scipy' 2>/dev/null || python3 -m pip install -q numpy scipy
 	mkdir -p build/mismatch
 	(git rev-parse HEAD; git status --short ip; md5sum ip/*.sp; head -n 5 ip/pixel.sp) > build/mismatch/source.txt
 	$(foreach corner,$(MISMATCH_CORNERS),/usr/bin/time -f '%e s elapsed, %U s user, %S s system' -o build/mismatch/$(corner).time \
-	  bash -o pipefail -c 'signoff sim $(CONFIG) sigma --corner $(corner) --samples $(MISMATCH_SEEDS_$(corner)) -j 2 \
+	  bash -o pipefail -c 'signoff sim $(CONFIG) sigma --corner $(corner) --samples $(MISMATCH_SEEDS_$(corner)) -j $(MISMATCH_JOBS) \
 	  --out build/mismatch/$(corner) 2>&1 | tee build/mismatch/$(corner).txt' || true;)
 	python3 crossings/mismatch.py $(foreach corner,$(MISMATCH_CORNERS),$(corner):build/mismatch/$(corner):$(MISMATCH_SEEDS_$(corner))) \
 	  --out build/mismatch/summary.txt

@@ -61,7 +61,7 @@ elevel_run level_run 0 vdd_run 0 0.4167
 .control
 set num_threads=1
 save i(vtail_fast) i(vload_fast) i(vpreamp_fast) a_fast b_fast i(vtail_slow) i(vload_slow) i(vpreamp_slow)
-+ a_slow b_slow i(vtail_run) i(vload_run) i(vpreamp_run) a_run b_run
++ a_slow b_slow i(vtail_run) i(vload_run) i(vpreamp_run) a_run b_run i(vsupply_run)
 
 * every copy from a dead circuit, every node at 0 V and no operating point
 tran 5n 1.1m 0 1u uic
@@ -71,6 +71,8 @@ let tail_run = i(vtail_run)[last]
 let load_run = i(vload_run)[last]
 let preamp_run = i(vpreamp_run)[last]
 let dvp_run = v(a_run)[last] - v(b_run)[last]
+* supply of the bias system and of the 64 columns at their power-up state
+let supply_run_ua = -1e6*i(vsupply_run)[last]
 meas tran tail_before find i(vtail_run) at=1m
 meas tran load_before find i(vload_run) at=1m
 meas tran preamp_before find i(vpreamp_run) at=1m
@@ -120,5 +122,6 @@ print load_run_na
 print preamp_run_na
 print dvp_run_mv
 print drift_pct
+print supply_run_ua
 .endc
 .end

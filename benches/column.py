@@ -490,15 +490,24 @@ def decision_reads(bench, signs, thr, overdrive=0.02, limit=3, name="decision"):
     return found
 
 
+# A conductance of 1e-16 S from every node to ground, four orders below the 1e-12 S that ngspice's gmin
+# already puts across every junction. Without it the point with the read rows' loads off fell to the
+# transient fallback at ss_cold in 9 of 14 tries of held rows and nodesets; with it, the 4 of those
+# that were tried again converged.
+RSHUNT = "rshunt=1e16"
+
+
 def word_rest(bench, name):
     """Sets the bench's clocked reads to turn the read rows' WORD on with EN, from their own point at rest.
 
-    The point starts from the nodesets of the point with WORD on, less the rows whose WORD differs.
-    This point and every later run of the bench are refused where their operating point converged
+    The point starts from the nodesets of the point with WORD on, less the rows whose WORD differs,
+    and these runs add RSHUNT to the options. This point and every later run of the bench are refused where their operating point converged
     only by ngspice's transient fallback.
     """
     bench.word_ahead = False
     bench.refuse_fallback = True
+    if RSHUNT not in bench.options:
+        bench.options = bench.options.replace(".option ", f".option {RSHUNT} ", 1)
     bench.rest_point(name)
 
 

@@ -146,6 +146,7 @@ def test_decision_reads_without_a_right_read_fails():
 class RestBench:
     def __init__(self):
         self.word_ahead, self.refuse_fallback, self.points = True, False, []
+        self.options = column.OPTIONS
 
     def rest_point(self, name):
         self.points.append((name, self.word_ahead, self.refuse_fallback))
@@ -155,6 +156,9 @@ def test_word_rest_takes_its_own_point_and_refuses_fallbacks():
     rest = RestBench()
     column.word_rest(rest, "decision_word_rest")
     assert rest.points == [("decision_word_rest", False, True)]
+    assert rest.options == column.OPTIONS.replace(".option ", ".option rshunt=1e16 ")
+    column.word_rest(rest, "again")
+    assert rest.options.count("rshunt") == 1
 
 
 def test_refuse_fallback_of_recorded_logs():
