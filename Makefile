@@ -50,6 +50,11 @@ plots:
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
 	python3 doc/plots.py $(RUN) --label "$(LABEL)" --out doc
 
+# the 64 columns' loads of the array start-up bench, generated from the blocks in ip/
+.PHONY: array_loads
+array_loads:
+	python3 benches/array_column.py loads > benches/array_loads.inc
+
 # photocurrents of the step pattern, regenerated from the pixel at each corner
 pattern:
 	python3 benches/pattern.py calibrate

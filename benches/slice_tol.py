@@ -22,8 +22,10 @@ TOLERANCES = ("reltol", "abstol", "vntol")
 FACTOR = 10
 ROWS = list(range(1, len(EXPECTED)))
 
-# Both runs take 25 ns because the tight run met a time reversal in d_cosim with the deck's own 50 ns.
-STEP_LIMIT = "25n"
+# Both runs take the slice deck's own step limit (None keeps it). An earlier draft ran both at 25 ns
+# after its tight run stopped on a time reversal in d_cosim at 50 ns; on the landed circuit the tight
+# run at 50 ns completes and reads the slice bench's 15 bits.
+STEP_LIMIT = None
 
 
 # OPTIONS

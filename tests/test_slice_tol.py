@@ -145,7 +145,7 @@ def test_bench_prints_its_figures(monkeypatch, tmp_path, capsys):
     assert run_main(monkeypatch, tmp_path, (CASES / "tol_tight.log").read_text()) == 0
     out = capsys.readouterr().out
     assert "moved_bits = 2\n" in out and "wrong_bits = 0\n" in out and "wrong_bits_tight = 2\n" in out
-    assert "reltol=0.0001" in out and f"0 {slice_tol.STEP_LIMIT}'" in out
+    assert "reltol=0.0001" in out and "0 50n'" in out
 
 
 def test_bench_with_a_garbled_or_failed_run_prints_no_figure(monkeypatch, tmp_path, capsys):

@@ -33,7 +33,7 @@ The edge rule is that of the bump circuit edge detector ("Image Edge Detector Ba
 
 The slice places its pixels, bump columns and comparators directly, with no column level between them, because ngspice renames a supply node in subcircuit calls of more than about 100 nodes (see Design failures, 'Supply node renamed in large subcircuit calls'). The column benches (threshold, sigma, decision, range and model) read the target column of ip/column.sp, which is the slice without the left column's bump column and comparator, at half the cost of a read (see Design failures, 'CI over its CPU budget'). The slice benches run the whole slice.
 
-The bias lines are defined by their unit devices: VBP is the gate of a diode PMOS W=2u L=2u carrying 0.3 uA at typical, and VBN and VBNC the gates of diode NMOS W=4u L=1u carrying 0.25 uA each. The gates of every pixel load sit on VBN at every row, and a read only closes the row switches at their sources, so no read moves load gate charge onto a bias line. The preamp tails and the replica's loads sit on VBNC. Ratios are separate instances of the unit device.
+The bias lines are defined by their unit devices: VBP is the gate of a diode PMOS W=2u L=2u carrying 0.3 uA at typical, and VBN and VBNC the gates of diode NMOS W=4u L=1u carrying 0.25 uA each. biasgen makes the reference currents (its core unit is 50 nA) and sends them to every column on PB, NB and NBC, and each column has its own diodes on the shared lines (ip/colbias.sp): one core unit into a stack of five bias units for VBN and for VBNC, and one copy of the core's 150 nA reference device with its cascode into a stack of two tail units for VBP. Each line's strength and its source of current therefore grow with the number of columns, and each column's diodes carry its own gate leakage. The replica shares its column's lines, so the threshold stays a ratio within the column. The gates of every pixel load sit on VBN at every row and a read closes only the row switches at their sources, but turning one row's loads on and another's off in the row swap still kicks VBN, by 5 to 8 mV in the array bench, and VBN is back within 1 mV at the clock (row array_vbn). The preamp tails and the replica's loads sit on VBNC. Ratios are separate instances of the unit device.
 
 ## Timing
 
@@ -41,9 +41,15 @@ The sequencer runs from a 10 MHz clock, 200 cycles a row. WORD keeps exactly two
 
 ## Array
 
-An array tiles the column 64 times at a 20 um pixel pitch and shares VBP, VBN, VBNC, A, B, the row lines, EQ, the comparator clock and the sequencer. The array bench (benches/array_column.py) reads the column of ip/column.sp with the 62 further pixel columns and 63 further bump columns and comparators of a 64-column array on those lines. Each further block is the project's own subcircuit lumped into one instance: every kit device in it carries m= the number of columns that it stands for, its wire estimates are scaled by the same number, and a capacitor without a multiplier is repeated. The further columns read a flat dark area. The bench prints the clocked threshold (sign pp) of the 64-column read and of the column alone, each bisected to 0.5 mV, and their difference. It then reads a flat dark area over a whole step, from the row swap at the end of the previous read to the sample, and prints its edge bit and VBN before the swap, at its lowest and at the clock. Two rows of the project's own in signoff/sawgrass.toml judge it at every corner: the difference within 2 mV (array_threshold) and no edge in the flat area (array_flat).
+An array tiles the column 64 times at a 20 um pixel pitch and shares PB, NB, NBC, VBP, VBN, VBNC, A, B, the row lines, EQ, the comparator clock and the sequencer. The array bench (benches/array_column.py) reads the column of ip/column.sp with the 62 further pixel columns and 63 further bump columns and comparators of a 64-column array on those lines, and the 62 further columns' bias diodes. Each further block is the project's own subcircuit lumped into one instance: every kit device in it carries m= the number of columns that it stands for, its wire estimates are scaled by the same number, and a capacitor without a multiplier is repeated. The further columns read a flat dark area. The bench prints:
 
-The bench loads the lines of a read, not the array's start-up: the start-up bench still loads A, B, VBP and VBNC with the two columns of the slice, and A and B of 64 columns carry 32 times the replica followers' gates.
+- the clocked threshold (sign pp) of the 64-column read and of the column alone, each bisected to 0.5 mV, and their difference;
+- the bump tail current of the target column at rest in the array and alone, and their difference in percent, from a copy of the tail's two units at each deck's VDD and VBP;
+- three reads over a whole step, from the row swap at the end of the previous read to the sample: a flat dark area, and the two ends of the array's clocked bracket (sign pp), with their edge bits, and VBN before the swap, at its lowest and at the clock.
+
+Rows of the project's own in signoff/sawgrass.toml judge it at every corner: the threshold difference within 2 mV (array_threshold), the tail current within 2% (array_tail), no edge in the flat area (array_flat), both ends of the bracket read over a whole step as at rest (array_step), and VBN at the clock within 1 mV of VBN before the swap (array_vbn).
+
+The array start-up bench (benches/array_startup.sp) is the start-up deck with every block of 64 columns on the bias lines, as kit devices at their power-up bias (benches/array_loads.inc, written by `make array_loads` from the blocks in ip/): 1024 pixels with their loads, 1024 bump units, 64 replicas, comparators and column bias cells, and the wire of VBP along each column from the bump column's extraction. A copy on a 1 us ramp and one on a 1 ms ramp start dead, and a third copy on a steady supply is the reference, taken at the end of the run. The row array_startup judges the time from the end of the ramp until a bump tail, a pixel load, a preamp tail and A-B are all within 2% of the reference, at most 20 us at every corner. The locked start-up row stays on the slice.
 
 ## Layout
 
