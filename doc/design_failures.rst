@@ -480,3 +480,84 @@ which then started with VBN 12 mV high and read a flat area as an edge. The
 bench now solves the array deck at rest once, from the column's nodesets,
 and starts every read and the step from that point, and a run whose
 operating point falls back to a transient one fails.
+
+Bias of a 64-column array
+-------------------------
+
+With the loads of 64 columns on its lines (4096 pixel load gates on VBN, the
+tails and keep-alives of about 2300 bumps on VBP, 64 replicas on A and B),
+the bias generator's few hundred nA and the 10 pF on VBN took 222 to 251 us
+to settle the tail current within 2% after a 1 us ramp (the review of the
+array work). The generator now sends its currents to every column on PB, NB
+and NBC, and each column has its own diodes on VBN, VBNC and VBP
+(ip/colbias.sp), so each line's current and strength grow with the columns
+that load it, and each column's diodes carry its own gate leakage. VBN has no
+capacitor: the column diodes bring it back from a row swap within the step.
+
+In the first cut the column's feeds were short devices (W=2.5u L=2u, and a
+W=2u L=2u sink for VBP) against the core's long units (1u by 4u, 2u by 4u).
+Their thresholds differ from the long units' by the reverse short-channel
+effect, and the tail current came out at 205 nA at tt against the 300 nA
+that the ratio asks for. The feeds are now copies of the core's own unit
+devices, the VBP sink with the core's cascode, so every ratio is one of
+equal devices: the array start-up bench then read a tail of 306 nA at tt.
+In the same first cut the slice's start-up at ss_cold took 19.46 us, 0.5 us
+inside its row; with the unit feeds it takes 14.50 us (one run of the bench
+at ss_cold by signoff sim), where the tail current comes within 2% 14.31 us
+after the ramp and A-B 14.49 us after it (a hand run of the same deck). In
+the CI of commit 27f6291, before the column bias, it took 9.70 us. Each
+line is now charged by its own columns' currents, 50 to 150 nA a column, so a
+slice of two columns charges the fixed 2 pF on VBP and on VBNC with less
+current than before; the row keeps 5.5 us of margin at ss_cold.
+
+Array start-up reference from a transient operating point
+---------------------------------------------------------
+
+The first array start-up deck took its reference from the operating point of
+a copy on a steady supply. At ss_cold that point, with the loads of 64
+columns, converged only by ngspice's transient fallback, and its tail current
+was 120 nA where the ramped copies settled at 107.25 nA, 12% away, so no ramp
+could come within 2% of it. The running copy is now simulated with the ramps
+from the same dead start, and its state at the end of the run (100 us after
+the slow ramp ends) is the reference; the bench prints nothing unless that
+copy moved less than 0.1% between 1 ms and the end.
+
+Decision from WORD at ss_cold
+-----------------------------
+
+The decision row counts from WORD, so the bench's second set of reads turns
+the read rows' WORD on with EN from their point at rest with the loads off.
+That point, with no row's WORD on, fell to ngspice's transient fallback at
+ss_cold, and so did most variants: nodesets of the read rows taken from an
+idle row, held rows, reset on or off; in all, 9 of 14 hand runs of held rows
+and nodesets at ss_cold. The fallback's point was wrong where it mattered:
+the floating load-stack nodes of idle pixels sat at 0.21 V against 0.39 V in
+a converged point. The bench now keeps two rows far from the read (rows 0 and
+1) on, as the sequencer always keeps two rows on, drops the nodesets of every
+row whose WORD differs from the point it starts from, and adds rshunt=1e16 to
+these runs' options: 1e-16 S from every node to ground, four orders below the
+1e-12 S that ngspice's gmin already puts across each junction. Every run of
+these reads fails where its operating point needed the transient fallback.
+
+KLU for the column decks
+------------------------
+
+ngspice's KLU solver was tried on a decision read of the column to cut CI's
+CPU time. It stopped with 'out of memory' after warning that KLU cannot create
+the matrix element a nodeset needs, and every column read starts from
+nodesets, so the decks keep ngspice's default solver.
+
+Tolerance bench on triples instead of the slice
+-----------------------------------------------
+
+The triple reads that replaced the two slice runs (see 'Tolerance bench ran
+the whole slice twice') did not measure what the tolerance row says: no
+sequencer, no row swap, no integration, each pixel from rest at least 40 mV
+from the decision contour, and the column's own step limit. slice_tol runs the
+whole slice again, twice side by side at tt, at the deck's own .option line
+and ten times tighter, both at the deck's own 50 ns step limit. An earlier
+draft of this bench ran both at 25 ns after its tight run stopped on a time
+reversal in d_cosim at 50 ns; on the landed circuit a hand run of the tight
+deck at 50 ns completed and read the same 15 bits as the slice bench. The two
+runs cost about 25 CPU minutes of CI, against 6 for the triples; the CPU
+figure in the README is from the run with them.

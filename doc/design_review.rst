@@ -6,7 +6,8 @@ specification and working concrete cases through it. A second reading added
 two cases about the benches (S1 and S2). The first cut of the whole slice was
 then reviewed by reading its netlists, benches and notes and one read
 transient (R14 to R20). The built specification was reviewed in the same way
-and by runs named in each row (R21 to R28). Each fault below is listed with the
+and by runs named in each row (R21 to R28), and so was the array work (R29 to
+R33). Each fault below is listed with the
 fix now in the circuit or bench and the figure or run that covers it. No limit
 of the specification was eased.
 
@@ -281,3 +282,64 @@ of the specification was eased.
        which cut its offset from 20 to 4.5 mV at the preamp output.
      - 40 seeds of sigma at ff_hot before and after (doc/mismatch.rst);
        decision and threshold at every corner
+   * - R29
+     - The bias generator's few hundred nA slewed the lines of a 64-column
+       array (4096 pixel load gates on VBN, about 2300 bumps on VBP, 64
+       replicas on A and B): with those loads the tail current settled
+       within 2% only 222 to 251 us after a 1 us ramp.
+     - serious
+     - Each column has its own diodes on VBP, VBN and VBNC (ip/colbias.sp),
+       fed by copies of the core's unit devices on PB, NB and NBC, so every
+       line's current grows with its columns; the 10 pF on VBN is gone. The
+       array start-up bench loads the lines with every block of 64 columns
+       and its running reference likewise (Design failures, 'Bias of a
+       64-column array').
+     - array_startup (a row of the project's own, at most 20 us) at every
+       corner; startup on the slice as before; sigma on the new bias
+   * - R30
+     - Gate leakage of 64 columns on VBP took up to 11% of the tail current
+       at ff_hot, which no bench showed.
+     - moderate
+     - Each column's VBP diode carries its own column's leakage (R29). The
+       array bench prints the target column's tail current at rest in the
+       array and alone, from a copy of the tail's two units at each deck's
+       VDD and VBP.
+     - array (tail_shift_pct, row array_tail within 2%) at every corner
+   * - R31
+     - The tolerance row no longer ran the whole slice.
+     - serious for the record
+     - slice_tol runs the whole slice deck at tt twice side by side, at its
+       own .option line and with reltol, abstol and vntol ten times tighter,
+       both at the deck's own 50 ns step limit, and prints the bits that
+       moved and each run's wrong bits.
+     - slice_tol (the locked row tolerance) at tt; unit tests of the deck
+       and the bit comparison
+   * - R32
+     - The decision was timed from EN with WORD on a step ahead, while the
+       row counts from WORD.
+     - serious for the record
+     - The decision bench also reads with the target and upper rows' WORD
+       rising with EN from a point at rest with their loads off (two rows
+       far from the read hold WORD on, as the sequencer always keeps two
+       rows on), and time_ns counts from there; the sequencer's figure from
+       EN stays beside it as time_en_ns (Design failures, 'Decision from
+       WORD at ss_cold').
+     - decision (the locked row decision_time) at every corner; unit tests
+       of the rows, the point at rest and the timing
+   * - R33
+     - The array rows never saw the row swap near the threshold, and VBN at
+       the clock was printed but not judged; the README, datasheet and
+       pixel netlist said that no read moves load gate charge onto a bias
+       line; sign pp was described two ways; the datasheet's 200-seed sigma
+       came from no commit.
+     - moderate
+     - The array bench reads both ends of its clocked bracket over a whole
+       step from the row swap, and rows of the project's own judge them
+       (array_step) and VBN at the clock less VBN before the swap within
+       1 mV (array_vbn). The kick of the swap on VBN is stated where the
+       claim was. Sign pp (T darker than both neighbours) is described one
+       way in the benches, model bench, datasheet and mismatch notes. The
+       200-seed campaign was run again on the landed circuit and the
+       datasheet quotes that run (doc/mismatch.rst).
+     - array (array_step, array_vbn) at every corner; make mismatch,
+       outside CI
