@@ -34,9 +34,11 @@ KIT_REPEATED = ("cap_cmim",)      # kit cells without a multiplier
 WIRE_PER_COLUMN = 4e-15
 # the threshold of each deck is bisected to this, so that a 2 mV shift can be seen
 RESOLUTION = 0.5e-3
-# step limit of the reads over a whole step: that of the reads that found the bracket, because these
-# read its ends again
+# step limits of the reads over a whole step: the bracket's ends at that of the reads that found the
+# bracket, because they read its ends again; the flat area, far from the threshold, at the sequencer
+# clock's half period
 STEP_LIMIT = MAX_STEP
+FLAT_STEP_LIMIT = 50e-9
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -285,7 +287,8 @@ def step_read(bench, cases, start=50e-9, name="array_step"):
         for node in sorted(sources):
             words = cases[label][node].split()
             lines.append(f"alter @v{node.lower()}[dc] = {words[-1]}")
-        lines += [f"tran 2n {sample + 5e-9:.6g} 0 {STEP_LIMIT:.3g}",
+        limit = FLAT_STEP_LIMIT if label == "flat" else STEP_LIMIT
+        lines += [f"tran 2n {sample + 5e-9:.6g} 0 {limit:.3g}",
                   f"wrdata {name}_{label}.dat v(edgeb) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbn)"]
     lines.append(".endc")
     bench._run(name, lines, {"tran": len(labels)})

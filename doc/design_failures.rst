@@ -559,5 +559,6 @@ and ten times tighter, both at the deck's own 50 ns step limit. An earlier
 draft of this bench ran both at 25 ns after its tight run stopped on a time
 reversal in d_cosim at 50 ns; on the landed circuit a hand run of the tight
 deck at 50 ns completed and read the same 15 bits as the slice bench. The two
-runs cost about 25 CPU minutes of CI, against 6 for the triples; the CPU
-figure in the README is from the run with them.
+runs took 10.8 and 16.2 CPU minutes in one run of the bench at tt, against
+about 6 for the triples; the CPU figure in the README is from a CI run with
+them.

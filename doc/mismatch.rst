@@ -227,8 +227,9 @@ seeds at tt and 40 seeds at ss_cold and at ff_hot on the extracted column,
 outside CI. Resizing for matching is judged against its 200-seed figure.
 
 ``make mismatch`` builds the layout, then runs ``signoff sim
-signoff/sawgrass.toml sigma --corner C --samples N -j 2 --out
-build/mismatch/C`` for each corner in turn, and writes each run's output to
+signoff/sawgrass.toml sigma --corner C --samples N -j J --out
+build/mismatch/C`` for each corner in turn, with J from ``MISMATCH_JOBS``
+(2 unless set), and writes each run's output to
 ``build/mismatch/C.txt``, its CPU time to ``build/mismatch/C.time`` and the
 netlists it read (commit, changed files, checksums and the head of the pixel)
 to ``build/mismatch/source.txt``. ``MISMATCH_CORNERS`` and
