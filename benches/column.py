@@ -559,13 +559,37 @@ def decision_bench(bench, signs):
 
 # SENSE-NODE RANGE
 
+def walk_levels(crossings, low, high, clocked, most=3):
+    """Last good and first bad level, each level that DC calls bad judged by clocked reads.
+
+    crossings holds each level's DC threshold, or None where the sweep found no single crossing.
+    clocked(index) gives the bits read at the low and the high limit at that level: no edge and an
+    edge put the threshold within limits, and the level is good. Returns the last good index, the
+    first bad one (None when every level is good) and the levels that the clocked reads made good.
+    At ss_cold a DC sweep point now and then settled on a wrong bitline current, so a single
+    sweep can call a good level bad. At most most levels are read, and more fail.
+    """
+    judged, overruled = list(crossings), []
+    while True:
+        last_good, first_bad = range_levels(judged, low, high)
+        if first_bad is None:
+            return last_good, None, overruled
+        if len(overruled) == most:
+            raise MeasureError(f"more than {most} levels that DC calls bad read good when clocked")
+        at_low, at_high = clocked(first_bad)
+        if at_low or not at_high:
+            return last_good, first_bad, overruled
+        overruled.append(first_bad)
+        judged[first_bad] = (low + high) / 2
+
+
 # T stepped down in 20 mV steps to 300 mV below the reset level, beyond the 200 mV that the
 # specification asks for; a finer or deeper walk cost 13 CPU minutes at ss_cold
 def sense_range(bench, low=0.09, high=0.15, step=0.02, levels=16):
     """T stepped down from the reset level, U and L brighter; span to the lowest node of the last good triple.
 
-    The last good level is confirmed by a clocked threshold and the first bad one by clocked reads at
-    the two limits, so that the span does not rest on DC alone.
+    The last good level is confirmed by a clocked threshold and each level that DC calls bad by clocked
+    reads at the two limits (walk_levels), so that the span does not rest on DC alone.
     """
     data = bench.sweeps("range_dc", {"pp": ("pp", 0.0)}, levels=(0.0, step * (levels - 1), step))["pp"]
     per = round((SWEEP[1] - SWEEP[0]) / SWEEP[2]) + 1
@@ -577,25 +601,31 @@ def sense_range(bench, low=0.09, high=0.15, step=0.02, levels=16):
             crossings.append(rising_crossing(data[0][index * per:(index + 1) * per], data[1][index * per:(index + 1) * per]))
         except MeasureError:
             crossings.append(None)
-    last_good, first_bad = range_levels(crossings, low, high)
+
+    def clocked(index):
+        waves = bench.reads(f"range_bad{index}", [sequencer_read("pp", low, index * step),
+                                                   sequencer_read("pp", high, index * step)])
+        return tuple(read_bit(wave, bench.vdd) for wave in waves)
+
+    last_good, first_bad, overruled = walk_levels(crossings, low, high, clocked)
     if last_good is None:
-        raise MeasureError("no level of T gives a DC threshold within limits")
+        raise MeasureError("no level of T gives a threshold within limits")
     cases = {"good": ("pp", last_good * step)}
     result = thresholds(bench, "range_good", cases)["good"]
     if not isinstance(result, dict):
         raise MeasureError(f"the last good level is not confirmed: {result}")
     if not low <= result["thr"] <= high:
         raise MeasureError(f"clocked threshold {result['thr'] * 1e3:.1f} mV at the last good level")
-    lines = [f"range_thr_mv = {result['thr'] * 1e3:.2f}", f"last_good_level_mv = {last_good * step * 1e3:.0f}"]
+    lines = [f"range_thr_mv = {result['thr'] * 1e3:.2f}", f"last_good_level_mv = {last_good * step * 1e3:.0f}",
+             f"dc_overruled_levels = {len(overruled)}"]
+    for index in overruled:
+        lines.append(f"note: at {index * step * 1e3:.0f} mV the DC sweep called the level bad "
+                     f"({'no single crossing' if crossings[index] is None else f'{crossings[index] * 1e3:.1f} mV'}), "
+                     f"and clocked reads at {low * 1e3:.0f} and {high * 1e3:.0f} mV put the threshold between them")
     if first_bad is None:
         lines.append(f"note: every level down to {(levels - 1) * step * 1e3:.0f} mV is good, so the span is a lower bound")
     else:
-        level = first_bad * step
-        waves = bench.reads("range_bad", [sequencer_read("pp", low, level), sequencer_read("pp", high, level)])
-        at_low, at_high = (read_bit(wave, bench.vdd) for wave in waves)
-        if not at_low and at_high:
-            raise MeasureError(f"clocked reads put the threshold within limits at the first bad level, {level * 1e3:.0f} mV")
-        lines.append(f"first_bad_level_mv = {level * 1e3:.0f}")
+        lines.append(f"first_bad_level_mv = {first_bad * step * 1e3:.0f}")
     lines.insert(0, f"span_mv = {(last_good * step + result['thr']) * 1e3:.1f}")
     return lines
 
@@ -607,7 +637,7 @@ def main(mode):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     limits = {"threshold": {"dc": 5, "op": 2, "tran": 20}, "sigma": {"dc": 1, "op": 1, "tran": 5},
-              "decision": {"dc": 1, "op": 2, "tran": 24}, "range": {"dc": 2, "op": 2, "tran": 7}}
+              "decision": {"dc": 1, "op": 2, "tran": 24}, "range": {"dc": 2, "op": 2, "tran": 11}}
     if mode not in limits:
         print(f"unknown bench {mode}", file=sys.stderr)
         return 2

@@ -562,3 +562,21 @@ deck at 50 ns completed and read the same 15 bits as the slice bench. The two
 runs took 10.8 and 16.2 CPU minutes in one run of the bench at tt, against
 about 6 for the triples; the CPU figure in the README is from a CI run with
 them.
+
+Sense-node range on one wrong DC point
+--------------------------------------
+
+The first clean-clone CI run with the column bias (commit 951104c) printed no
+span at ss_cold. The range bench's nested DC sweep walks T down in 20 mV
+levels, and at the 160 mV level one point of the sweep, at a difference of
+100 mV, settled on a bitline difference of +12.2 mV where its neighbours gave
+-19.0 and -6.1 mV, so that sweep crossed zero three times and DC called the
+level bad. The clocked reads that confirm the first bad level read no edge at
+90 mV and an edge at 150 mV, as at every other level, and the bench stopped
+on the disagreement. Points at the start of other levels' sweeps also
+settled away from their neighbours, far from the crossing. The bench now
+judges each level that DC calls bad by those two clocked reads: a level whose
+reads put the threshold between the limits is good, and the walk goes on to
+the next level that DC calls bad, at most three times. It prints how many
+levels the clocked reads overruled, and the span still ends at the last level
+confirmed by a clocked threshold.

@@ -252,11 +252,10 @@ at -j 2 and 165 CPU minutes.
 Results
 -------
 
-One run of ``make mismatch`` on the circuit of commit f837f2e, except that
-progdiff's output branch still had its 40 kohm units (the 20 kohm units came
-later, for the array's leakage on A and B, with the same ratio). Its source
-record lists the checksum of every block file read. The bump column is the
-extracted layout and the other blocks are schematics.
+One run of ``make mismatch MISMATCH_JOBS=4`` on the circuit of commit 3862122,
+with the column bias diodes (ip/colbias.sp) of the 64-column array; its
+source record shows no change under ip/ against that commit. The bump column
+is the extracted layout and the other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -271,34 +270,41 @@ extracted layout and the other blocks are schematics.
    * - tt
      - 200
      - clocked, DC
-     - 119.72 mV
-     - 7.11 mV (6.48 to 7.89 mV)
-     - 98.4 to 141.1 mV
+     - 119.77 mV
+     - 7.31 mV (6.66 to 8.11 mV)
+     - 97.8 to 141.7 mV
      - 0
    * - ss_cold
      - 40
      - clocked, DC
-     - 119.74 mV
-     - 7.15 mV (5.86 to 9.19 mV)
-     - 98.3 to 141.2 mV
+     - 119.88 mV
+     - 7.61 mV (6.24 to 9.77 mV)
+     - 97.1 to 142.7 mV
      - 0
    * - ff_hot
      - 40
      - clocked, DC
-     - 119.47 mV
-     - 8.40 mV (6.88 to 10.78 mV)
-     - 94.3 to 144.7 mV
+     - 119.60 mV
+     - 8.58 mV (7.03 to 11.02 mV)
+     - 93.8 to 145.4 mV
      - 0
 
 Every seed printed both figures, and at every corner the clocked reads 3 mV
 either side confirmed the seed's DC crossing, so the clocked and DC figures
-are the same numbers. The clocked figure is known to within those 3 mV, and
-the comparator's clocked share no longer shows at this resolution. Mean
-plus and minus 3 sigma stays inside 90 to 150 mV at every corner, with 4.3 mV
-to spare at ff_hot. The runs took 150, 30 and 31 CPU minutes (75 minutes of
-wall time at -j 2 for tt).
+are the same numbers, known to within those 3 mV. Mean plus and minus 3
+sigma stays inside 90 to 150 mV at every corner, with 3.8 mV to spare at
+ff_hot. The runs took 119, 21 and 21 CPU minutes (30 minutes of wall time at
+-j 4 for tt).
 
-The 200-seed sigma at tt is 7.11 mV. For a true sigma of 7.1 mV, a 40-seed
+The column bias moved the tt figure from 7.11 mV (the campaign before it, on
+commit f837f2e with progdiff's 40 kohm units, which the review of the array
+work repeated on commit ca14bf3 and got 7.11 mV again) to 7.31 mV. The two
+intervals overlap, and the seeds draw the new bias devices as well, so every
+draw after them moved. The diodes of the target column and of its left
+neighbour, whose VBN serves L, now sit between T and L; this campaign does
+not split the sigma into its devices' shares.
+
+Before the column bias the 200-seed sigma at tt was 7.11 mV. For a true sigma of 7.1 mV, a 40-seed
 estimate falls between about 5.8 and 9.1 mV in 95 of 100 runs. The CI runs
 of commits 71907d2 (5.53 mV) and f787e21 (7.85 mV) were 40-seed runs of an
 earlier circuit whose draws fell on the devices in two orders. 7.85 mV lies

@@ -181,3 +181,33 @@ def test_rows_at_rest_drops_the_rows_whose_word_differs():
 def test_rows_at_rest_without_a_rows_nodes_fails():
     with pytest.raises(MeasureError):
         column.rows_at_rest(REST, rows=(7, 8, 0, 1, 2))
+
+
+# SENSE-NODE RANGE
+
+def test_walk_levels_overrules_a_level_that_reads_good():
+    asked = []
+
+    def clocked(index):
+        asked.append(index)
+        return (False, True)
+
+    # level 2's sweep found no single crossing; its clocked reads put the threshold within limits
+    assert column.walk_levels([0.12, 0.12, None, 0.12], 0.09, 0.15, clocked) == (3, None, [2])
+    assert asked == [2]
+
+
+def test_walk_levels_keeps_a_level_that_reads_bad():
+    for bits in ((True, True), (False, False), (True, False)):
+        assert column.walk_levels([0.12, 0.12, 0.16, 0.12], 0.09, 0.15, lambda index: bits) == (1, 2, [])
+
+
+def test_walk_levels_reads_on_to_the_next_bad_level():
+    reads = {1: (False, True), 3: (True, True)}
+    assert column.walk_levels([0.12, 0.155, 0.12, 0.08], 0.09, 0.15, reads.__getitem__) == (2, 3, [1])
+    assert column.walk_levels([0.12, 0.12, 0.12], 0.09, 0.15, reads.__getitem__) == (2, None, [])
+
+
+def test_walk_levels_with_too_many_overruled_levels_fails():
+    with pytest.raises(MeasureError):
+        column.walk_levels([None] * 5, 0.09, 0.15, lambda index: (False, True), most=3)

@@ -121,7 +121,7 @@ Outside CI, one run of each target on commit f837f2e gave the following (the bum
 - every crossing corner met its row (doc/crossings.rst);
 - three mismatch seeds of the slice pattern gave no wrong bit (doc/slice_mismatch.rst);
 - the tolerance bench at ss_cold and ff_hot moved no decision (doc/slice_mismatch.rst);
-- the sigma campaign gave 7.11 mV (6.48 to 7.89 mV at 95%) over 200 seeds at tt, 7.15 mV over 40 seeds at ss_cold and 8.40 mV over 40 at ff_hot, with mean plus and minus 3 sigma inside 90 to 150 mV at each (doc/mismatch.rst). That run's progdiff still had its 40 kohm units.
+- the sigma campaign before the column bias gave 7.11 mV over 200 seeds at tt (doc/mismatch.rst).
 
 Every row of the specification and both rows of the project's own are met, and signoff/pending lists nothing. The stretch rows threshold_tight (105 to 135 mV) and frames hold at every point.
 
