@@ -31,7 +31,8 @@ Block diagram
    pixel(r-1) --OUT--+                                                   v        |
    pixel(r)   --OUT--+--> bump unit(r) --BL (16 units)--------------> comparator --> EDGE
    left col(r) -OUT--+                                     (loads, EQ, preamp, latch, hold)
-   biasgen --VBP,VBN,VBNC--> tails, loads, progdiff   sequencer --> rowdrv --> WB, EN, EN_N, RST_N
+   biasgen --PB,NB,NBC--> colbias (one a column) --VBP,VBN,VBNC--> tails, loads, progdiff
+   sequencer --> rowdrv --> WB, EN, EN_N, RST_N
 
 Pins
 ----
@@ -82,8 +83,9 @@ The slice (ip/slice.sp) has these pins. Logic levels are 0 and VDD.
      - logic, high for an edge
      - held edge bits of the two columns, to the sequencer
 
-Inside an array, VBP, VBN, VBNC (from biasgen), A and B (from progdiff) are
-shared by all columns. The row sequencer (rtl/sequencer.sv) has the ports clk,
+Inside an array, PB, NB and NBC (from biasgen), VBP, VBN and VBNC (from the
+columns' own bias diodes on those lines), A and B (from progdiff) are shared by
+all columns. The row sequencer (rtl/sequencer.sv) has the ports clk,
 rst_n, word[15:0], en[15:0], rst_row_n[15:0], eq, comp_clk, edge and
 edge_bits[15:1].
 
@@ -126,7 +128,7 @@ each corner.
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the CI run of commit 27f6291
+Every figure in this section comes from the CI run of commit 44e6963
 (``bash .ci/run`` on a clean clone, ``signoff run`` on signoff/sawgrass.toml
 and signoff/bumpcol.toml). In every transistor figure the bump column is the
 extracted layout (capacitance only) and the other blocks are schematics. The
@@ -168,18 +170,25 @@ tt.
    * - threshold sigma
      - tt, 40 mismatch seeds, sign pp
      - 
-     - 7.41 mV
+     - 7.72 mV
      - 
      - 12 mV
      - sigma
-   * - decision time, EN to a valid bit at 20 mV overdrive
+   * - decision time, WORD to a valid bit at 20 mV overdrive
+     - each corner, sign pp, WORD of both read rows rising with EN from rest, loads off
+     - 500.0 ns
+     - 500.3 ns
+     - 800.9 ns
+     - 2000 ns
+     - decision
+   * - decision time, EN to a valid bit, WORD on a step ahead (the sequencer's read)
      - each corner, sign pp
      - 500.0 ns
      - 500.3 ns
      - 600.9 ns
-     - 2000 ns
+     - 
      - decision
-   * - margin of the decision to the sequencer's clock
+   * - margin of the sequencer's read to its clock
      - each corner
      - 1100 ns
      - 1200 ns
@@ -188,7 +197,7 @@ tt.
      - decision
    * - sense-node span, threshold within 90 to 150 mV
      - ss_cold, -40 C, 1.08 V
-     - 421.3 mV
+     - 421.4 mV
      - 
      - 
      - 200 mV
@@ -203,35 +212,35 @@ tt.
    * - slice power, one row every 20 us
      - tt, 1.2 V, 27 C
      - 
-     - 21.96 uW
+     - 23.00 uW
      - 
      - 25 uW
      - slice
-   * - decisions of the pattern's 15 judged pixels moved by tolerances ten times tighter
-     - tt, read in the column
+   * - edge bits of the whole slice moved by tolerances ten times tighter
+     - tt, the slice deck at its own options and ten times tighter, 50 ns step limit
      - 
      - 0
      - 
      - 0
      - slice_tol
    * - start-up settling from a dead circuit, worst of a 1 us and a 1 ms ramp
-     - each corner
-     - 7.13 us
-     - 8.43 us
-     - 9.70 us
+     - each corner, the slice's loads
+     - 8.66 us
+     - 10.97 us
+     - 14.50 us
      - 20 us
      - startup
    * - phase margin of the progdiff loop
      - each corner
      - 75.6 deg
      - 78.9 deg
-     - 80.7 deg
+     - 80.6 deg
      - 60 deg
      - stability
    * - model and transistor thresholds, absolute difference
      - each corner, sign pp, transistor bracket 0.5 mV
-     - 0.88 mV
-     - 0.88 mV
+     - 0.90 mV
+     - 0.90 mV
      - 1.38 mV
      - 10 mV
      - model
@@ -251,10 +260,17 @@ tt.
      - column_threshold
    * - 64-column threshold less the column's own
      - each corner, sign pp, brackets of 0.5 mV
-     - -0.75 mV
-     - +0.38 mV
-     - +1.50 mV
+     - 0.00 mV
+     - +0.75 mV
+     - +1.88 mV
      - +/-2 mV (the project's row)
+     - array
+   * - 64-column tail current less the column's own
+     - each corner, at rest
+     - -0.23 %
+     - -0.19 %
+     - -0.11 %
+     - +/-2 % (the project's row)
      - array
    * - edge bits of a flat dark area read by the 64-column array over a step
      - each corner
@@ -263,6 +279,27 @@ tt.
      - 0
      - 0 (the project's row)
      - array
+   * - reads at the bracket's ends over a step that disagree with the reads at rest
+     - each corner, sign pp
+     - 
+     - 0
+     - 0
+     - 0 (the project's row)
+     - array
+   * - VBN at the clock less VBN before the row swap, 64 columns
+     - each corner, worst of three reads over a step
+     - -0.001 mV
+     - +0.014 mV
+     - +0.014 mV
+     - +/-1 mV (the project's row)
+     - array
+   * - start-up settling of the 64-column array's bias, worst of a 1 us and a 1 ms ramp
+     - each corner, every block of 64 columns on the lines
+     - 15.05 us
+     - 15.33 us
+     - 16.12 us
+     - 20 us (the project's row)
+     - array_startup
 
 The stretch row threshold_tight (105 to 135 mV) holds at every point. The
 threshold of the drawn column alone is lower because it is taken at the
@@ -280,29 +317,30 @@ Design figures printed beside the rows, from the same run:
      - ff_hot
      - design target
    * - preamp gain at the crossing
-     - 12.24
-     - 14.66
-     - 10.46
+     - 12.13
+     - 14.36
+     - 10.44
      - 10
    * - preamp tail drain-source voltage
-     - 658 mV
-     - 430 mV
-     - 876 mV
+     - 654 mV
+     - 423 mV
+     - 874 mV
      - 80 mV
    * - dip of VBNC during a read
      - 0.13 mV
-     - 0.04 mV
-     - 0.21 mV
+     - 0.06 mV
+     - 0.20 mV
      - 
    * - flat dark pixel's bump tail drain-source voltage, lowest of 4 points
-     - 83 mV
-     - 73 mV
-     - 94 mV
+     - 93 mV
+     - 86 mV
+     - 103 mV
      - 4 UT (80 mV at -40 C)
 
 The threshold sigma is the spread of one run's 40 seeds. Over 200 seeds at tt
-outside CI it is 7.11 mV (6.48 to 7.89 mV at 95%), 7.15 mV over 40 seeds at
-ss_cold and 8.40 mV over 40 at ff_hot, with mean plus and minus 3 sigma
+outside CI (one run of ``make mismatch`` on commit 3862122, the circuit of
+this run) it is 7.31 mV (6.66 to 8.11 mV at 95%), 7.61 mV over 40 seeds at
+ss_cold and 8.58 mV over 40 at ff_hot, with mean plus and minus 3 sigma
 inside 90 to 150 mV at each corner (doc/mismatch.rst). ngspice has no noise
 in transient, and no noise figure is given.
 
@@ -349,16 +387,21 @@ Row 0 has no upper neighbour, so its U input is its own output and its bit is
 not judged. The left column of the slice is at the array's left edge, so its L
 input is its own T.
 
-The decision takes 500 ns after EN at tt and ff_hot and 600 ns at ss_cold,
-measured as the first clock at which the preamp output has cleared the
-latch's own offset of about 15 mV on the right side at 20 mV of overdrive,
-plus the latch's resolution. The sequencer clocks the comparator 1.7 us after
-EN, 1.1 to 1.2 us later. The read's waveforms are plotted below.
+The decision time is the first clock at which the preamp output has cleared
+the latch's own offset of about 15 mV on the right side at 20 mV of
+overdrive, plus the latch's resolution. Timed from WORD, with the target and
+upper rows' WORD rising with EN from a point at rest with their loads off (two
+rows far from the read hold WORD on, as the sequencer always keeps two rows
+on), it takes 500 ns at tt and ff_hot and 801 ns at ss_cold, where the read
+without an edge is the slow one. In the sequencer's read, WORD is on a step
+ahead and the decision takes 500 ns after EN at tt and ff_hot and 601 ns at
+ss_cold; the sequencer clocks the comparator 1.7 us after EN, 1.1 to 1.2 us
+later. The read's waveforms, plotted below, are the sequencer's read.
 
 Power
 -----
 
-The 2 x 16 slice draws 21.96 uW at tt, 1.2 V and 27 C, with one row read
+The 2 x 16 slice draws 23.00 uW at tt, 1.2 V and 27 C, with one row read
 every 20 us, from every supply and the reference (slice bench, averaged over
 a whole 320 us frame). The sequencer's output buffers have their own supply in
 the bench and are not counted. Two rows of followers are on at every moment (0.25 uA
@@ -366,23 +409,41 @@ each a pixel), and progdiff's output branch carries 1 uA so that A and B hold
 against the gate leakage of 64 columns of replicas. The design target was
 15 uW. In an array the
 bias generator and progdiff are shared, and each further column adds its
-pixels, bump column and comparator.
+pixels, bump column, comparator and bias diodes.
+
+Each column's bias cell (ip/colbias.sp) draws 250 nA by design at every
+corner's own core current: one 50 nA core unit into each of the VBN and VBNC
+stacks and one 150 nA copy of the core's reference into the VBP stack, 0.30
+uW a column at 1.2 V and 19.2 uW for 64 columns. Its 15 devices have 65 um^2
+of gate (the ten 4u by 1u units of the two NMOS stacks 40 um^2); drawn at the
+20 um pitch they are estimated at a strip of 20 x 8 um a column, about
+10,000 um^2 for 64 columns, not yet drawn. The bias generator lost its 10 pF
+capacitor on VBN (four 41 x 41 um MIM plates, 6,700 um^2). The array
+start-up bench's running copy, every block of 64 columns held in its
+power-up state with every replica and comparator running and every row idle,
+draws 491 uA at tt (309 uA at ss_cold, 782 uA at ff_hot).
 
 Array
 -----
 
-An array tiles the column 64 times at the 20 um pixel pitch and shares VBP,
-VBN, VBNC, A, B, the row lines, EQ and the comparator clock. The pixel loads'
-gates sit on VBN at every row, and a read closes only the row switches at
-their sources, so no read moves load gate charge onto a bias line. WORD
-keeps two rows on and moves by one row at the end of each read, so a row's
-load turns on in reset a whole step before its read, against another row's
-turn-off. The row drivers are sized for 64 columns.
+An array tiles the column 64 times at the 20 um pixel pitch and shares PB,
+NB, NBC, VBP, VBN, VBNC, A, B, the row lines, EQ and the comparator clock.
+biasgen sends its reference currents on PB, NB and NBC, and each column makes
+its own VBP, VBN and VBNC with its own diodes on the shared lines, so each
+line's current grows with its load and each column's diodes carry that
+column's gate leakage. The pixel loads' gates sit on VBN at every row and a
+read closes only the row switches at their sources, but turning one row's
+loads on and another's off in the row swap kicks VBN by 4.0 to 7.6 mV, and it
+is back within 0.02 mV at the clock. WORD keeps two rows on and moves by one
+row at the end of each read, so a row's load turns on in reset a whole step
+before its read, against another row's turn-off. The row drivers are sized
+for 64 columns.
 
-The array bench reads the column with the 62 further pixel columns and 63
-further bump columns and comparators of a 64-column array lumped on those
-lines (each block's own subcircuit with every kit device multiplied by the
-columns it stands for), all reading a flat dark area.
+The array bench reads the column with the 62 further pixel columns, 63
+further bump columns and comparators and 62 further bias cells of a
+64-column array lumped on those lines (each block's own subcircuit with every
+kit device multiplied by the columns it stands for), all reading a flat dark
+area.
 
 .. list-table::
    :header-rows: 1
@@ -393,36 +454,87 @@ columns it stands for), all reading a flat dark area.
      - ff_hot
      - limit
    * - threshold (sign pp), 64 columns
-     - 119.55 mV
-     - 117.69 mV
-     - 120.02 mV
+     - 119.90 mV
+     - 118.40 mV
+     - 120.40 mV
      - 
    * - threshold (sign pp), the column alone
-     - 119.18 mV
-     - 118.44 mV
+     - 119.15 mV
+     - 118.40 mV
      - 118.52 mV
      - 
    * - difference
-     - +0.38 mV
-     - -0.75 mV
-     - +1.50 mV
+     - +0.75 mV
+     - 0.00 mV
+     - +1.88 mV
      - +/-2 mV
+   * - bump tail current at rest (two units), 64 columns and alone
+     - 603.9, 605.1 nA
+     - 418.3, 418.8 nA
+     - 827.0, 828.9 nA
+     - 
+   * - difference
+     - -0.19 %
+     - -0.11 %
+     - -0.23 %
+     - +/-2 %
    * - flat dark area read over a whole step
      - no edge
      - no edge
      - no edge
      - no edge
-   * - VBN at rest, lowest after the row swap, at the clock
-     - 184.4, 179.6, 184.6 mV
-     - 275.9, 269.2, 275.9 mV
-     - 105.8, 102.2, 105.9 mV
+   * - bracket's ends read over a whole step (low, high)
+     - no edge, edge
+     - no edge, edge
+     - no edge, edge
+     - as at rest
+   * - VBN at rest, largest kick of the row swap
+     - 188.3 mV, 5.6 mV
+     - 282.2 mV, 7.6 mV
+     - 104.3 mV, 4.0 mV
      - 
+   * - VBN at the clock less at rest, worst of three reads
+     - +0.014 mV
+     - +0.014 mV
+     - -0.001 mV
+     - +/-1 mV
 
 Thresholds are bisected to 0.5 mV. At ff_hot the 64-column threshold is
 higher mostly because the gate leakage of 64 replicas' followers loads A and
-B through progdiff's resistors; the rest comes from leakage into VBN and
-VBP. Not simulated for 64 columns: the start-up of A and B, which carry 32
-times the replica followers' gates of the slice.
+B through progdiff's resistors (Design failures, 'Gate leakage of 64 replicas
+on A and B'). The tail current is that of a copy of the bump tail's two units
+at each deck's VDD and VBP at rest, with 0.3 V across it.
+
+The array start-up bench (benches/array_startup.sp) loads the bias lines with
+every block of 64 columns as kit devices at their power-up bias (1024 pixels
+with their loads, 1024 bump units, 64 replicas, comparators and column bias
+cells, and the wire of VBP along each column from the bump column's
+extraction). A copy on a 1 us and one on a 1 ms ramp start dead, and a copy on
+a steady supply is the reference at the end of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - settling of a bump tail, a pixel load, a preamp tail and A-B within 2%, worst ramp
+     - 15.33 us
+     - 16.12 us
+     - 15.05 us
+     - 20 us
+   * - tail (one unit), pixel load unit, preamp tail unit of the reference
+     - 306, 394, 394 nA
+     - 213, 272, 272 nA
+     - 419, 561, 557 nA
+     - 
+   * - A-B of the reference
+     - 120.15 mV
+     - 119.94 mV
+     - 121.26 mV
+     - 
 
 Model
 -----
@@ -590,25 +702,26 @@ Plots
 .. image:: read_waveforms.png
 
 The plots are drawn by ``make plots`` (doc/plots.py) from the data of the
-CI run of commit 27f6291: the threshold at each corner against temperature
+CI run of commit 44e6963: the threshold at each corner against temperature
 and supply, the threshold histogram over 40 seeds, and one read at tt with BL,
 BLR and the preamp output at 20 mV on either side of the clocked threshold.
 
 Rows not met and targets missed
 -------------------------------
 
-Every binding and stretch row of the specification and both rows of the
-project's own (array_threshold, array_flat) are met, and signoff/pending lists
-nothing. These design targets are missed:
+Every binding and stretch row of the specification and every row of the
+project's own (array_threshold, array_tail, array_flat, array_step,
+array_vbn, array_startup) are met, and signoff/pending lists nothing. The flat
+dark pixel's bump tail, 73 mV at ss_cold, -40 C, 1.08 V before the column
+bias, now has 86 mV there and meets its 4 UT target at every point. These design targets are missed:
 
-* The flat dark pixel's bump tail has 73 mV of drain-source voltage at
-  ss_cold, -40 C, 1.08 V, against 4 UT (80 mV).
 * The bump unit is drawn 20 x 76 um against 20 x 16 um.
-* Slice power is 21.96 uW against the 15 uW target, within the 25 uW row.
+* Slice power is 23.00 uW against the 15 uW target, within the 25 uW row.
 
 Not simulated: noise (ngspice has none in transient), the slice's step
 pattern under mismatch in CI (three seeds outside CI, doc/slice_mismatch.rst),
-the crossings in CI (outside CI, doc/crossings.rst), and the 64-column
-start-up. The unit's matched pairs are drawn in opposite directions and the
+the crossings in CI (outside CI, doc/crossings.rst, on a circuit before the
+column bias), and the 64-column array with its columns drawn out one by one
+(the benches lump the further columns). The unit's matched pairs are drawn in opposite directions and the
 unit does not fit a 20 um pixel; both are open for the layout work
 (doc/design_review.rst, R22 and R27).

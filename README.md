@@ -8,7 +8,8 @@ sawgrass-edge is the in-pixel edge-detection column of a CMOS vision sensor on I
  pixel(r-1) --OUT--+                                                   v        |
  pixel(r)   --OUT--+--> bump unit(r) --BL (16 units)--------------> comparator --> EDGE
  left col(r) -OUT--+                                     (loads, EQ, preamp, latch, hold)
- biasgen --VBP,VBN--> tails, loads, progdiff       sequencer --> rowdrv --> WB, EN, EN_N, RST_N
+ biasgen --PB,NB,NBC--> colbias (one a column) --VBP,VBN,VBNC--> tails, loads, progdiff
+ sequencer --> rowdrv --> WB, EN, EN_N, RST_N
 ```
 
 The edge rule is that of the bump circuit edge detector ("Image Edge Detector Based on a Bump Circuit and the Neighbor Pixels", Oh, Lee and Cho, Journal of the Institute of Electronics and Information Engineers, vol. 50, no. 7, 2013, section II.2): a pixel is an edge when both of its differences are large, so a step along one axis alone is never an edge.
@@ -24,16 +25,17 @@ The edge rule is that of the bump circuit edge detector ("Image Edge Detector Ba
 | replica | ip/replica.sp | A B BLR VBP VBN VDD VSS | four pixel followers on each of A and B, two bumps of two unit bumps each |
 | bumpcol | ip/bumpcol.sp | OUT[0:15] LIN[0:15] EN[0:15] EN_N[0:15] A B BL BLR VBP VBN VDD VSS | 16 bump units and the replica at the foot; the drawn block (layout/bumpcol.py) |
 | comparator | ip/comparator.sp | BL BLR EQ CLK EDGE VBN VDD VSS | always-on diode loads (one on BL, two on BLR), EQ switch, preamp, StrongARM latch, SR hold |
-| biasgen | ip/biasgen.sp | VBP VBN VBNC VDD VSS | rppd beta multiplier in weak inversion with start-up, cascoded mirrors; VBN for the pixel loads, VBNC for the comparators and replicas |
+| biasgen | ip/biasgen.sp | PB NB NBC VBP VBN VBNC VDD VSS | rppd beta multiplier in weak inversion with start-up and cascoded mirrors; its core unit's gates PB, NB and NBC go to every column, and it holds the 2 pF on VBP and VBNC |
+| colbias | ip/colbias.sp | PB NB NBC VBP VBN VBNC VDD VSS | one a column: 50 nA core units into stacks of five 4u/1u units for VBN (pixel loads) and VBNC (comparators and replica), a 150 nA copy of the core's reference into a stack of two 2u/2u tail units for VBP |
 | progdiff | ip/progdiff.sp | VREF A B VBP VDD VSS | VREF divider, telescopic OTA, A = VDD - I R3, B = A - I R2 |
-| column | ip/column.sp | SNA[0:15] SNB[0:15] WORD[0:15] EN[0:15] RSTIN[0:15] EQ CLK VREF EDGEB VDD VSS | the target column whole with the left column's pixels, row drivers, biasgen and progdiff, for the column benches |
-| slice | ip/slice.sp | SNA[0:15] SNB[0:15] WORD[0:15] EN[0:15] RSTIN[0:15] EQ CLK VREF EDGEA EDGEB VDD VSS | two columns, 16 row drivers, biasgen and progdiff |
+| column | ip/column.sp | SNA[0:15] SNB[0:15] WORD[0:15] EN[0:15] RSTIN[0:15] EQ CLK VREF EDGEB VDD VSS | the target column whole with the left column's pixels, row drivers, biasgen, a colbias for each column and progdiff, for the column benches |
+| slice | ip/slice.sp | SNA[0:15] SNB[0:15] WORD[0:15] EN[0:15] RSTIN[0:15] EQ CLK VREF EDGEA EDGEB VDD VSS | two columns, 16 row drivers, biasgen, a colbias for each column and progdiff |
 | sequencer | rtl/sequencer.sv | clk rst_n word en rst_row_n eq comp_clk edge edge_bits | row sequencer, run in the slice bench through d_cosim and Icarus |
 | column model | model/*.sv | word en rst_row_n eq comp_clk rate left out sense edge_bit | the column in real-number SystemVerilog, for Icarus |
 
 The slice places its pixels, bump columns and comparators directly, with no column level between them, because ngspice renames a supply node in subcircuit calls of more than about 100 nodes (see Design failures, 'Supply node renamed in large subcircuit calls'). The column benches (threshold, sigma, decision, range and model) read the target column of ip/column.sp, which is the slice without the left column's bump column and comparator, at half the cost of a read (see Design failures, 'CI over its CPU budget'). The slice benches run the whole slice.
 
-The bias lines are defined by their unit devices: VBP is the gate of a diode PMOS W=2u L=2u carrying 0.3 uA at typical, and VBN and VBNC the gates of diode NMOS W=4u L=1u carrying 0.25 uA each. biasgen makes the reference currents (its core unit is 50 nA) and sends them to every column on PB, NB and NBC, and each column has its own diodes on the shared lines (ip/colbias.sp): one core unit into a stack of five bias units for VBN and for VBNC, and one copy of the core's 150 nA reference device with its cascode into a stack of two tail units for VBP. Each line's strength and its source of current therefore grow with the number of columns, and each column's diodes carry its own gate leakage. The replica shares its column's lines, so the threshold stays a ratio within the column. The gates of every pixel load sit on VBN at every row and a read closes only the row switches at their sources, but turning one row's loads on and another's off in the row swap still kicks VBN, by 5 to 8 mV in the array bench, and VBN is back within 1 mV at the clock (row array_vbn). The preamp tails and the replica's loads sit on VBNC. Ratios are separate instances of the unit device.
+The bias lines are defined by their unit devices: VBP is the gate of a diode PMOS W=2u L=2u carrying 0.3 uA at typical, and VBN and VBNC the gates of diode NMOS W=4u L=1u carrying 0.25 uA each. biasgen makes the reference currents (its core unit is 50 nA) and sends them to every column on PB, NB and NBC, and each column has its own diodes on the shared lines (ip/colbias.sp): one core unit into a stack of five bias units for VBN and for VBNC, and one copy of the core's 150 nA reference device with its cascode into a stack of two tail units for VBP. Each line's strength and its source of current therefore grow with the number of columns, and each column's diodes carry its own gate leakage. The replica shares its column's lines, so the threshold stays a ratio within the column. The gates of every pixel load sit on VBN at every row and a read closes only the row switches at their sources, but turning one row's loads on and another's off in the row swap still kicks VBN, by 4.0 to 7.6 mV in the array bench, and VBN is back within 0.02 mV at the clock (row array_vbn, 1 mV). The preamp tails and the replica's loads sit on VBNC. Ratios are separate instances of the unit device.
 
 ## Timing
 
@@ -89,42 +91,43 @@ make test       # unit tests of the benches' measurements
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives every figure with its conditions. Every figure below comes from the CI run (`bash .ci/run` on a clean clone with an empty HOME) of commit 27f6291, which ran `signoff run` whole on signoff/sawgrass.toml and signoff/bumpcol.toml and ended SIGNOFF PASS for both. In the transistor benches the bump column is the extracted layout (capacitance only) and every other block is the schematic; signoff labels such figures 'met on the schematic' because the other blocks are schematics. Threshold figures are clocked thresholds at the sense nodes. Where a clocked threshold is given as the DC crossing, the clocked reads 3 mV either side confirmed it, so it is known within 3 mV; the model and array benches bisect their clocked brackets to 0.5 mV.
+The datasheet (doc/datasheet.rst) gives every figure with its conditions. Every figure below comes from the CI run (`bash .ci/run` on a clean clone with an empty HOME) of commit 44e6963, which ran `signoff run` whole on signoff/sawgrass.toml and signoff/bumpcol.toml and ended SIGNOFF PASS for both. In the transistor benches the bump column is the extracted layout (capacitance only) and every other block is the schematic; signoff labels such figures 'met on the schematic' because the other blocks are schematics. Threshold figures are clocked thresholds at the sense nodes. Where a clocked threshold is given as the DC crossing, the clocked reads 3 mV either side confirmed it, so it is known within 3 mV; the model and array benches bisect their clocked brackets to 0.5 mV.
 
 | figure | bench | corner | netlist | value | limit |
 |---|---|---|---|---|---|
 | threshold, 4 signs at -40 and 85 C, 1.08 and 1.32 V (48 values) | threshold | tt, ss_cold, ff_hot | extracted column | 118.3 to 119.8 mV, each within 3 mV | 90 to 150 mV |
 | clocked reads at the DC crossing plus and minus 3 mV | threshold | every point | extracted column | agree with DC for every sign | |
-| threshold sigma, 40 seeds | sigma | tt | extracted column | 7.41 mV | 12 mV |
-| decision time at thr +20 and -20 mV, and margin to the sequencer's clock | decision | tt, ss_cold, ff_hot | extracted column | 500, 601, 500 ns; 1200, 1100, 1200 ns | 2000 ns |
-| preamp gain, preamp tail drain-source voltage | decision | tt, ss_cold, ff_hot | extracted column | 12.24, 14.66, 10.46; 658, 430, 876 mV | (design targets 10, 80 mV) |
-| sense-node span (every level down to 300 mV good) | range | ss_cold | extracted column | 421.3 mV | 200 mV |
-| flat dark pixel's bump tail drain-source voltage | threshold | every point | extracted column | 73 mV at ss_cold, -40 C, 1.08 V, 83 mV at tt, -40 C, 1.08 V, 94 mV or more elsewhere | (design target 4 UT, 80 mV at -40 C) |
+| threshold sigma, 40 seeds | sigma | tt | extracted column | 7.72 mV | 12 mV |
+| decision time from WORD (both read rows' WORD with EN, from rest with the loads off) at thr +20 and -20 mV | decision | tt, ss_cold, ff_hot | extracted column | 500, 801, 500 ns | 2000 ns |
+| decision time from EN with WORD a step ahead (the sequencer's read), and its margin to the sequencer's clock | decision | tt, ss_cold, ff_hot | extracted column | 500, 601, 500 ns; 1200, 1100, 1200 ns | |
+| preamp gain, preamp tail drain-source voltage | decision | tt, ss_cold, ff_hot | extracted column | 12.13, 14.36, 10.44; 654, 423, 874 mV | (design targets 10, 80 mV) |
+| sense-node span | range | ss_cold | extracted column | 421.4 mV | 200 mV |
+| flat dark pixel's bump tail drain-source voltage | threshold | every point | extracted column | 86 mV at ss_cold, -40 C, 1.08 V, 93 mV at tt, -40 C, 1.08 V, 103 mV or more elsewhere | (design target 4 UT, 80 mV at -40 C) |
 | edge bits wrong, 16-row pattern (pattern, function_tt) | slice | tt, ss_cold, ff_hot | extracted column | 0, 0, 0 | 0 |
-| slice power | slice | tt | extracted column | 21.96 uW | 25 uW |
-| decisions of the pattern's 15 pixels moved by tolerances ten times tighter | slice_tol | tt | extracted column | 0 | 0 |
-| start-up settling, worst of 1 us and 1 ms ramps, from a dead circuit | startup | tt, ss_cold, ff_hot | extracted column loads | 8.43, 9.70, 7.13 us | 20 us |
-| progdiff loop phase margin, DC loop gain | stability | tt, ss_cold, ff_hot | extracted column loads | 78.9, 80.7, 75.6 deg; 62.9, 61.2, 59.7 dB | 60 deg |
-| model threshold less transistor threshold (0.5 mV bracket), sign pp | model | tt, ss_cold, ff_hot | model and extracted column | 0.88, 1.08, 1.38 mV | 10 mV |
+| slice power | slice | tt | extracted column | 23.00 uW | 25 uW |
+| edge bits of the whole slice moved by tolerances ten times tighter | slice_tol | tt | extracted column | 0 | 0 |
+| start-up settling, worst of 1 us and 1 ms ramps, from a dead circuit, the slice's loads | startup | tt, ss_cold, ff_hot | extracted column loads | 10.97, 14.50, 8.66 us | 20 us |
+| progdiff loop phase margin, DC loop gain | stability | tt, ss_cold, ff_hot | extracted column loads | 78.9, 80.6, 75.6 deg; 62.9, 61.2, 59.7 dB | 60 deg |
+| model threshold less transistor threshold (0.5 mV bracket), sign pp | model | tt, ss_cold, ff_hot | model and extracted column | 0.90, 1.09, 1.38 mV | 10 mV |
 | model frames agreeing with the bump rule's contour, pixels 5 mV or more from it | frames | tt, ss_cold, ff_hot | model | 100, 100, 100 %, no miss | 98 % (stretch) |
-| 64-column threshold less the column's alone (0.5 mV brackets) | array | tt, ss_cold, ff_hot | extracted column, 62 further columns lumped | +0.38, -0.75, +1.50 mV | 2 mV (the project's row) |
-| flat dark area read by the 64-column array over a whole step | array | tt, ss_cold, ff_hot | same | no edge at any corner | no edge (the project's row) |
+| 64-column threshold less the column's alone (0.5 mV brackets) | array | tt, ss_cold, ff_hot | extracted column, 62 further columns lumped | +0.75, 0.00, +1.88 mV | 2 mV (array_threshold) |
+| 64-column tail current less the column's alone | array | tt, ss_cold, ff_hot | same | -0.19, -0.11, -0.23 % | 2 % (array_tail) |
+| flat dark area read over a whole step; bracket's ends read over a whole step against at rest | array | tt, ss_cold, ff_hot | same | no edge; both as at rest, at every corner | no edge, 0 misses (array_flat, array_step) |
+| VBN at the clock less VBN before the row swap, worst of three reads; largest kick of the swap | array | tt, ss_cold, ff_hot | same | +0.014, +0.014, -0.001 mV; 5.6, 7.6, 4.0 mV | 1 mV (array_vbn) |
+| bias start-up of a 64-column array, worst of 1 us and 1 ms ramps | array_startup | tt, ss_cold, ff_hot | every block of 64 columns lumped | 15.33, 16.12, 15.05 us | 20 us (array_startup) |
 | logic bench failures, unknowns after reset | logic | | RTL and model | 0, 0 | 0 |
 | setup and hold slack (worst of slow and fast), violations | flow | slow, fast | routed sequencer | 77.79 ns, 0.104 ns, 0 | 0 ns, 0 ns, 0 |
 | column threshold at its pixel inputs, 4 signs, 12 points | column_threshold | tt, ss_cold, ff_hot | extracted column | 101.5 to 106.2 mV | 90 to 150 mV |
 | DRC, LVS, planted faults | bumpcol, sawgrass | | layout | clean, match, all four caught | |
 
-The column threshold is lower than the slice's because it is taken at the pixel outputs, after the followers, whose gain the replica's own followers cancel at the sense nodes. With WORD on a step ahead of the read, the read at ss_cold settles: its clocked threshold, bisected in the model bench, lies 0.9 mV under the DC crossing, against 4.5 mV when the followers turned on with the read.
+The column threshold is lower than the slice's because it is taken at the pixel outputs, after the followers, whose gain the replica's own followers cancel at the sense nodes. Timed from WORD with the read rows' loads off before the read, the decision at ss_cold takes 801 ns, the read without an edge being the slow one; with WORD a step ahead, as the sequencer reads, it takes 601 ns.
 
-Outside CI, one run of each target on commit f837f2e gave the following (the bump column extracted in every run):
+Outside CI, `make mismatch MISMATCH_JOBS=4` on commit 3862122 (the circuit of the CI run above) gave a threshold sigma of 7.31 mV (6.66 to 8.11 mV at 95%) over 200 seeds at tt, 7.61 mV over 40 seeds at ss_cold and 8.58 mV over 40 at ff_hot, with mean plus and minus 3 sigma inside 90 to 150 mV at each (doc/mismatch.rst); it took 161 CPU minutes. The crossings (doc/crossings.rst) and the slice pattern over three mismatch seeds (doc/slice_mismatch.rst) were run on commit f837f2e, before the column bias, and have not been run again.
 
-- every crossing corner met its row (doc/crossings.rst);
-- three mismatch seeds of the slice pattern gave no wrong bit (doc/slice_mismatch.rst);
-- the tolerance bench at ss_cold and ff_hot moved no decision (doc/slice_mismatch.rst);
-- the sigma campaign before the column bias gave 7.11 mV over 200 seeds at tt (doc/mismatch.rst).
+Every row of the specification and every row of the project's own (array_threshold, array_tail, array_flat, array_step, array_vbn, array_startup) is met, and signoff/pending lists nothing. The stretch rows threshold_tight (105 to 135 mV) and frames hold at every point.
 
-Every row of the specification and both rows of the project's own are met, and signoff/pending lists nothing. The stretch rows threshold_tight (105 to 135 mV) and frames hold at every point.
+Design targets missed: the bump unit is drawn 20 x 76 um against 20 x 16 um (see Layout), and slice power is 23.00 uW against the 15 uW target. The flat dark pixel's tail headroom now meets its 4 UT target at every point, with 86 mV at ss_cold, -40 C, 1.08 V (73 mV before the column bias). Open from the review of the built specification (doc/design_review.rst): the unit's matched pairs conduct in opposite directions (R22) and the unit does not fit its pixel (R27), both for the layout work that follows.
 
-Design targets missed: the flat dark pixel's tail headroom is 73 mV at ss_cold, -40 C, 1.08 V against 4 UT (80 mV), the bump unit is drawn 20 x 76 um against 20 x 16 um (see Layout), and slice power is 21.96 uW against the 15 uW target. Open from the review of the built specification (doc/design_review.rst): the unit's matched pairs conduct in opposite directions (R22) and the unit does not fit its pixel (R27), both for the layout work that follows.
+The bias at 64 columns costs 250 nA a column by design (0.30 uW at 1.2 V, 19.2 uW for 64 columns) and 15 devices with 65 um^2 of gate a column, estimated at a 20 x 8 um strip at the pitch and not yet drawn; the bias generator lost its 10 pF VBN capacitor (about 6,700 um^2). The datasheet's Power section gives the array's supply in its power-up state.
 
-CI took 24 minutes on 8 cores for commit 27f6291 and used 156 CPU minutes (user plus system, as .ci/run prints them), with nothing else simulating on the machine. The three slice runs take the largest share, about 10 CPU minutes each, then the 40 sigma seeds at about 0.75 CPU minutes each, the 12 threshold runs at about 2 each and the three array runs at about 7 each. The tolerance bench, which now reads the pattern's 15 triples in the column at two tolerances side by side, takes about 6 CPU minutes where the two whole slices took 48. These shares are from single runs of each bench outside CI.
+CI took 31 minutes on 8 cores for commit 44e6963 and used 175 CPU minutes (user plus system, as .ci/run prints them), with nothing else simulating on the machine. The largest shares are the three slice runs (about 10 CPU minutes each), the tolerance bench's two whole slices (10.8 and 16.2 CPU minutes in a run of the bench at tt), the 40 sigma seeds at about 0.75 CPU minutes each, the three array runs at about 8 each, the 12 threshold runs at about 2 each and the three array start-up runs at about 3 each; these shares are from single runs of each bench outside CI.
