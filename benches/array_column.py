@@ -183,10 +183,12 @@ def array_netlist():
 
 
 class ArrayColumn(Column):
-    """The column deck with column_array in place of column."""
+    """The column deck with column_array in place of column; a run whose operating point converged only
+    by ngspice's transient fallback fails."""
 
     def __init__(self, folder, header, netlist, vdd, limits):
         super().__init__(folder, header, netlist, vdd, limits)
+        self.refuse_fallback = True
         self.array = Path(folder) / "column_array.sp"
         self.array.write_text(array_netlist())
 
@@ -203,16 +205,6 @@ class ArrayColumn(Column):
         raise MeasureError("the column deck has no column instance")
 
 
-def fallback(log):
-    """Fails a run whose operating point converged only by ngspice's transient fallback."""
-    try:
-        text = Path(log).read_text().lower()
-    except OSError as error:
-        raise MeasureError(f"no log {log}: {error}") from None
-    if "transient op started" in text:
-        raise MeasureError(f"{Path(log).name}: the operating point converged only by ngspice's transient fallback")
-
-
 def rest_point(bench, column_rest):
     """Operating point of the array deck at rest, from nodesets of the column's own, for the reads.
 
@@ -221,7 +213,7 @@ def rest_point(bench, column_rest):
     array's own point as nodesets the reads converge at once.
     """
     bench.rest = column_rest
-    fallback(bench.rest_point("array_rest"))
+    bench.rest_point("array_rest")
 
 
 def clocked_threshold(bench, name, dc):
@@ -232,7 +224,6 @@ def clocked_threshold(bench, name, dc):
         round_number += 1
         wanted = search.wanted()
         waves = bench.reads(f"{name}_r{round_number}", [sequencer_read("pp", d) for d in wanted])
-        fallback(bench.folder / f"{name}_r{round_number}.log")
         for d, wave in zip(wanted, waves):
             search.record(d, read_bit(wave, bench.vdd))
     low, high = search.bracket()
@@ -242,8 +233,8 @@ def clocked_threshold(bench, name, dc):
 # A WHOLE STEP
 
 def step_levels(vdd, sign="pp", d=0.0):
-    """Sense-node sources of a step read, T, U and L at a sign's difference d; at none, a flat dark area."""
-    return {WHERE[key]: f"V{WHERE[key]} {WHERE[key]}_s 0 {vdd - offset * d:.6f}" for key, offset in SIGNS[sign].items()}
+    """Sense-node levels of a step read, T, U and L at a sign's difference d; at none, a flat dark area."""
+    return {WHERE[key]: vdd - offset * d for key, offset in SIGNS[sign].items()}
 
 
 def step_read(bench, cases, start=50e-9, name="array_step"):
@@ -251,7 +242,7 @@ def step_read(bench, cases, start=50e-9, name="array_step"):
 
     At the start row k-2 turns off and row k (the target) turns on, as the sequencer moves WORD,
     the two rows are released a step later and row k is read. cases gives per read its sense-node
-    sources (step_levels); all share one ngspice run. Returns per read the edge bit at the sample
+    levels (step_levels); all share one ngspice run. Returns per read the edge bit at the sample
     and VBN before the swap, at its lowest and at the comparator clock.
     """
     cycles = localparams((ROOT / "rtl" / "sequencer.sv").read_text(), ("StepCycles", "ReadStart", "ReadEnd"))
@@ -266,7 +257,7 @@ def step_read(bench, cases, start=50e-9, name="array_step"):
     labels = list(cases)
     if not labels:
         raise MeasureError("no step read asked for")
-    sources = {node for levels in cases.values() for node in levels}
+    first = cases[labels[0]]
     lines = bench._common("array step")
     for r in range(ROWS):
         word = {TARGET - 2: pulse(top, 0, start), TARGET - 1: top, TARGET: pulse(0, top, start)}.get(r, "0")
@@ -278,21 +269,19 @@ def step_read(bench, cases, start=50e-9, name="array_step"):
     lines += [f"VEQ EQ_s 0 {pulse(top, 0, read + TIMING['eq'])}", "REQ EQ_s EQ 2k",
               f"VCK CLK_s 0 PULSE(0 {top} {clock:.6g} {EDGE_TIME:.3g} {EDGE_TIME:.3g} {high:.6g} 1)",
               "RCK CLK_s CLK 2k"]
-    lines += bench._sense(cases[labels[0]]) + bench._nodesets()
+    lines += bench._sense({node: f"V{node} {node}_s 0 {level:.6f}" for node, level in first.items()})
+    lines += bench._nodesets()
     lines += [".ic v(xs.xcmpb.q)=0 v(xs.xcmpb.qb)={vdd}", ".control", "set num_threads=1",
               "save v(edgeb) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbn)"]
     for label in labels:
-        if set(cases[label]) != set(cases[labels[0]]):
+        if set(cases[label]) != set(first):
             raise MeasureError(f"step read {label} sets other sense nodes than {labels[0]}")
-        for node in sorted(sources):
-            words = cases[label][node].split()
-            lines.append(f"alter @v{node.lower()}[dc] = {words[-1]}")
+        lines += [f"alter @v{node.lower()}[dc] = {level:.6f}" for node, level in sorted(cases[label].items())]
         limit = FLAT_STEP_LIMIT if label == "flat" else STEP_LIMIT
         lines += [f"tran 2n {sample + 5e-9:.6g} 0 {limit:.3g}",
                   f"wrdata {name}_{label}.dat v(edgeb) v(xs.xcmpb.ln) v(xs.xcmpb.lp) v(xs.vbn)"]
     lines.append(".endc")
     bench._run(name, lines, {"tran": len(labels)})
-    fallback(bench.folder / f"{name}.log")
     found = {}
     for label in labels:
         times, edge, ln, lp, vbn = read_table(bench.folder / f"{name}_{label}.dat", 4)
@@ -332,6 +321,7 @@ def step_lines(found, bracket):
 # source-drain voltage of the bump tail in a read, about that of a flat area; both decks' currents
 # are taken at the same one, so only VBP and VDD differ between them
 TAIL_DROP = 0.3
+
 
 def tail_probe(definitions, vbp):
     """Lines of the bump's tail devices, copied from its subcircuit, with their gates on vbp at the given

@@ -501,8 +501,8 @@ def word_rest(bench, name):
     """Sets the bench's clocked reads to turn the read rows' WORD on with EN, from their own point at rest.
 
     The point starts from the nodesets of the point with WORD on, less the rows whose WORD differs,
-    and these runs add RSHUNT to the options. This point and every later run of the bench are refused where their operating point converged
-    only by ngspice's transient fallback.
+    and these runs add RSHUNT to the options. This point and every later run of the bench fail where
+    their operating point converged only by ngspice's transient fallback.
     """
     bench.word_ahead = False
     bench.refuse_fallback = True

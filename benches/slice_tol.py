@@ -1,3 +1,6 @@
+"""Tolerance of the whole slice: the slice deck at its own .option line and with reltol, abstol and vntol
+ten times tighter, two ngspice runs side by side at the deck's own step limit, and the edge bits that moved."""
+
 import os
 import re
 import subprocess
@@ -22,10 +25,9 @@ TOLERANCES = ("reltol", "abstol", "vntol")
 FACTOR = 10
 ROWS = list(range(1, len(EXPECTED)))
 
-# Both runs take the slice deck's own step limit (None keeps it). An earlier draft ran both at 25 ns
-# after its tight run stopped on a time reversal in d_cosim at 50 ns; on the landed circuit the tight
-# run at 50 ns completes and reads the slice bench's 15 bits.
-STEP_LIMIT = None
+# Both runs keep the slice deck's own .tran line. An earlier draft ran both at 25 ns after its tight
+# run stopped on a time reversal in d_cosim at 50 ns; on the landed circuit the tight run at 50 ns
+# completes and reads the slice bench's 15 bits.
 
 
 # OPTIONS
@@ -56,13 +58,12 @@ def slice_options(text):
     return lines[0].strip()
 
 
-def tran_line(text, limit=None):
-    """The .tran line of the slice deck, with its step limit replaced by limit when one is given."""
+def tran_line(text):
+    """The one .tran line of the slice deck, with its step limit."""
     lines = TRAN.findall(text)
     if len(lines) != 1:
         raise MeasureError(f"the slice deck has {len(lines)} .tran lines with a step limit")
-    step, stop, start, own = lines[0]
-    return f".tran {step} {stop} {start} {limit or own}"
+    return ".tran " + " ".join(lines[0])
 
 
 # DECKS
@@ -101,8 +102,8 @@ def kit_cells():
     return path
 
 
-def slice_deck(text, folder, header, netlist, options, tran, base=HERE, cells=None):
-    """The slice deck on the corner's header and netlist, its includes read in, at these options and .tran line.
+def slice_deck(text, folder, header, netlist, options, base=HERE, cells=None):
+    """The slice deck on the corner's header and netlist, its includes read in, at these options.
 
     Includes are found from base, the deck's own folder; cells is the kit's standard-cell netlist.
     """
@@ -117,8 +118,6 @@ def slice_deck(text, folder, header, netlist, options, tran, base=HERE, cells=No
             deck.append(resolved(path.read_text(), folder))
         elif OPTION.match(line):
             deck.append(f".option {options}")
-        elif TRAN.match(line):
-            deck.append(tran)
         else:
             deck.append(line)
     if any("$ROOT" in line for line in deck):
@@ -162,8 +161,8 @@ def main():
         text = DECK.read_text()
         options = slice_options(text)
         runs = {"bench": options, "tight": tightened(options, FACTOR)}
-        tran = tran_line(text, STEP_LIMIT)
-        decks = {name: slice_deck(text, folder, header, netlist, runs[name], tran, DECK.parent) for name in runs}
+        tran = tran_line(text)
+        decks = {name: slice_deck(text, folder, header, netlist, runs[name], DECK.parent) for name in runs}
     except (MeasureError, OSError) as error:
         print(f"moved_bits not measured: {error}")
         return 1

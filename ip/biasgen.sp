@@ -41,7 +41,8 @@ XR11 nr10 VSS VSS rppd w=0.5u l=77u
 * DECOUPLING OF THE SHARED LINES
 * Every column brings its own diodes on VBP, VBN and VBNC (colbias), so each line's strength grows
 * with its load. VBN carries no capacitor: a row swap kicks it through the loads' own capacitances,
-* and its column diodes bring it back within a microsecond, where 10 pF only slowed the array's start.
+* its column diodes bring it back within the step (array bench), and a capacitor would only have to
+* be charged at start-up by the columns' 50 nA feeds.
 * 2 pF against coupling from the preamp tails
 XC5 VBNC VSS cap_cmim w=36.5u l=36.5u
 * 2 pF against drain coupling of the bump tails

@@ -88,15 +88,10 @@ def test_further_columns_reject_an_unknown_pixel_port():
         array_column.further_columns(definitions)
 
 
-def test_fallback_of_the_operating_point_fails(tmp_path):
-    good, bad = tmp_path / "good.log", tmp_path / "bad.log"
-    good.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
-    bad.write_text("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n")
-    array_column.fallback(good)
-    with pytest.raises(MeasureError):
-        array_column.fallback(bad)
-    with pytest.raises(MeasureError):
-        array_column.fallback(tmp_path / "missing.log")
+def test_array_deck_refuses_a_fallback(tmp_path):
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text("* netlist\n")
+    assert array_column.ArrayColumn(tmp_path, "h", netlist, 1.2, {"op": 1}).refuse_fallback
 
 
 # LOADS OF THE ARRAY START-UP
@@ -129,9 +124,8 @@ BRACKET = {"low": 0.1195, "high": 0.12}
 def test_step_levels_known_answer():
     levels = array_column.step_levels(1.2, "pp", 0.12)
     # sign pp: T at the reset level, U and L the difference below it
-    assert levels["SNB8"].split()[-1] == "1.200000"
-    assert levels["SNB7"].split()[-1] == "1.080000" and levels["SNA8"].split()[-1] == "1.080000"
-    assert {value.split()[-1] for value in array_column.step_levels(1.2).values()} == {"1.200000"}
+    assert levels == pytest.approx({"SNB8": 1.2, "SNB7": 1.08, "SNA8": 1.08})
+    assert array_column.step_levels(1.2) == pytest.approx({"SNB8": 1.2, "SNB7": 1.2, "SNA8": 1.2})
 
 
 def test_step_lines_known_answer():

@@ -41,10 +41,8 @@ def test_slice_options_takes_the_one_option_line():
         slice_tol.slice_options(f"title\n.option {SLICE_OPTIONS}\n.option klu\n")
 
 
-def test_tran_line_keeps_or_replaces_the_step_limit():
-    text = "title\n.tran 5n 320.2u 0 50n\n.end\n"
-    assert slice_tol.tran_line(text) == ".tran 5n 320.2u 0 50n"
-    assert slice_tol.tran_line(text, "25n") == ".tran 5n 320.2u 0 25n"
+def test_tran_line_known_answer():
+    assert slice_tol.tran_line("title\n.tran 5n 320.2u 0 50n\n.end\n") == ".tran 5n 320.2u 0 50n"
 
 
 def test_tran_line_without_step_limit_or_twice_fails():
@@ -66,14 +64,13 @@ def test_slice_deck_has_what_the_bench_changes():
 
 def test_deck_reads_its_includes_on_the_header_and_netlist(tmp_path):
     text = (CASES / "tol_deck.sp").read_text()
-    tran = slice_tol.tran_line(text, "25n")
-    deck = slice_tol.slice_deck(text, tmp_path, "/h/header.spice", "/n/cells.spice", "reltol=1e-4", tran, CASES,
+    deck = slice_tol.slice_deck(text, tmp_path, "/h/header.spice", "/n/cells.spice", "reltol=1e-4", CASES,
                                 "/k/std.spice")
     lines = deck.splitlines()
     assert lines[:4] == ["tolerance bench deck (test input)", '.include "/h/header.spice"', '.include "/n/cells.spice"',
                          '.include "/k/std.spice"']
     assert lines.count(".option reltol=1e-4") == 1 and not any("reltol=1e-3" in line for line in lines)
-    assert ".tran 5n 1u 0 25n" in lines and ".tran 5n 1u 0 50n" not in lines
+    assert lines.count(".tran 5n 1u 0 50n") == 1
     assert "R1 a 0 1k" in lines and not any(line.startswith(".include tol_deck") for line in lines)
     assert 'sim_args=["./tol_deck.inc"]' in deck and "$ROOT" not in deck
     assert (tmp_path / "tol_deck.inc").resolve() == CASES / "tol_deck.inc"
@@ -82,11 +79,11 @@ def test_deck_reads_its_includes_on_the_header_and_netlist(tmp_path):
 def test_deck_with_a_missing_include_or_logic_fails(tmp_path):
     text = (CASES / "tol_deck.sp").read_text()
     with pytest.raises(MeasureError):
-        slice_tol.slice_deck(text.replace("tol_deck.inc", "tol_none.inc"), tmp_path, "h", "n", "", ".tran", CASES, "k")
+        slice_tol.slice_deck(text.replace("tol_deck.inc", "tol_none.inc"), tmp_path, "h", "n", "", CASES, "k")
     include = (CASES / "tol_deck.inc").read_text().replace("tol_deck.inc", "tol_none.vvp")
     (tmp_path / "tol_deck.inc").write_text(include)
     with pytest.raises(MeasureError):
-        slice_tol.slice_deck(text, tmp_path, "h", "n", "", ".tran", tmp_path, "k")
+        slice_tol.slice_deck(text, tmp_path, "h", "n", "", tmp_path, "k")
 
 
 def test_kit_cells_without_a_kit_fail(tmp_path, monkeypatch):
