@@ -128,7 +128,7 @@ each corner.
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the CI run of commit 44e6963
+Every figure in this section comes from the CI run of commit d7850f7
 (``bash .ci/run`` on a clean clone, ``signoff run`` on signoff/sawgrass.toml
 and signoff/bumpcol.toml). In every transistor figure the bump column is the
 extracted layout (capacitance only) and the other blocks are schematics. The
@@ -170,22 +170,22 @@ tt.
    * - threshold sigma
      - tt, 40 mismatch seeds, sign pp
      - 
-     - 7.72 mV
+     - 7.7 mV
      - 
      - 12 mV
      - sigma
    * - decision time, WORD to a valid bit at 20 mV overdrive
-     - each corner, sign pp, WORD of both read rows rising with EN from rest, loads off
-     - 500.0 ns
-     - 500.3 ns
-     - 800.9 ns
+     - each corner, sign pp, WORD of both read rows rising with EN from rest, loads off; 100 ns clock grid
+     - 500 ns
+     - 500 ns
+     - 800 ns
      - 2000 ns
      - decision
    * - decision time, EN to a valid bit, WORD on a step ahead (the sequencer's read)
-     - each corner, sign pp
-     - 500.0 ns
-     - 500.3 ns
-     - 600.9 ns
+     - each corner, sign pp; 100 ns clock grid
+     - 500 ns
+     - 500 ns
+     - 600 ns
      - 
      - decision
    * - margin of the sequencer's read to its clock
@@ -197,7 +197,7 @@ tt.
      - decision
    * - sense-node span, threshold within 90 to 150 mV
      - ss_cold, -40 C, 1.08 V
-     - 421.4 mV
+     - 421 mV, within 3 mV, a lower bound
      - 
      - 
      - 200 mV
@@ -212,7 +212,7 @@ tt.
    * - slice power, one row every 20 us
      - tt, 1.2 V, 27 C
      - 
-     - 23.00 uW
+     - 23.0 uW
      - 
      - 25 uW
      - slice
@@ -224,24 +224,24 @@ tt.
      - 0
      - slice_tol
    * - start-up settling from a dead circuit, worst of a 1 us and a 1 ms ramp
-     - each corner, the slice's loads
-     - 8.66 us
-     - 10.97 us
-     - 14.50 us
+     - each corner, the slice's loads; 1 us step limit
+     - 9 us
+     - 11 us
+     - 15 us
      - 20 us
      - startup
    * - phase margin of the progdiff loop
      - each corner
-     - 75.6 deg
-     - 78.9 deg
-     - 80.6 deg
+     - 76 deg
+     - 79 deg
+     - 81 deg
      - 60 deg
      - stability
    * - model and transistor thresholds, absolute difference
      - each corner, sign pp, transistor bracket 0.5 mV
-     - 0.90 mV
-     - 0.90 mV
-     - 1.38 mV
+     - 0.9 mV
+     - 0.9 mV
+     - 1.4 mV
      - 10 mV
      - model
    * - model frames agreeing with the bump rule's contour
@@ -253,16 +253,16 @@ tt.
      - frames
    * - threshold of the drawn column alone, at its pixel inputs
      - 3 corners, 4 points, 4 signs, A-B at 120 mV
-     - 101.5 mV
+     - 102 mV
      - 
-     - 106.2 mV
+     - 106 mV
      - 90 to 150 mV
      - column_threshold
    * - 64-column threshold less the column's own
      - each corner, sign pp, brackets of 0.5 mV
      - 0.00 mV
-     - +0.75 mV
-     - +1.88 mV
+     - +0.8 mV
+     - +1.9 mV
      - +/-2 mV (the project's row)
      - array
    * - 64-column tail current less the column's own
@@ -288,16 +288,16 @@ tt.
      - array
    * - VBN at the clock less VBN before the row swap, 64 columns
      - each corner, worst of three reads over a step
-     - -0.001 mV
-     - +0.014 mV
-     - +0.014 mV
+     - under 0.02 mV
+     - under 0.02 mV
+     - under 0.02 mV
      - +/-1 mV (the project's row)
      - array
    * - start-up settling of the 64-column array's bias, worst of a 1 us and a 1 ms ramp
-     - each corner, every block of 64 columns on the lines
-     - 15.05 us
-     - 15.33 us
-     - 16.12 us
+     - each corner, every block of 64 columns on the lines; 1 us step limit
+     - 15 us
+     - 15 us
+     - 16 us
      - 20 us (the project's row)
      - array_startup
 
@@ -392,16 +392,17 @@ the latch's own offset of about 15 mV on the right side at 20 mV of
 overdrive, plus the latch's resolution. Timed from WORD, with the target and
 upper rows' WORD rising with EN from a point at rest with their loads off (two
 rows far from the read hold WORD on, as the sequencer always keeps two rows
-on), it takes 500 ns at tt and ff_hot and 801 ns at ss_cold, where the read
-without an edge is the slow one. In the sequencer's read, WORD is on a step
-ahead and the decision takes 500 ns after EN at tt and ff_hot and 601 ns at
+on), it is right from the clock 500 ns after WORD at tt and ff_hot and 800 ns
+at ss_cold (clock delays on the 100 ns clock grid, plus the latch's resolution
+of under 1 ns), where the read without an edge is the slow one. In the sequencer's read, WORD is on a step
+ahead and the decision is right 500 ns after EN at tt and ff_hot and 600 ns at
 ss_cold; the sequencer clocks the comparator 1.7 us after EN, 1.1 to 1.2 us
 later. The read's waveforms, plotted below, are the sequencer's read.
 
 Power
 -----
 
-The 2 x 16 slice draws 23.00 uW at tt, 1.2 V and 27 C, with one row read
+The 2 x 16 slice draws 23.0 uW at tt, 1.2 V and 27 C, with one row read
 every 20 us, from every supply and the reference (slice bench, averaged over
 a whole 320 us frame). The sequencer's output buffers have their own supply in
 the bench and are not counted. Two rows of followers are on at every moment (0.25 uA
@@ -454,19 +455,19 @@ area.
      - ff_hot
      - limit
    * - threshold (sign pp), 64 columns
-     - 119.90 mV
-     - 118.40 mV
-     - 120.40 mV
+     - 119.9 mV
+     - 118.4 mV
+     - 120.4 mV
      - 
    * - threshold (sign pp), the column alone
-     - 119.15 mV
-     - 118.40 mV
-     - 118.52 mV
+     - 119.2 mV
+     - 118.4 mV
+     - 118.5 mV
      - 
    * - difference
-     - +0.75 mV
+     - +0.8 mV
      - 0.00 mV
-     - +1.88 mV
+     - +1.9 mV
      - +/-2 mV
    * - bump tail current at rest (two units), 64 columns and alone
      - 603.9, 605.1 nA
@@ -494,9 +495,9 @@ area.
      - 104.3 mV, 4.0 mV
      - 
    * - VBN at the clock less at rest, worst of three reads
-     - +0.014 mV
-     - +0.014 mV
-     - -0.001 mV
+     - under 0.02 mV
+     - under 0.02 mV
+     - under 0.02 mV
      - +/-1 mV
 
 Thresholds are bisected to 0.5 mV. At ff_hot the 64-column threshold is
@@ -521,9 +522,9 @@ a steady supply is the reference at the end of the run.
      - ff_hot
      - limit
    * - settling of a bump tail, a pixel load, a preamp tail and A-B within 2%, worst ramp
-     - 15.33 us
-     - 16.12 us
-     - 15.05 us
+     - 15 us
+     - 16 us
+     - 15 us
      - 20 us
    * - tail (one unit), pixel load unit, preamp tail unit of the reference
      - 306, 394, 394 nA
@@ -702,7 +703,7 @@ Plots
 .. image:: read_waveforms.png
 
 The plots are drawn by ``make plots`` (doc/plots.py) from the data of the
-CI run of commit 44e6963: the threshold at each corner against temperature
+CI run of commit d7850f7: the threshold at each corner against temperature
 and supply, the threshold histogram over 40 seeds, and one read at tt with BL,
 BLR and the preamp output at 20 mV on either side of the clocked threshold.
 
@@ -716,7 +717,7 @@ dark pixel's bump tail, 73 mV at ss_cold, -40 C, 1.08 V before the column
 bias, now has 86 mV there and meets its 4 UT target at every point. These design targets are missed:
 
 * The bump unit is drawn 20 x 76 um against 20 x 16 um.
-* Slice power is 23.00 uW against the 15 uW target, within the 25 uW row.
+* Slice power is 23.0 uW against the 15 uW target, within the 25 uW row.
 
 Not simulated: noise (ngspice has none in transient), the slice's step
 pattern under mismatch in CI (three seeds outside CI, doc/slice_mismatch.rst),

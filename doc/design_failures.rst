@@ -501,14 +501,14 @@ effect, and the tail current came out at 205 nA at tt against the 300 nA
 that the ratio asks for. The feeds are now copies of the core's own unit
 devices, the VBP sink with the core's cascode, so every ratio is one of
 equal devices: the array start-up bench then read a tail of 306 nA at tt.
-In the same first cut the slice's start-up at ss_cold took 19.46 us, 0.5 us
-inside its row; with the unit feeds it takes 14.50 us (one run of the bench
-at ss_cold by signoff sim), where the tail current comes within 2% 14.31 us
-after the ramp and A-B 14.49 us after it (a hand run of the same deck). In
-the CI of commit 27f6291, before the column bias, it took 9.70 us. Each
-line is now charged by its own columns' currents, 50 to 150 nA a column, so a
+In the same first cut the slice's start-up at ss_cold took about 19.5 us,
+just inside its row; with the unit feeds it takes 15 us (one run of the bench
+at ss_cold by signoff sim; the bench's step limit is 1 us), and a hand run of
+the same deck showed the tail current and A-B coming within 2% at about the
+same time. In the CI of commit 27f6291, before the column bias, it took 10 us.
+Each line is now charged by its own columns' currents, 50 to 150 nA a column, so a
 slice of two columns charges the fixed 2 pF on VBP and on VBNC with less
-current than before; the row keeps 5.5 us of margin at ss_cold.
+current than before; the row keeps about 5 us of margin at ss_cold.
 
 Array start-up reference from a transient operating point
 ---------------------------------------------------------

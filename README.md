@@ -91,43 +91,42 @@ make test       # unit tests of the benches' measurements
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives every figure with its conditions. Every figure below comes from the CI run (`bash .ci/run` on a clean clone with an empty HOME) of commit 44e6963, which ran `signoff run` whole on signoff/sawgrass.toml and signoff/bumpcol.toml and ended SIGNOFF PASS for both. In the transistor benches the bump column is the extracted layout (capacitance only) and every other block is the schematic; signoff labels such figures 'met on the schematic' because the other blocks are schematics. Threshold figures are clocked thresholds at the sense nodes. Where a clocked threshold is given as the DC crossing, the clocked reads 3 mV either side confirmed it, so it is known within 3 mV; the model and array benches bisect their clocked brackets to 0.5 mV.
+The datasheet (doc/datasheet.rst) gives every figure with its conditions. Every figure below comes from the CI run (`bash .ci/run` on a clean clone with an empty HOME) of commit d7850f7, which ran `signoff run` whole on signoff/sawgrass.toml and signoff/bumpcol.toml and ended SIGNOFF PASS for both. In the transistor benches the bump column is the extracted layout (capacitance only) and every other block is the schematic; signoff labels such figures 'met on the schematic' because the other blocks are schematics. Threshold figures are clocked thresholds at the sense nodes. Where a clocked threshold is given as the DC crossing, the clocked reads 3 mV either side confirmed it, so it is known within 3 mV; the model and array benches bisect their clocked brackets to 0.5 mV.
 
-| figure | bench | corner | netlist | value | limit |
-|---|---|---|---|---|---|
-| threshold, 4 signs at -40 and 85 C, 1.08 and 1.32 V (48 values) | threshold | tt, ss_cold, ff_hot | extracted column | 118.3 to 119.8 mV, each within 3 mV | 90 to 150 mV |
-| clocked reads at the DC crossing plus and minus 3 mV | threshold | every point | extracted column | agree with DC for every sign | |
-| threshold sigma, 40 seeds | sigma | tt | extracted column | 7.72 mV | 12 mV |
-| decision time from WORD (both read rows' WORD with EN, from rest with the loads off) at thr +20 and -20 mV | decision | tt, ss_cold, ff_hot | extracted column | 500, 801, 500 ns | 2000 ns |
-| decision time from EN with WORD a step ahead (the sequencer's read), and its margin to the sequencer's clock | decision | tt, ss_cold, ff_hot | extracted column | 500, 601, 500 ns; 1200, 1100, 1200 ns | |
-| preamp gain, preamp tail drain-source voltage | decision | tt, ss_cold, ff_hot | extracted column | 12.13, 14.36, 10.44; 654, 423, 874 mV | (design targets 10, 80 mV) |
-| sense-node span | range | ss_cold | extracted column | 421.4 mV | 200 mV |
-| flat dark pixel's bump tail drain-source voltage | threshold | every point | extracted column | 86 mV at ss_cold, -40 C, 1.08 V, 93 mV at tt, -40 C, 1.08 V, 103 mV or more elsewhere | (design target 4 UT, 80 mV at -40 C) |
-| edge bits wrong, 16-row pattern (pattern, function_tt) | slice | tt, ss_cold, ff_hot | extracted column | 0, 0, 0 | 0 |
-| slice power | slice | tt | extracted column | 23.00 uW | 25 uW |
-| edge bits of the whole slice moved by tolerances ten times tighter | slice_tol | tt | extracted column | 0 | 0 |
-| start-up settling, worst of 1 us and 1 ms ramps, from a dead circuit, the slice's loads | startup | tt, ss_cold, ff_hot | extracted column loads | 10.97, 14.50, 8.66 us | 20 us |
-| progdiff loop phase margin, DC loop gain | stability | tt, ss_cold, ff_hot | extracted column loads | 78.9, 80.6, 75.6 deg; 62.9, 61.2, 59.7 dB | 60 deg |
-| model threshold less transistor threshold (0.5 mV bracket), sign pp | model | tt, ss_cold, ff_hot | model and extracted column | 0.90, 1.09, 1.38 mV | 10 mV |
-| model frames agreeing with the bump rule's contour, pixels 5 mV or more from it | frames | tt, ss_cold, ff_hot | model | 100, 100, 100 %, no miss | 98 % (stretch) |
-| 64-column threshold less the column's alone (0.5 mV brackets) | array | tt, ss_cold, ff_hot | extracted column, 62 further columns lumped | +0.75, 0.00, +1.88 mV | 2 mV (array_threshold) |
-| 64-column tail current less the column's alone | array | tt, ss_cold, ff_hot | same | -0.19, -0.11, -0.23 % | 2 % (array_tail) |
-| flat dark area read over a whole step; bracket's ends read over a whole step against at rest | array | tt, ss_cold, ff_hot | same | no edge; both as at rest, at every corner | no edge, 0 misses (array_flat, array_step) |
-| VBN at the clock less VBN before the row swap, worst of three reads; largest kick of the swap | array | tt, ss_cold, ff_hot | same | +0.014, +0.014, -0.001 mV; 5.6, 7.6, 4.0 mV | 1 mV (array_vbn) |
-| bias start-up of a 64-column array, worst of 1 us and 1 ms ramps | array_startup | tt, ss_cold, ff_hot | every block of 64 columns lumped | 15.33, 16.12, 15.05 us | 20 us (array_startup) |
-| logic bench failures, unknowns after reset | logic | | RTL and model | 0, 0 | 0 |
-| setup and hold slack (worst of slow and fast), violations | flow | slow, fast | routed sequencer | 77.79 ns, 0.104 ns, 0 | 0 ns, 0 ns, 0 |
-| column threshold at its pixel inputs, 4 signs, 12 points | column_threshold | tt, ss_cold, ff_hot | extracted column | 101.5 to 106.2 mV | 90 to 150 mV |
-| DRC, LVS, planted faults | bumpcol, sawgrass | | layout | clean, match, all four caught | |
+| figure | bench | corner | run | netlist | value | limit |
+|---|---|---|---|---|---|---|
+| threshold, 4 signs at -40 and 85 C, 1.08 and 1.32 V (48 values) | threshold | tt, ss_cold, ff_hot | CI d7850f7 | extracted bump column, other blocks schematic | 118 to 120 mV (DC crossings 118.3 to 119.8 mV, each confirmed by clocked reads 3 mV either side) | 90 to 150 mV |
+| threshold sigma, 40 seeds (of DC crossings, each clocked-confirmed) | sigma | tt | CI d7850f7 | extracted bump column, other blocks schematic | 7.7 mV | 12 mV |
+| decision time from WORD (both read rows' WORD with EN, from rest with the loads off) at thr +20 and -20 mV | decision | tt, ss_cold, ff_hot | CI d7850f7 | extracted bump column, other blocks schematic | 500, 800, 500 ns on the 100 ns clock grid, plus the latch's resolution of under 1 ns | 2000 ns |
+| decision time from EN with WORD a step ahead (the sequencer's read), and its margin to the sequencer's clock | decision | tt, ss_cold, ff_hot | CI d7850f7 | extracted bump column, other blocks schematic | 500, 600, 500 ns (same grid); 1200, 1100, 1200 ns | |
+| preamp gain, preamp tail drain-source voltage | decision | tt, ss_cold, ff_hot | CI d7850f7 | extracted bump column, other blocks schematic | 12.1, 14.4, 10.4; 654, 423, 874 mV | (design targets 10, 80 mV) |
+| sense-node span | range | ss_cold | CI d7850f7 | extracted bump column, other blocks schematic | 421 mV within 3 mV, a lower bound (every 20 mV level down to 300 mV good) | 200 mV |
+| flat dark pixel's bump tail drain-source voltage, lowest at each corner | threshold | tt, ss_cold, ff_hot | CI d7850f7 | extracted bump column, other blocks schematic | 93, 86, 103 mV | (design target 4 UT, 80 mV at -40 C) |
+| edge bits wrong, 16-row pattern (pattern, function_tt) | slice | tt, ss_cold, ff_hot | CI d7850f7 | extracted bump column, other blocks schematic | 0, 0, 0 | 0 |
+| slice power | slice | tt | CI d7850f7 | extracted bump column, other blocks schematic | 23.0 uW | 25 uW |
+| edge bits of the whole slice moved by tolerances ten times tighter | slice_tol | tt | CI d7850f7 | extracted bump column, other blocks schematic | 0 | 0 |
+| start-up settling, worst of 1 us and 1 ms ramps, from a dead circuit, the slice's loads | startup | tt, ss_cold, ff_hot | CI d7850f7 | schematic, loads from the extracted column | 11, 15, 9 us (1 us step limit) | 20 us |
+| progdiff loop phase margin, DC loop gain | stability | tt, ss_cold, ff_hot | CI d7850f7 | schematic, loads from the extracted column | 79, 81, 76 deg; 62.9, 61.2, 59.7 dB | 60 deg |
+| model threshold less transistor threshold, sign pp | model | tt, ss_cold, ff_hot | CI d7850f7 | model; extracted bump column, other blocks schematic | 0.9, 1.1, 1.4 mV (0.4 mV clocked brackets) | 10 mV |
+| model frames agreeing with the bump rule's contour, pixels 5 mV or more from it | frames | tt, ss_cold, ff_hot | CI d7850f7 | model | 100, 100, 100 %, no miss | 98 % (stretch) |
+| 64-column threshold less the column's alone | array | tt, ss_cold, ff_hot | CI d7850f7 | extracted bump column, other blocks schematic, 62 further columns lumped | +0.8, 0.0, +1.9 mV (0.4 mV clocked brackets) | 2 mV (array_threshold) |
+| 64-column tail current less the column's alone | array | tt, ss_cold, ff_hot | CI d7850f7 | same | -0.19, -0.11, -0.23 % | 2 % (array_tail) |
+| flat dark area read over a whole step; bracket's ends read over a whole step against at rest | array | tt, ss_cold, ff_hot | CI d7850f7 | same | no edge; both as at rest, at every corner | no edge, 0 misses (array_flat, array_step) |
+| VBN at the clock less VBN before the row swap, worst of three reads; largest kick of the swap | array | tt, ss_cold, ff_hot | CI d7850f7 | same | under 0.02 mV at every corner (the solver's tolerance on VBN); 5.6, 7.6, 4.0 mV | 1 mV (array_vbn) |
+| bias start-up of a 64-column array, worst of 1 us and 1 ms ramps | array_startup | tt, ss_cold, ff_hot | CI d7850f7 | schematic, every block of 64 columns lumped | 15, 16, 15 us (1 us step limit) | 20 us (array_startup) |
+| logic bench failures, unknowns after reset | logic | | CI d7850f7 | RTL and model | 0, 0 | 0 |
+| setup and hold slack (worst of slow and fast), violations | flow | slow, fast | CI d7850f7 | routed sequencer | 77.79 ns, 0.104 ns, 0 | 0 ns, 0 ns, 0 |
+| column threshold at its pixel inputs, 4 signs, 12 points | column_threshold | tt, ss_cold, ff_hot | CI d7850f7 | extracted bump column | 102 to 106 mV (DC, 2 mV sweep) | 90 to 150 mV |
+| DRC, LVS, planted faults | bumpcol, sawgrass | | CI d7850f7 | layout | clean, match, all four caught | |
 
-The column threshold is lower than the slice's because it is taken at the pixel outputs, after the followers, whose gain the replica's own followers cancel at the sense nodes. Timed from WORD with the read rows' loads off before the read, the decision at ss_cold takes 801 ns, the read without an edge being the slow one; with WORD a step ahead, as the sequencer reads, it takes 601 ns.
+The column threshold is lower than the slice's because it is taken at the pixel outputs, after the followers, whose gain the replica's own followers cancel at the sense nodes. Timed from WORD with the read rows' loads off before the read, the decision at ss_cold is right from the clock 800 ns after WORD, the read without an edge being the slow one; with WORD a step ahead, as the sequencer reads, from 600 ns after EN.
 
 Outside CI, `make mismatch MISMATCH_JOBS=4` on commit 3862122 (the circuit of the CI run above) gave a threshold sigma of 7.31 mV (6.66 to 8.11 mV at 95%) over 200 seeds at tt, 7.61 mV over 40 seeds at ss_cold and 8.58 mV over 40 at ff_hot, with mean plus and minus 3 sigma inside 90 to 150 mV at each (doc/mismatch.rst); it took 161 CPU minutes. The crossings (doc/crossings.rst) and the slice pattern over three mismatch seeds (doc/slice_mismatch.rst) were run on commit f837f2e, before the column bias, and have not been run again.
 
 Every row of the specification and every row of the project's own (array_threshold, array_tail, array_flat, array_step, array_vbn, array_startup) is met, and signoff/pending lists nothing. The stretch rows threshold_tight (105 to 135 mV) and frames hold at every point.
 
-Design targets missed: the bump unit is drawn 20 x 76 um against 20 x 16 um (see Layout), and slice power is 23.00 uW against the 15 uW target. The flat dark pixel's tail headroom now meets its 4 UT target at every point, with 86 mV at ss_cold, -40 C, 1.08 V (73 mV before the column bias). Open from the review of the built specification (doc/design_review.rst): the unit's matched pairs conduct in opposite directions (R22) and the unit does not fit its pixel (R27), both for the layout work that follows.
+Design targets missed: the bump unit is drawn 20 x 76 um against 20 x 16 um (see Layout), and slice power is 23.0 uW against the 15 uW target. The flat dark pixel's tail headroom now meets its 4 UT target at every point, with 86 mV at ss_cold, -40 C, 1.08 V (73 mV before the column bias). Open from the review of the built specification (doc/design_review.rst): the unit's matched pairs conduct in opposite directions (R22) and the unit does not fit its pixel (R27), both for the layout work that follows.
 
 The bias at 64 columns costs 250 nA a column by design (0.30 uW at 1.2 V, 19.2 uW for 64 columns) and 15 devices with 65 um^2 of gate a column, estimated at a 20 x 8 um strip at the pitch and not yet drawn; the bias generator lost its 10 pF VBN capacitor (about 6,700 um^2). The datasheet's Power section gives the array's supply in its power-up state.
 
-CI took 31 minutes on 8 cores for commit 44e6963 and used 175 CPU minutes (user plus system, as .ci/run prints them), with nothing else simulating on the machine. The largest shares are the three slice runs (about 10 CPU minutes each), the tolerance bench's two whole slices (10.8 and 16.2 CPU minutes in a run of the bench at tt), the 40 sigma seeds at about 0.75 CPU minutes each, the three array runs at about 8 each, the 12 threshold runs at about 2 each and the three array start-up runs at about 3 each; these shares are from single runs of each bench outside CI.
+CI took 33 minutes on 8 cores for commit d7850f7 and used 179 CPU minutes (user plus system, as .ci/run prints them), with nothing else simulating on the machine. The largest shares are the three slice runs (about 10 CPU minutes each), the tolerance bench's two whole slices (10.8 and 16.2 CPU minutes in a run of the bench at tt), the 40 sigma seeds at about 0.75 CPU minutes each, the three array runs at about 8 each, the 12 threshold runs at about 2 each and the three array start-up runs at about 3 each; these shares are from single runs of each bench outside CI.
