@@ -1,9 +1,9 @@
 * Pixel bump unit: T against its upper and left neighbours
 
-.subckt bumpunit T U L EN EN_N BL VBP VDD VSS
+.subckt bumpunit T U L EN EN_N BL VBP VBK VDD VSS
 
-XBU T U COR EN_N VBP VDD VSS bump
-XBL T L COR EN_N VBP VDD VSS bump
+XBU T U COR EN_N VBP VBK VDD VSS bump
+XBL T L COR EN_N VBP VBK VDD VSS bump
 
 * output switch, stacked PMOS on EN_N
 * BL is the higher side, so a PMOS switch is fully on. An NMOS switch with its gate at VDD sat in

@@ -1,6 +1,6 @@
 * Replica bump pair driven by the programmed difference
 
-.subckt replica A B BLR VBP VBN VDD VSS
+.subckt replica A B BLR VBP VBK VBN VDD VSS
 
 * followers, four pixel followers in parallel on each input, to halve their mismatch
 XMFA1 VDD A RA VSS sg13_lv_nmos w=0.43u l=10u ng=1 as=0.146p ad=0.146p ps=1.54u pd=1.54u
@@ -46,20 +46,10 @@ XMLB4B LB4A VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XMLB4C RB VBN LB4B VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMLB4D LB4B VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* two bumps of two unit bumps each, one per sign of A-B
-XB1 RA RB COR1 VSS VBP VDD VSS bump
-XB2 RA RB COR1 VSS VBP VDD VSS bump
-XB3 RB RA COR2 VSS VBP VDD VSS bump
-XB4 RB RA COR2 VSS VBP VDD VSS bump
-
-* output switches, always on, as in the pixel unit
-XMO1 SW1 VSS BLR VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMO2 COR1 VSS SW1 VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMO3 SW2 VSS BLR VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMO4 COR2 VSS SW2 VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* COR pull-ups, always off, so that each line carries the same leakage as a read unit
-XMPU1 COR1 VDD VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMPU2 COR2 VDD VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* two bumps of two unit bumps each, one per sign of A-B, as two pixel units always read: their
+* output switches always on and their COR pull-ups always off, so that each line carries the same
+* leakage as a read unit
+XR1 RA RB RB VDD VSS BLR VBP VBK VDD VSS bumpunit
+XR2 RB RA RA VDD VSS BLR VBP VBK VDD VSS bumpunit
 
 .ends replica

@@ -3,28 +3,28 @@
 package column_params;
   localparam real Vdd = 1.200000e+00;  // V, supply
   localparam real SenseFloor = 5.000000e-01;  // V, lowest sense node kept
-  localparam real PixelGain = 8.679119e-01;  // pixel follower, OUT = gain SN + offset
-  localparam real PixelOffset = -3.186373e-01;  // V
-  localparam real ReplicaGain = 8.644675e-01;  // replica follower
-  localparam real ReplicaOffset = -3.157307e-01;  // V
-  localparam real UpperPeak = 1.319026e-07;  // A, T-U bump, I0
-  localparam real UpperSlope = 1.448381e+01;  // 1/V, kappa / 2UT
-  localparam real UpperCentre = 4.151717e-04;  // V
-  localparam real UpperKeepAlive = 6.325418e-09;  // A, keep-alive of each mirror diode
-  localparam real LeftPeak = 1.319026e-07;  // A, T-L bump
-  localparam real LeftSlope = 1.448381e+01;  // 1/V
-  localparam real LeftCentre = 4.151693e-04;  // V
-  localparam real LeftKeepAlive = 6.325418e-09;  // A
-  localparam real ReplicaPeak = 1.335469e-07;  // A, each of the replica's four unit bumps
-  localparam real ReplicaSlope = 1.453191e+01;  // 1/V
-  localparam real ReplicaCentre = 1.186350e-04;  // V
-  localparam real ReplicaKeepAlive = 6.118959e-09;  // A
+  localparam real PixelGain = 8.658728e-01;  // pixel follower, OUT = gain SN + offset
+  localparam real PixelOffset = -3.280995e-01;  // V
+  localparam real ReplicaGain = 8.622021e-01;  // replica follower
+  localparam real ReplicaOffset = -3.250648e-01;  // V
+  localparam real UpperPeak = 1.638598e-07;  // A, T-U bump, I0
+  localparam real UpperSlope = 1.406873e+01;  // 1/V, kappa / 2UT
+  localparam real UpperCentre = 2.993672e-04;  // V
+  localparam real UpperKeepAlive = 1.139367e-08;  // A, keep-alive of each mirror diode
+  localparam real LeftPeak = 1.638598e-07;  // A, T-L bump
+  localparam real LeftSlope = 1.406873e+01;  // 1/V
+  localparam real LeftCentre = 2.993622e-04;  // V
+  localparam real LeftKeepAlive = 1.139370e-08;  // A
+  localparam real ReplicaPeak = 1.651871e-07;  // A, each of the replica's four unit bumps
+  localparam real ReplicaSlope = 1.412486e+01;  // 1/V
+  localparam real ReplicaCentre = 1.091131e-04;  // V
+  localparam real ReplicaKeepAlive = 1.102791e-08;  // A
   localparam real ProgA = 1.100105e+00;  // V, programmed difference, A
-  localparam real ProgB = 9.802321e-01;  // V, programmed difference, B
-  localparam real IdleLeak = -4.057180e-13;  // A, one idle unit into BL
-  localparam real LoadSlope = 3.309286e-02;  // V, n UT of a diode load
-  localparam real LoadBlAt10n = 2.250294e-01;  // V, BL load VSG at 10 nA
-  localparam real LoadBlrAt10n = 2.249463e-01;  // V, BLR load VSG at 10 nA
-  localparam real ComparatorOffset = 4.909136e-10;  // V, preamp input offset, BL - BLR at the trip
+  localparam real ProgB = 9.802319e-01;  // V, programmed difference, B
+  localparam real IdleLeak = -4.137801e-13;  // A, one idle unit into BL
+  localparam real LoadSlope = 3.384105e-02;  // V, n UT of a diode load
+  localparam real LoadBlAt10n = 2.236712e-01;  // V, BL load VSG at 10 nA
+  localparam real LoadBlrAt10n = 2.235567e-01;  // V, BLR load VSG at 10 nA
+  localparam real ComparatorOffset = -7.196626e-10;  // V, preamp input offset, BL - BLR at the trip
   localparam real LatchDelay = 1.000000e+00;  // ns, clock to held bit
 endpackage
