@@ -42,12 +42,15 @@ WHERE = {"T": f"SNB{TARGET}", "U": f"SNB{TARGET - 1}", "L": f"SNA{TARGET}"}
 SWEEP = (0.06, 0.17, 0.01)
 FINE_SWEEP = (0.06, 0.17, 0.005)
 
-# The bias generator's start-up acts in DC as well, and every idle node now carries a defined
-# current, so the operating point needs neither a nodeset nor a shunt at any corner.
+# The bias generator's start-up acts in DC as well, so the operating point needs no nodeset.
 NODESET = "* no nodeset"
 # Second-order gear with a 20 ns step limit gave the same bitline and preamp levels at the clock as
-# first order with 5 ns, to 0.02 mV, in half the time.
-OPTIONS = ".option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear maxord=2"
+# first order with 5 ns, to 0.02 mV, in half the time. The kit's devices add no gmin, and the middle
+# node of each idle unit's stacked output switch and the idle pixels' outputs carry femtoamps: on the
+# redrawn column, points at ss_cold fell to the transient fallback or failed, and 1e15 ohm on every
+# node (1 fA a volt) with up to 1000 iterations a step let them converge by dynamic gmin stepping
+# (Design failures, 'Operating points at ss_cold on the redrawn column').
+OPTIONS = ".option rshunt=1e15 itl1=1000 reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear maxord=2"
 MAX_STEP = 20e-9
 
 
@@ -490,11 +493,11 @@ def decision_reads(bench, signs, thr, overdrive=0.02, limit=3, name="decision"):
     return found
 
 
-# A conductance of 1e-16 S from every node to ground, four orders below the 1e-12 S that ngspice's gmin
-# already puts across every junction. Without it the point with the read rows' loads off fell to the
-# transient fallback at ss_cold in 9 of 14 tries of held rows and nodesets; with it, the 4 of those
-# that were tried again converged.
-RSHUNT = "rshunt=1e16"
+# The shunt that the runs timed from WORD must carry, whatever OPTIONS holds. Without a shunt the
+# point with the read rows' loads off fell to the transient fallback at ss_cold in 9 of 14 tries of
+# held rows and nodesets; with 1e16 ohm, the 4 of those that were tried again converged. On the
+# redrawn column 1e16 ohm no longer did, and OPTIONS now carries 1e15 ohm for every run.
+RSHUNT = "rshunt=1e15"
 
 
 def word_rest(bench, name):

@@ -25,7 +25,7 @@ FAR = 0.5                        # input difference that turns a bump off, V
 SPICE_RESOLUTION = 0.5e-3
 
 # Block decks are DC only; these are the column benches' own tolerances.
-OPTIONS = ".option reltol=1e-4 abstol=1e-12 vntol=1e-6"
+OPTIONS = ".option rshunt=1e15 itl1=1000 reltol=1e-4 abstol=1e-12 vntol=1e-6"
 
 
 # FITS
@@ -168,12 +168,18 @@ def replica_switches(text, flat):
     """Current vectors of the replica's two output switches, the only devices with a terminal on BLR.
 
     Each switch carries one sign's pair of unit bumps. The extracted column is flat and its device
-    names are arbitrary, so the switches are found by their connection.
+    names are arbitrary, so the switches are found by their connection. In the schematic the replica
+    is two bump units with their bitline on BLR, and each unit's switch on its bitline is XMO1.
     """
     body = subcircuit(text, "bumpcol" if flat else "replica")
-    prefix = "xbc." if flat else "xbc.xrep."
-    found = [words[0] for words in body
-             if words[0].startswith("x") and len(words) > 5 and words[5] == "sg13_lv_pmos" and "blr" in (words[1], words[3])]
+    if flat:
+        prefix = "xbc."
+        found = [words[0] for words in body if words[0].startswith("x") and len(words) > 5
+                 and words[5] == "sg13_lv_pmos" and "blr" in (words[1], words[3])]
+    else:
+        prefix = "xbc.xrep."
+        found = [words[0] + ".xmo1" for words in body
+                 if words[0].startswith("x") and len(words) > 7 and words[-1] == "bumpunit" and words[6] == "blr"]
     if len(found) != 2:
         raise MeasureError(f"{len(found)} devices of the replica on BLR, not its two output switches")
     return [f"@n.{prefix}{name}.nsg13_lv_pmos[ids]" for name in found]

@@ -419,7 +419,11 @@ uW a column at 1.2 V and 19.2 uW for 64 columns. Its 15 devices have 65 um^2
 of gate (the ten 4u by 1u units of the two NMOS stacks 40 um^2); drawn at the
 20 um pitch they are estimated at a strip of 20 x 8 um a column, about
 10,000 um^2 for 64 columns, not yet drawn. The bias generator lost its 10 pF
-capacitor on VBN (four 41 x 41 um MIM plates, 6,700 um^2). The array
+capacitor on VBN (four 41 x 41 um MIM plates, 6,700 um^2). Each bump
+column's keep-alive bias (ip/keepalive.sp, drawn at the column's foot) sinks
+about a quarter of a 250 nA load unit from VBK by design, and the ten copies
+of the keep-alive device that set VBK pass it to the column's 108
+keep-alives at about a tenth each. The array
 start-up bench's running copy, every block of 64 columns held in its
 power-up state with every replica and comparator running and every row idle,
 draws 491 uA at tt (309 uA at ss_cold, 782 uA at ff_hot).
@@ -680,14 +684,73 @@ the model's threshold from 120.9 to 161.7 mV and the transistors' to
 Layout
 ------
 
+.. image:: bumpunit_layout.png
+
 .. image:: bumpcol_layout.png
 
 The drawn block is the bump column (layout/bumpcol.py): 16 units at the 20 um
-pixel pitch, a dummy row, and the replica at the foot built of the same bump
-cell. The column is 75.9 x 400.7 um. A unit is 20 um tall and 76 um wide,
-against the 20 x 16 um that the budget set aside for it, so fitting the unit
-into a pixel is open work for the array. The comparator, bias generator,
-progdiff and row drivers are schematics.
+pixel pitch, a dummy unit, and the replica at the foot, two more of the same
+unit with their output switches always on, above its followers, loads and the
+keep-alive bias. The script places the kit's PCells one finger at a time;
+fingers whose facing diffusions carry one net share that diffusion. As the
+script prints them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawn cell
+     - Size
+     - Against
+   * - bump unit (two bumps, output switch, COR pull-up)
+     - 20.00 x 15.41 um, 308 um^2
+     - 20 x 16 um set aside beside a 20 x 20 um pixel
+   * - bump column, buses included
+     - 20.00 x 416.08 um
+     - at most 20 um wide
+
+A unit stacks four rows across the 20 um: the two bumps' mirror diodes, their
+correlators, their input pairs with the tails and enable switches, and the
+keep-alives with the output switch and the COR pull-up. VDD, VSS, VBP, VBK and
+the bitline run the column's length on Metal3 over the devices. EN and EN_N
+cross the column on Metal4; each row's pixel output OUT leaves on the right
+edge at the height where LIN enters on the left, so that abutted columns join
+each pixel to the next column's left input; Metal5 joins each row's output to
+the next row's upper input. BL leaves at the foot on Metal5 and BLR on Metal3.
+
+The matched pairs, as the script's table gives them (review R22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Drawn as
+   * - input pair MI1, MI2 (8u x 0.5u each)
+     - two 4 um fingers each, around its own drain, on one shared tail node:
+       each device conducts one finger each way
+   * - mirror diodes MD1, MD2 (4u x 1u each)
+     - two 2 um fingers each around its own drain, the source between them;
+       the row ends in dummies sharing the VSS diffusion
+   * - correlator tops MC1, MC3 and bottoms MC2, MC4 (2u x 1u each)
+     - each series pair on one diffusion, bottom device first, both pairs of a
+       bump in one direction (the right bump's mirrored); dummies at the row's ends
+   * - keep-alives MKD1, MKD2 (1u x 1u)
+     - one direction, source on the left
+
+The input pairs have no dummies of their own: the tail and the enable switch
+stand 0.4 um from each pair's outer fingers.
+
+The unit fits because the keep-alives are 1u x 1u devices on their own bias
+line VBK (ip/keepalive.sp: four load units in series on VBNC sink about 60 nA
+from ten copies of the keep-alive device), in place of three 0.15u x 10u
+devices a bump on VBP, and the mirror diodes and correlators have half their
+former gate area (4u x 1u and 2u x 1u, W/L kept). The resize moved the
+threshold sigma over 40 paired seeds at tt on the schematic column from 7.23
+to 7.63 mV (doc/mismatch.rst).
+
+The column's LEF (build/lef/bumpcol.lef, written by the same script) gives
+its size, each port on its own metal, and obstructions over all other metal;
+signoff/bumpcol.toml hands it to signoff's lef check. The comparator, bias
+generator, progdiff and row drivers are schematics.
 
 signoff/bumpcol.toml judges the drawn column on its own: DRC clean, LVS
 match, capacitance extraction, and its threshold at the pixel inputs within

@@ -580,3 +580,93 @@ reads put the threshold between the limits is good, and the walk goes on to
 the next level that DC calls bad, at most three times. It prints how many
 levels the clocked reads overruled, and the span still ends at the last level
 confirmed by a clocked threshold.
+
+Unit too large for its pixel
+----------------------------
+
+The bump unit was drawn 20 x 76 um against the 20 x 16 um that the plan sets
+aside beside a 20 um pixel (review R27). Three 0.15u x 10u keep-alive devices
+a bump took 11 um of a row each, every device was its own PCell with taps at
+both ends of its row, and the gate areas that the matching budget asked for
+(mirror diodes and correlators of 8 um^2) came to about 140 um^2 a unit with
+dummies. The keep-alives are now 1u x 1u devices on their own bias line VBK,
+which ten copies of the same device set from about 60 nA of the column's
+VBNC (ip/keepalive.sp); the mirror diodes and correlators are halved to 4u x
+1u and 2u x 1u, with their W/L ratio kept; the tail's two bias units are drawn
+as one 4u x 2u finger; fingers share diffusions, and one unit stacks four rows
+across 20 um with its buses over the devices. The unit is 20 x 15.41 um. Over
+40 paired seeds at tt on the schematic column the resize moved the threshold
+sigma from 7.23 to 7.63 mV (doc/mismatch.rst).
+
+Unit rows stacked over their own gate contacts
+----------------------------------------------
+
+The first unit drawn at the pitch had 488 GatPoly spacing errors, contact bars
+and Metal1 spacing errors between its rows. The script took each row's height
+from the tracks and gate contacts that it routed, and the gate contacts of the
+mirror diodes and dummies, which join their own diffusion in Metal1 and carry
+no track, were left out of it, so the next row sat over them. A row's extent
+is now taken from its drawn Activ, GatPoly and Metal1 as well as its tracks.
+
+pSD gap between stacked PMOS rows
+---------------------------------
+
+In the dummy unit, whose rows carry few tracks, the pSD of the input pair row
+and of the keep-alive row above it were 0.21 um apart, under the 0.31 um of
+pSD.b. Stacked PMOS rows now share one pSD, as they share one NWell.
+
+Narrow strips under Metal1's least area
+---------------------------------------
+
+The shared diffusion of the two output switches (0.5 um wide) and the strips
+of the 0.15 um COR pull-up left Metal1 shapes of 0.08 um^2 against the 0.09
+um^2 of M1.d. Every strip of a finger narrower than 0.6 um gets Metal1 0.21 um
+wide and 0.45 um long.
+
+Replica inputs shorted on a shared port height
+----------------------------------------------
+
+The first LVS of the new column found RA and RB of the replica on one net.
+The unit's T and L ports share one Metal4 height, so that a column's pixel
+output on its right edge meets the next column's left input, and in the
+replica's units T is RA while L is RB, both led left to their Metal5 lines on
+that one height. The replica's units carry L on a height of its own.
+
+Enable switch with room for one track
+-------------------------------------
+
+With the enable switch 0.5 um wide, its two strips left room for one Metal2
+track, and the tail node and the pair's common source of the right bump both
+needed it, so the row could not be routed. The switch is 1 um wide: its drop
+at the tail's 0.6 uA is halved, and the two switches of a unit add about 1 fF to its EN_N.
+
+Operating points at ss_cold on the redrawn column
+-------------------------------------------------
+
+The first benches on the redrawn column failed at ss_cold: the threshold
+bench's DC sweep at -40 C and 1.08 V crossed zero three times, the decision
+bench's rest point with WORD on converged only by the transient fallback
+(which the bench refuses), and the start-up bench's running reference failed
+every stepping method and then its transient fallback too. The same column
+drawn before converged at these points. By hand, the threshold bench's rest
+point on the new extraction failed; it converged with the schematic column,
+with the same schematic split into the layout's fingers, and with the
+extraction after small changes: its wire capacitors removed (they carry no
+DC current), or the extractor's pre-layout flag set (it changes only the
+devices' overlap lengths). The solver's path, not the circuit, decided. A shunt of 1e12 ohm moved only
+nodes that carry femtoamps: the middle node of each unit's stacked output
+switch and the idle pixels' follower outputs and load nodes, as before the
+redraw. Every deck that holds
+the column (the column benches, the model bench, the slice, and the
+stability and start-up decks) now carries a shunt of 1e15 ohm on every node
+(1 fA a volt) and allows 1000 Newton iterations a step (itl1=1000, against
+ngspice's 100); the column's own bench takes the iteration limit alone. By
+hand, the iteration limit alone let the threshold sweep and the decision
+bench's rest point converge by dynamic gmin stepping but not the decision
+bench's DC sweep at 0.15 V of difference, which stopped on a row line; with
+the shunt of 1e15 or 1e14 ohm that sweep converged at every point, with 1e16
+ohm (the decision bench's own shunt before) it did not, and the start-up
+deck's running reference converged by the first stepping method. A shunt of
+1e14 ohm moved the switches' middle nodes by 134 mV, the idle pixels' load
+nodes by 16 mV, and BL and BLR by 0.2 uV, at the threshold bench's point at
+rest (ss_cold, -40 C, 1.08 V).

@@ -7,7 +7,7 @@ two cases about the benches (S1 and S2). The first cut of the whole slice was
 then reviewed by reading its netlists, benches and notes and one read
 transient (R14 to R20). The built specification was reviewed in the same way
 and by runs named in each row (R21 to R28), and so was the array work (R29 to
-R33). Each fault below is listed with the
+R33). R22 and R27 were closed by the redrawn unit. Each fault below is listed with the
 fix now in the circuit or bench and the figure or run that covers it. No limit
 of the specification was eased.
 
@@ -231,10 +231,12 @@ of the specification was eased.
      - Matched pairs of the drawn unit (input pair, correlator tops and
        bottoms) conduct in opposite directions.
      - serious for silicon
-     - Open. The unit is redrawn at the pixel pitch, with each pair in one
-       direction or common-centroid, together with its resizing against the
-       200-seed sigma.
-     - lvs of the redrawn column and the script's table, once drawn
+     - Each input device and each mirror diode is two fingers around its own
+       drain, so each device of the pair conducts one finger each way on one
+       shared source; the correlator tops and bottoms of a bump each conduct
+       in one direction (the right bump mirrored whole). The script's table
+       PAIRS states each arrangement and the script prints it.
+     - lvs of the drawn column (bumpcol, CI); the script's table, read
    * - R23
      - The threshold bench returned the DC crossing whenever the clocked reads
        at plus and minus 3 mV agreed, and the model agreement was quoted finer
@@ -270,10 +272,14 @@ of the specification was eased.
      - The unit is drawn 20 x 76 um against the 20 x 16 um beside a 20 um
        pixel.
      - serious for the array
-     - Open. Short keep-alive devices, multi-finger devices with shared
-       diffusion and stacked rows are the next layout work, judged against
-       the 200-seed sigma.
-     - the layout script's printed size, once redrawn
+     - The unit is 20.00 x 15.41 um and the column 20.00 x 416.08 um: 1u x
+       1u keep-alives on their own line VBK (ip/keepalive.sp), mirror
+       diodes and correlators at half their gate area, fingers sharing
+       diffusions, four rows across the width and the buses over the
+       devices (Design failures, 'Unit too large for its pixel').
+     - the layout script's printed sizes; threshold sigma over 200 seeds on
+       the extracted column, 7.55 mV at tt (make mismatch, doc/mismatch.rst);
+       every row in CI on the new extraction
    * - R28
      - At ff_hot the clocked sigma was 7.67 mV against 6.22 mV for the DC
        crossing, from the latch's offset through a preamp gain of 10.5.

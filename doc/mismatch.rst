@@ -218,6 +218,39 @@ the fall looked for from the clock's 10% point, a change made in that clone
 only, the same bench gave 500.0 ns. The bench's resolution measure must accept a fall before
 the clock's midpoint for this row to print.
 
+Resizing for the pixel pitch
+----------------------------
+
+To fit the unit into 20 x 16 um the mirror diodes went from 4u x 2u to 4u x 1u
+and the correlators from 2u x 2u to 2u x 1u each, half their gate area, with
+every other size kept. Before drawing, the sigma bench ran seeds 1 to 40 at tt
+on the schematic column twice, on two clones of commit 23c7aa4 whose
+signoff/sawgrass.toml had the column's layout key taken out: once as it was
+and once with only those six devices resized in ip/bump.sp. A resize keeps
+every draw, so the two runs are paired.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, seeds 1 to 40, schematic column)
+     - 8 um^2 diodes, 4 um^2 correlators
+     - 4 um^2 diodes, 2 um^2 correlators
+   * - clocked threshold, mean
+     - 122.06 mV
+     - 122.11 mV
+   * - clocked threshold, sigma
+     - 7.23 mV
+     - 7.63 mV
+   * - sigma of the seeds' differences
+     -
+     - 0.91 mV
+
+The two runs' seeds correlate at 0.994: after the resize the diodes and
+correlators carry about 6 mV^2 more of a variance of 58 mV^2, and the rest of
+the spread comes from the other devices. The schematic column's mean stands
+about 2 mV above the extracted column's (119.77 mV in the campaign below);
+the comparison of the two sizes rests on the schematic alone.
+
 Campaign
 --------
 
@@ -251,6 +284,60 @@ at -j 2 and 165 CPU minutes.
 
 Results
 -------
+
+One run of ``make mismatch MISMATCH_JOBS=5`` on a clone of commit ec9b861, the
+bump unit redrawn at the pixel pitch (20 x 15.41 um) with its mirror diodes
+and correlators at half their former gate area and its keep-alives on VBK.
+Its source record shows no change under ip/ against that commit, and the
+layout it extracted has the same shapes as the one in the tree since (a
+layer-by-layer XOR found none). The bump column is the extracted layout and
+the other blocks are schematics. The runs used the benches' solver settings
+before the iteration limit of 'Operating points at ss_cold on the redrawn
+column' (doc/design_failures.rst); every seed converged and printed both
+figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Seeds
+     - Figure
+     - Mean
+     - Sigma (95%)
+     - Mean - 3 sigma to mean + 3 sigma
+     - Seeds 4.5 mV from DC
+   * - tt
+     - 200
+     - clocked, DC
+     - 119.93 mV
+     - 7.55 mV (6.88 to 8.38 mV)
+     - 97.3 to 142.6 mV
+     - 0
+   * - ss_cold
+     - 40
+     - clocked, DC
+     - 121.02 mV
+     - 8.71 mV (7.14 to 11.19 mV)
+     - 94.9 to 147.2 mV
+     - 0
+   * - ff_hot
+     - 40
+     - clocked, DC
+     - 121.00 mV
+     - 9.00 mV (7.37 to 11.56 mV)
+     - 94.0 to 148.0 mV
+     - 0
+
+The 200-seed sigma at tt is 7.55 mV, within the 9 mV that the redraw was held
+to and 4.45 mV under the specification's 12 mV; the 40-seed figures at
+ss_cold and ff_hot rose from 7.61 and 8.58 mV, inside their intervals of
+before, and mean plus and minus 3 sigma stays inside 90 to 150 mV at every
+corner, with 4.0 mV to spare at ff_hot. The runs took 159, 28 and 33 CPU
+minutes (32 minutes of wall time at -j 5 for tt, with up to three other
+simulations on the machine).
+
+Before the redraw
+~~~~~~~~~~~~~~~~~
 
 One run of ``make mismatch MISMATCH_JOBS=4`` on the circuit of commit 3862122,
 with the column bias diodes (ip/colbias.sp) of the 64-column array; its

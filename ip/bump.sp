@@ -27,7 +27,7 @@ XMI2 D2 IN2 CS VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=
 * mirror diodes, 4 um^2 each, drawn as two 2 um fingers
 * Their error moves the sech^2 centre about twice as much as the pair's. At 8 um^2 the unit did not
 * fit 20 x 16 um; halving these and the correlators moved sigma over 40 paired seeds at tt from
-* 7.23 to 7.63 mV (doc/mismatch.rst, 'Resizing for the pixel pitch').
+* 7.23 to 7.63 mV, and the drawn column's is 7.55 mV over 200 seeds (doc/mismatch.rst).
 XMD1 D1 D1 VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMD2 D2 D2 VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

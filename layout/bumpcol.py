@@ -514,7 +514,7 @@ class Column:
 
 
 def place_unit(column, unit, y0, edges, levels=UNIT_LEVELS):
-    """One unit at y0 with its ports on Metal4 tracks; nets maps a unit port to its net here."""
+    """One unit at y0 with its ports on Metal4 tracks, each reaching the x range that edges gives it."""
     cell = column.cell
     cell.insert(db.DCellInstArray(unit.cell.cell_index(), db.DTrans(db.DVector(0, y0))))
     ends = {}
@@ -530,6 +530,8 @@ def place_unit(column, unit, y0, edges, levels=UNIT_LEVELS):
 
 def build():
     unit = route_cell("unit", UNIT, UNIT_PORTS, width=WIDTH)
+    if unit.ports["L"] > unit.ports["T"] - 0.6:
+        raise SystemExit("the unit's L column stands right of its T column, so their Metal4 ports would cross")
     buses = {net: unit.columns[net] for net in ("VDD", "VSS", "VBP", "VBK", "BL")}
     spare = route_cell("unit_dummy", UNIT, [], width=WIDTH, fixed={n: buses[n] for n in ("VDD", "VSS")},
                        reserved=[buses[n] for n in ("VBP", "VBK", "BL")], dummy_all=True)
@@ -554,7 +556,7 @@ def build():
 
     # REPLICA: two units always read, each bump pair on A-B of one sign
     replica_tops = []
-    for index, (t, other) in enumerate((("RA", "RB"), ("RB", "RA"))):
+    for t, other in (("RA", "RB"), ("RB", "RA")):
         ends = place_unit(column, unit, y, {"T": (RA_X if t == "RA" else RB_X,) * 2,
                                                  "U": (RA_X if other == "RA" else RB_X,) * 2,
                                                  "L": (RA_X if other == "RA" else RB_X,) * 2,
@@ -682,6 +684,8 @@ def main():
     layout.write(str(out))
     bbox = column.cell.dbbox()
     print(f"unit {unit.width:.2f} x {unit.height:.2f} um at a {PITCH:.0f} um pitch")
+    for devices, what, arrangement in PAIRS:
+        print(f"  {what} ({devices}): {arrangement}")
     print(f"bumpcol {bbox.width():.2f} x {bbox.height():.2f} um, written to {out.relative_to(ROOT)}")
     write_lef(column, WIDTH, height, ROOT / "build/lef/bumpcol.lef")
     print("LEF written to build/lef/bumpcol.lef")

@@ -133,8 +133,17 @@ def test_replica_fit_rejects_switches_that_miss_the_line_current():
 
 def test_replica_switches_in_the_schematic():
     text = (Path(__file__).resolve().parent.parent / "ip" / "replica.sp").read_text()
-    assert model.replica_switches(text, flat=False) == ["@n.xbc.xrep.xmo1.nsg13_lv_pmos[ids]",
-                                                        "@n.xbc.xrep.xmo3.nsg13_lv_pmos[ids]"]
+    assert model.replica_switches(text, flat=False) == ["@n.xbc.xrep.xr1.xmo1.nsg13_lv_pmos[ids]",
+                                                        "@n.xbc.xrep.xr2.xmo1.nsg13_lv_pmos[ids]"]
+
+
+def test_replica_switches_in_the_schematic_need_both_units_on_blr():
+    text = (Path(__file__).resolve().parent.parent / "ip" / "replica.sp").read_text()
+    with pytest.raises(MeasureError):
+        model.replica_switches(text.replace("XR2 RB RA RA VDD VSS BLR", "XR2 RB RA RA VDD VSS BL"), flat=False)
+    with pytest.raises(MeasureError):
+        model.replica_switches(text.replace(".ends replica", "XR3 RA RB RB VDD VSS BLR VBP VBK VDD VSS bumpunit\n"
+                                            ".ends replica"), flat=False)
 
 
 def test_replica_switches_in_a_flat_column():

@@ -20,10 +20,11 @@ The edge rule is that of the bump circuit edge detector ("Image Edge Detector Ba
 |---|---|---|---|
 | pixel | ip/pixel.sp | SN OUT RST_N WB VBN VDD VSS | PMOS hard reset, NMOS follower (0.43u/10u), NMOS load (two stacks of 4u/1u) with its gates on VBN and a row switch on WB at its source, 100 fF MIM on the sense node |
 | rowdrv | ip/rowdrv.sp | WORD EN RST_IN WB EN_OUT EN_N RST_N VDD VSS | buffers of WB, EN and its complement and the reset, each sized for 64 columns |
-| bump | ip/bump.sp | IN1 IN2 COR EN_N VBP VDD VSS | Delbruck bump: gated tail of two bias units, PMOS pair, NMOS mirror diodes each with a keep-alive of a few nA, split correlator |
-| bumpunit | ip/bumpunit.sp | T U L EN EN_N BL VBP VDD VSS | two bumps (T-U, T-L), a stacked PMOS output switch on EN_N and an idle pull-up of the correlator drain |
-| replica | ip/replica.sp | A B BLR VBP VBN VDD VSS | four pixel followers on each of A and B, two bumps of two unit bumps each |
-| bumpcol | ip/bumpcol.sp | OUT[0:15] LIN[0:15] EN[0:15] EN_N[0:15] A B BL BLR VBP VBN VDD VSS | 16 bump units and the replica at the foot; the drawn block (layout/bumpcol.py) |
+| bump | ip/bump.sp | IN1 IN2 COR EN_N VBP VBK VDD VSS | Delbruck bump: gated tail of two bias units, PMOS pair, NMOS mirror diodes each with a keep-alive of a few nA on VBK, split correlator |
+| bumpunit | ip/bumpunit.sp | T U L EN EN_N BL VBP VBK VDD VSS | two bumps (T-U, T-L), a stacked PMOS output switch on EN_N and an idle pull-up of the correlator drain |
+| replica | ip/replica.sp | A B BLR VBP VBK VBN VDD VSS | four pixel followers on each of A and B, and two bump units always read, one a sign of A-B |
+| keepalive | ip/keepalive.sp | VBN VBK VDD VSS | one a column: four load units in series on VBN sink about 60 nA from ten copies of the keep-alive device, which set VBK |
+| bumpcol | ip/bumpcol.sp | OUT[0:15] LIN[0:15] EN[0:15] EN_N[0:15] A B BL BLR VBP VBN VDD VSS | 16 bump units, the replica and the keep-alive bias at the foot; the drawn block (layout/bumpcol.py) |
 | comparator | ip/comparator.sp | BL BLR EQ CLK EDGE VBN VDD VSS | always-on diode loads (one on BL, two on BLR), EQ switch, preamp, StrongARM latch, SR hold |
 | biasgen | ip/biasgen.sp | PB NB NBC VBP VBN VBNC VDD VSS | rppd beta multiplier in weak inversion with start-up and cascoded mirrors; its core unit's gates PB, NB and NBC go to every column, and it holds the 2 pF on VBP and VBNC |
 | colbias | ip/colbias.sp | PB NB NBC VBP VBN VBNC VDD VSS | one a column: 50 nA core units into stacks of five 4u/1u units for VBN (pixel loads) and VBNC (comparators and replica), a 150 nA copy of the core's reference into a stack of two 2u/2u tail units for VBP |
@@ -55,9 +56,9 @@ The array start-up bench (benches/array_startup.sp) is the start-up deck with ev
 
 ## Layout
 
-The bump column is drawn by `layout/bumpcol.py`, a KLayout script that places the kit's PCells one at a time and wires them with explicit Metal1 to Metal4 shapes. It writes build/gds/bumpcol.gds and the picture doc/bumpcol_layout.png; no GDS is committed. Each bump has its mirror diodes and correlators interdigitated by gate net (D1 D2 D1 D2 D1 D2) and its input pair between dummies, and every matched row ends in dummy devices tied to their supply. Sixteen units are tiled at the 20 um pixel pitch, a dummy row follows, and the replica at the foot is built of the same bump cell, with followers and loads sized as the pixel's. BL, BLR, VBP, VDD and VSS run the length of the column on Metal3, and every port is labelled in the top cell.
+The bump column is drawn by `layout/bumpcol.py`, a KLayout script that places the kit's PCells one finger at a time and wires them with explicit Metal1 to Metal5 shapes. It writes build/gds/bumpcol.gds, the column's LEF build/lef/bumpcol.lef and the pictures doc/bumpunit_layout.png and doc/bumpcol_layout.png; no GDS or LEF is committed. Fingers whose facing diffusions carry one net share that diffusion. A unit stacks four rows across the 20 um width: the two bumps' mirror diodes, their correlators, their input pairs with tails and enable switches, and the keep-alives with the output switch and the COR pull-up. The script's table says how each matched pair is drawn: each input device and each mirror diode is two fingers around its own drain, so every device of a pair conducts one finger each way, and the correlator tops and bottoms of a bump each conduct in one direction (review R22). The matched NMOS rows end in dummies that share their supply diffusion. Sixteen units are tiled at the 20 um pixel pitch, a dummy unit follows, and the replica at the foot is two more of the same unit, their output switches always on, above the followers and loads (as the pixel's) and the keep-alive bias. VDD, VSS, VBP, VBK and the bitline run the column's length on Metal3 over the devices; the row lines EN and EN_N cross the column on Metal4, each row's pixel output OUT leaves on the right edge at the height where LIN enters on the left, so that columns that abut join each pixel to its right neighbour's left input, and Metal5 joins each row's output to the next row's upper input.
 
-The column is 75.9 x 400.7 um. A unit is 20 um tall but 76 um wide, against the 20 x 16 um that the budget set aside. The gate areas that the matching budget asks for (mirror diodes and correlators of 8 um^2, inputs and tails of 4 um^2, three 10 um keep-alive devices a bump) come to about 140 um^2 a unit with dummies, and the script's row router does not stack rows beside one another. Fitting the unit into a 20 um pixel is open work for the array.
+The unit is 20.00 x 15.41 um (308 um^2), within the 20 x 16 um that the budget sets aside beside a 20 x 20 um pixel, and the column is 20.00 x 416.08 um (as the script prints them). The unit fits because the keep-alives are 1u x 1u devices on their own bias line VBK (ip/keepalive.sp) in place of three 0.15u x 10u devices on VBP a bump, and the mirror diodes and correlators have half their former gate area: 4u x 1u and 2u x 1u, keeping their W/L ratio. Over 40 paired seeds at tt on the schematic column that resize moved the threshold sigma from 7.23 to 7.63 mV (doc/mismatch.rst); the 200-seed campaign on the extracted column is in the results below.
 
 signoff/bumpcol.toml judges the drawn column on its own (DRC, LVS, capacitance extraction and the threshold at its pixel inputs), and signoff/sawgrass.toml gives bumpcol its layout, so every bench of the slice simulates the extracted column.
 
