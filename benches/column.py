@@ -45,12 +45,12 @@ FINE_SWEEP = (0.06, 0.17, 0.005)
 # The bias generator's start-up acts in DC as well, so the operating point needs no nodeset.
 NODESET = "* no nodeset"
 # Second-order gear with a 20 ns step limit gave the same bitline and preamp levels at the clock as
-# first order with 5 ns, to 0.02 mV, in half the time. The kit's devices add no gmin, and the middle
-# node of each idle unit's stacked output switch and the idle pixels' outputs carry femtoamps: on the
-# redrawn column, points at ss_cold fell to the transient fallback or failed, and 1e15 ohm on every
-# node (1 fA a volt) with up to 1000 iterations a step let them converge by dynamic gmin stepping
-# (Design failures, 'Operating points at ss_cold on the redrawn column').
-OPTIONS = ".option rshunt=1e15 itl1=1000 reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear maxord=2"
+# first order with 5 ns, to 0.02 mV, in half the time. The middle node of each idle unit's stacked
+# output switch and the idle pixels' outputs carry femtoamps: on the redrawn column, points at ss_cold
+# fell to the transient fallback or failed, and 1e15 ohm on every node (1 fA a volt) let them
+# converge by dynamic gmin stepping (Design failures, 'Operating points at ss_cold on the redrawn
+# column'). It costs about a tenth of a read's time.
+OPTIONS = ".option rshunt=1e15 reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear maxord=2"
 MAX_STEP = 20e-9
 
 

@@ -20,7 +20,7 @@ SIGNS = {
     "pm": {"T": 1, "U": 2, "L": 0},
     "mp": {"T": 1, "U": 0, "L": 2},
 }
-OPTIONS = ".option itl1=1000 reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear"
+OPTIONS = ".option reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear"
 
 # Unit devices of the bias lines, one pixel follower and its load for the dark level, and the
 # comparator's loads with their switches (one load on BL, two on BLR).

@@ -25,7 +25,7 @@ FAR = 0.5                        # input difference that turns a bump off, V
 SPICE_RESOLUTION = 0.5e-3
 
 # Block decks are DC only; these are the column benches' own tolerances.
-OPTIONS = ".option rshunt=1e15 itl1=1000 reltol=1e-4 abstol=1e-12 vntol=1e-6"
+OPTIONS = ".option rshunt=1e15 reltol=1e-4 abstol=1e-12 vntol=1e-6"
 
 
 # FITS

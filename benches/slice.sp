@@ -5,7 +5,7 @@ sawgrass-edge slice, 16-row step pattern read by the sequencer
 .include slice_pattern.inc
 .include sequencer_io.inc
 
-.option rshunt=1e15 itl1=1000 reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2
+.option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear maxord=2
 
 * SUPPLIES AND REFERENCE
 * The sequencer's buffers have their own supply so that slice power is read alone.

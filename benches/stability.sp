@@ -1,6 +1,6 @@
 progdiff loop stability, Middlebrook's double injection at the OTA feedback input
 
-.option rshunt=1e15 itl1=1000 reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear
+.option rshunt=1e15 reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear
 
 * SUPPLY AND REFERENCE
 vsupply vdd_source 0 {vdd}

@@ -2,7 +2,7 @@ biasgen and progdiff start-up from a 1 us and a 1 ms supply ramp
 
 * The operating point of the running reference sits beside the dead ramp systems, and at ss_cold it
 * failed every stepping method; 1e15 ohm on every node (1 fA a volt) lets it converge by the first.
-.option itl1=1000 rshunt=1e15 reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear
+.option rshunt=1e15 reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear
 
 * COLUMN LOADS ON VBN AND VBNC
 * The bump columns carry their own tails on VBP. Drains are tied to sources, which gives the most

@@ -777,15 +777,14 @@ Every binding and stretch row of the specification and every row of the
 project's own (array_threshold, array_tail, array_flat, array_step,
 array_vbn, array_startup) are met, and signoff/pending lists nothing. The flat
 dark pixel's bump tail, 73 mV at ss_cold, -40 C, 1.08 V before the column
-bias, now has 86 mV there and meets its 4 UT target at every point. These design targets are missed:
+bias, now has 86 mV there and meets its 4 UT target at every point. This design target is missed:
 
-* The bump unit is drawn 20 x 76 um against 20 x 16 um.
 * Slice power is 23.0 uW against the 15 uW target, within the 25 uW row.
 
 Not simulated: noise (ngspice has none in transient), the slice's step
 pattern under mismatch in CI (three seeds outside CI, doc/slice_mismatch.rst),
 the crossings in CI (outside CI, doc/crossings.rst, on a circuit before the
 column bias), and the 64-column array with its columns drawn out one by one
-(the benches lump the further columns). The unit's matched pairs are drawn in opposite directions and the
-unit does not fit a 20 um pixel; both are open for the layout work
-(doc/design_review.rst, R22 and R27).
+(the benches lump the further columns). The unit is drawn at the pixel pitch
+with its matched pairs drawn alike, which closes R22 and R27 of the review
+(doc/design_review.rst).

@@ -653,20 +653,23 @@ point on the new extraction failed; it converged with the schematic column,
 with the same schematic split into the layout's fingers, and with the
 extraction after small changes: its wire capacitors removed (they carry no
 DC current), or the extractor's pre-layout flag set (it changes only the
-devices' overlap lengths). The solver's path, not the circuit, decided. A shunt of 1e12 ohm moved only
-nodes that carry femtoamps: the middle node of each unit's stacked output
+devices' overlap lengths). The solver's path, not the circuit, decided. A
+shunt of 1e12 ohm moved only nodes that carry femtoamps: the middle node of each unit's stacked output
 switch and the idle pixels' follower outputs and load nodes, as before the
-redraw. Every deck that holds
-the column (the column benches, the model bench, the slice, and the
-stability and start-up decks) now carries a shunt of 1e15 ohm on every node
-(1 fA a volt) and allows 1000 Newton iterations a step (itl1=1000, against
-ngspice's 100); the column's own bench takes the iteration limit alone. By
-hand, the iteration limit alone let the threshold sweep and the decision
-bench's rest point converge by dynamic gmin stepping but not the decision
-bench's DC sweep at 0.15 V of difference, which stopped on a row line; with
-the shunt of 1e15 or 1e14 ohm that sweep converged at every point, with 1e16
-ohm (the decision bench's own shunt before) it did not, and the start-up
-deck's running reference converged by the first stepping method. A shunt of
+redraw. The column benches, the model bench, the stability deck and the
+start-up decks now carry a shunt of 1e15 ohm on every node (1 fA a volt).
+By hand, with it the threshold bench's sweep, the decision bench's DC sweep
+and the start-up deck's running reference each converged by the first
+stepping method, and the threshold bench met its row at all four points of
+ss_cold;
+1e16 ohm (the decision bench's own shunt before) did not cure the decision
+sweep. A first fix also allowed 1000 Newton iterations a step (itl1=1000,
+against ngspice's 100). It converged the threshold sweep but not the decision
+sweep, and it cost more than it saved: the threshold bench at tt took 442 CPU
+seconds with neither setting, 690 with the iteration limit alone and 771 with
+both (467 at ss_cold with the shunt alone), and the first clean CI with both
+used 237 CPU minutes. It was taken out. The slice deck carries neither:
+it ran at tt and ss_cold without them. A shunt of
 1e14 ohm moved the switches' middle nodes by 134 mV, the idle pixels' load
 nodes by 16 mV, and BL and BLR by 0.2 uV, at the threshold bench's point at
 rest (ss_cold, -40 C, 1.08 V).

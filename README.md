@@ -122,11 +122,11 @@ The datasheet (doc/datasheet.rst) gives every figure with its conditions. Every 
 
 The column threshold is lower than the slice's because it is taken at the pixel outputs, after the followers, whose gain the replica's own followers cancel at the sense nodes. Timed from WORD with the read rows' loads off before the read, the decision at ss_cold is right from the clock 800 ns after WORD, the read without an edge being the slow one; with WORD a step ahead, as the sequencer reads, from 600 ns after EN.
 
-Outside CI, `make mismatch MISMATCH_JOBS=4` on commit 3862122 (the circuit of the CI run above) gave a threshold sigma of 7.31 mV (6.66 to 8.11 mV at 95%) over 200 seeds at tt, 7.61 mV over 40 seeds at ss_cold and 8.58 mV over 40 at ff_hot, with mean plus and minus 3 sigma inside 90 to 150 mV at each (doc/mismatch.rst); it took 161 CPU minutes. The crossings (doc/crossings.rst) and the slice pattern over three mismatch seeds (doc/slice_mismatch.rst) were run on commit f837f2e, before the column bias, and have not been run again.
+Outside CI, `make mismatch MISMATCH_JOBS=5` on commit ec9b861 (the redrawn unit, the same shapes and devices as the CI run's column) gave a threshold sigma of 7.55 mV (6.88 to 8.38 mV at 95%) over 200 seeds at tt, within the 9 mV that the redraw was held to, 8.71 mV over 40 seeds at ss_cold and 9.00 mV over 40 at ff_hot, with mean plus and minus 3 sigma inside 90 to 150 mV at each (doc/mismatch.rst); it took 220 CPU minutes. Before the redraw the same campaign gave 7.31, 7.61 and 8.58 mV. The crossings (doc/crossings.rst) and the slice pattern over three mismatch seeds (doc/slice_mismatch.rst) were run on commit f837f2e, before the column bias, and have not been run again.
 
 Every row of the specification and every row of the project's own (array_threshold, array_tail, array_flat, array_step, array_vbn, array_startup) is met, and signoff/pending lists nothing. The stretch rows threshold_tight (105 to 135 mV) and frames hold at every point.
 
-Design targets missed: the bump unit is drawn 20 x 76 um against 20 x 16 um (see Layout), and slice power is 23.0 uW against the 15 uW target. The flat dark pixel's tail headroom now meets its 4 UT target at every point, with 86 mV at ss_cold, -40 C, 1.08 V (73 mV before the column bias). Open from the review of the built specification (doc/design_review.rst): the unit's matched pairs conduct in opposite directions (R22) and the unit does not fit its pixel (R27), both for the layout work that follows.
+Design target missed: slice power is 23.0 uW against the 15 uW target. The flat dark pixel's tail headroom meets its 4 UT target at every point. The review's R22 (matched pairs drawn in opposite directions) and R27 (the unit did not fit its pixel) are closed by the redrawn unit (doc/design_review.rst).
 
 The bias at 64 columns costs 250 nA a column by design (0.30 uW at 1.2 V, 19.2 uW for 64 columns) and 15 devices with 65 um^2 of gate a column, estimated at a 20 x 8 um strip at the pitch and not yet drawn; the bias generator lost its 10 pF VBN capacitor (about 6,700 um^2). The datasheet's Power section gives the array's supply in its power-up state.
 
