@@ -128,7 +128,7 @@ each corner.
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the CI run of commit d7850f7
+Every figure in this section comes from the CI run of commit e040fef
 (``bash .ci/run`` on a clean clone, ``signoff run`` on signoff/sawgrass.toml
 and signoff/bumpcol.toml). In every transistor figure the bump column is the
 extracted layout (capacitance only) and the other blocks are schematics. The
@@ -155,8 +155,8 @@ tt.
      - bench
    * - edge threshold
      - 3 corners, -40 and 85 C, 1.08 and 1.32 V, 4 signs
-     - 118.3 mV
-     - 118.8 to 119.8 mV
+     - 118.4 mV
+     - 118.9 to 119.8 mV
      - 119.8 mV
      - 90 to 150 mV
      - threshold
@@ -170,7 +170,7 @@ tt.
    * - threshold sigma
      - tt, 40 mismatch seeds, sign pp
      - 
-     - 7.7 mV
+     - 8.1 mV
      - 
      - 12 mV
      - sigma
@@ -178,19 +178,19 @@ tt.
      - each corner, sign pp, WORD of both read rows rising with EN from rest, loads off; 100 ns clock grid
      - 500 ns
      - 500 ns
-     - 800 ns
+     - 600 ns
      - 2000 ns
      - decision
    * - decision time, EN to a valid bit, WORD on a step ahead (the sequencer's read)
      - each corner, sign pp; 100 ns clock grid
      - 500 ns
      - 500 ns
-     - 600 ns
+     - 500 ns
      - 
      - decision
    * - margin of the sequencer's read to its clock
      - each corner
-     - 1100 ns
+     - 1200 ns
      - 1200 ns
      - 1200 ns
      - 
@@ -212,7 +212,7 @@ tt.
    * - slice power, one row every 20 us
      - tt, 1.2 V, 27 C
      - 
-     - 23.0 uW
+     - 23.5 uW
      - 
      - 25 uW
      - slice
@@ -225,9 +225,9 @@ tt.
      - slice_tol
    * - start-up settling from a dead circuit, worst of a 1 us and a 1 ms ramp
      - each corner, the slice's loads; 1 us step limit
-     - 9 us
-     - 11 us
-     - 15 us
+     - 6 us
+     - 8 us
+     - 14 us
      - 20 us
      - startup
    * - phase margin of the progdiff loop
@@ -239,9 +239,9 @@ tt.
      - stability
    * - model and transistor thresholds, absolute difference
      - each corner, sign pp, transistor bracket 0.5 mV
-     - 0.9 mV
-     - 0.9 mV
-     - 1.4 mV
+     - 0.6 mV
+     - 1.2 mV
+     - 1.8 mV
      - 10 mV
      - model
    * - model frames agreeing with the bump rule's contour
@@ -267,9 +267,9 @@ tt.
      - array
    * - 64-column tail current less the column's own
      - each corner, at rest
-     - -0.23 %
-     - -0.19 %
-     - -0.11 %
+     - -0.21 %
+     - -0.18 %
+     - -0.10 %
      - +/-2 % (the project's row)
      - array
    * - edge bits of a flat dark area read by the 64-column array over a step
@@ -295,9 +295,9 @@ tt.
      - array
    * - start-up settling of the 64-column array's bias, worst of a 1 us and a 1 ms ramp
      - each corner, every block of 64 columns on the lines; 1 us step limit
+     - 14 us
      - 15 us
      - 15 us
-     - 16 us
      - 20 us (the project's row)
      - array_startup
 
@@ -317,31 +317,32 @@ Design figures printed beside the rows, from the same run:
      - ff_hot
      - design target
    * - preamp gain at the crossing
-     - 12.13
-     - 14.36
-     - 10.44
+     - 12.18
+     - 14.18
+     - 10.48
      - 10
    * - preamp tail drain-source voltage
-     - 654 mV
-     - 423 mV
-     - 874 mV
+     - 644 mV
+     - 409 mV
+     - 866 mV
      - 80 mV
    * - dip of VBNC during a read
-     - 0.13 mV
+     - 0.05 mV
+     - 0.03 mV
      - 0.06 mV
-     - 0.20 mV
      - 
    * - flat dark pixel's bump tail drain-source voltage, lowest of 4 points
-     - 93 mV
-     - 86 mV
-     - 103 mV
+     - 96 mV
+     - 88 mV
+     - 107 mV
      - 4 UT (80 mV at -40 C)
 
 The threshold sigma is the spread of one run's 40 seeds. Over 200 seeds at tt
-outside CI (one run of ``make mismatch`` on commit 3862122, the circuit of
-this run) it is 7.31 mV (6.66 to 8.11 mV at 95%), 7.61 mV over 40 seeds at
-ss_cold and 8.58 mV over 40 at ff_hot, with mean plus and minus 3 sigma
-inside 90 to 150 mV at each corner (doc/mismatch.rst). ngspice has no noise
+outside CI (one run of ``make mismatch`` on commit ec9b861, the same column
+shapes and devices as this run's) it is 7.55 mV (6.88 to 8.38 mV at 95%),
+8.71 mV over 40 seeds at ss_cold and 9.00 mV over 40 at ff_hot, with mean
+plus and minus 3 sigma inside 90 to 150 mV at each corner (doc/mismatch.rst).
+ngspice has no noise
 in transient, and no noise figure is given.
 
 Timing of a read
@@ -392,17 +393,16 @@ the latch's own offset of about 15 mV on the right side at 20 mV of
 overdrive, plus the latch's resolution. Timed from WORD, with the target and
 upper rows' WORD rising with EN from a point at rest with their loads off (two
 rows far from the read hold WORD on, as the sequencer always keeps two rows
-on), it is right from the clock 500 ns after WORD at tt and ff_hot and 800 ns
+on), it is right from the clock 500 ns after WORD at tt and ff_hot and 600 ns
 at ss_cold (clock delays on the 100 ns clock grid, plus the latch's resolution
 of under 1 ns), where the read without an edge is the slow one. In the sequencer's read, WORD is on a step
-ahead and the decision is right 500 ns after EN at tt and ff_hot and 600 ns at
-ss_cold; the sequencer clocks the comparator 1.7 us after EN, 1.1 to 1.2 us
-later. The read's waveforms, plotted below, are the sequencer's read.
+ahead and the decision is right 500 ns after EN at every corner; the
+sequencer clocks the comparator 1.7 us after EN, 1.2 us later. The read's waveforms, plotted below, are the sequencer's read.
 
 Power
 -----
 
-The 2 x 16 slice draws 23.0 uW at tt, 1.2 V and 27 C, with one row read
+The 2 x 16 slice draws 23.5 uW at tt, 1.2 V and 27 C, with one row read
 every 20 us, from every supply and the reference (slice bench, averaged over
 a whole 320 us frame). The sequencer's output buffers have their own supply in
 the bench and are not counted. Two rows of followers are on at every moment (0.25 uA
@@ -426,7 +426,7 @@ of the keep-alive device that set VBK pass it to the column's 108
 keep-alives at about a tenth each. The array
 start-up bench's running copy, every block of 64 columns held in its
 power-up state with every replica and comparator running and every row idle,
-draws 491 uA at tt (309 uA at ss_cold, 782 uA at ff_hot).
+draws 507 uA at tt (325 uA at ss_cold, 801 uA at ff_hot).
 
 Array
 -----
@@ -766,7 +766,7 @@ Plots
 .. image:: read_waveforms.png
 
 The plots are drawn by ``make plots`` (doc/plots.py) from the data of the
-CI run of commit d7850f7: the threshold at each corner against temperature
+CI run of commit e040fef: the threshold at each corner against temperature
 and supply, the threshold histogram over 40 seeds, and one read at tt with BL,
 BLR and the preamp output at 20 mV on either side of the clocked threshold.
 
@@ -776,10 +776,10 @@ Rows not met and targets missed
 Every binding and stretch row of the specification and every row of the
 project's own (array_threshold, array_tail, array_flat, array_step,
 array_vbn, array_startup) are met, and signoff/pending lists nothing. The flat
-dark pixel's bump tail, 73 mV at ss_cold, -40 C, 1.08 V before the column
-bias, now has 86 mV there and meets its 4 UT target at every point. This design target is missed:
+dark pixel's bump tail has 88 mV at ss_cold, -40 C, 1.08 V and meets its 4 UT
+target at every point. This design target is missed:
 
-* Slice power is 23.0 uW against the 15 uW target, within the 25 uW row.
+* Slice power is 23.5 uW against the 15 uW target, within the 25 uW row.
 
 Not simulated: noise (ngspice has none in transient), the slice's step
 pattern under mismatch in CI (three seeds outside CI, doc/slice_mismatch.rst),

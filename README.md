@@ -92,42 +92,42 @@ make test       # unit tests of the benches' measurements
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives every figure with its conditions. Every figure below comes from the CI run (`bash .ci/run` on a clean clone with an empty HOME) of commit d7850f7, which ran `signoff run` whole on signoff/sawgrass.toml and signoff/bumpcol.toml and ended SIGNOFF PASS for both. In the transistor benches the bump column is the extracted layout (capacitance only) and every other block is the schematic; signoff labels such figures 'met on the schematic' because the other blocks are schematics. Threshold figures are clocked thresholds at the sense nodes. Where a clocked threshold is given as the DC crossing, the clocked reads 3 mV either side confirmed it, so it is known within 3 mV; the model and array benches bisect their clocked brackets to 0.5 mV.
+The datasheet (doc/datasheet.rst) gives every figure with its conditions. Every figure below comes from the CI run (`bash .ci/run` on a clean clone with an empty HOME) of commit e040fef, which ran `signoff run` whole on signoff/sawgrass.toml and signoff/bumpcol.toml and ended SIGNOFF PASS for both. In the transistor benches the bump column is the extracted layout (capacitance only) and every other block is the schematic; signoff labels such figures 'met on the schematic' because the other blocks are schematics. Threshold figures are clocked thresholds at the sense nodes. Where a clocked threshold is given as the DC crossing, the clocked reads 3 mV either side confirmed it, so it is known within 3 mV; the model and array benches bisect their clocked brackets to 0.5 mV.
 
 | figure | bench | corner | run | netlist | value | limit |
 |---|---|---|---|---|---|---|
-| threshold, 4 signs at -40 and 85 C, 1.08 and 1.32 V (48 values) | threshold | tt, ss_cold, ff_hot | CI d7850f7 | extracted bump column, other blocks schematic | 118 to 120 mV (DC crossings 118.3 to 119.8 mV, each confirmed by clocked reads 3 mV either side) | 90 to 150 mV |
-| threshold sigma, 40 seeds (of DC crossings, each clocked-confirmed) | sigma | tt | CI d7850f7 | extracted bump column, other blocks schematic | 7.7 mV | 12 mV |
-| decision time from WORD (both read rows' WORD with EN, from rest with the loads off) at thr +20 and -20 mV | decision | tt, ss_cold, ff_hot | CI d7850f7 | extracted bump column, other blocks schematic | 500, 800, 500 ns on the 100 ns clock grid, plus the latch's resolution of under 1 ns | 2000 ns |
-| decision time from EN with WORD a step ahead (the sequencer's read), and its margin to the sequencer's clock | decision | tt, ss_cold, ff_hot | CI d7850f7 | extracted bump column, other blocks schematic | 500, 600, 500 ns (same grid); 1200, 1100, 1200 ns | |
-| preamp gain, preamp tail drain-source voltage | decision | tt, ss_cold, ff_hot | CI d7850f7 | extracted bump column, other blocks schematic | 12.1, 14.4, 10.4; 654, 423, 874 mV | (design targets 10, 80 mV) |
-| sense-node span | range | ss_cold | CI d7850f7 | extracted bump column, other blocks schematic | 421 mV within 3 mV, a lower bound (every 20 mV level down to 300 mV good) | 200 mV |
-| flat dark pixel's bump tail drain-source voltage, lowest at each corner | threshold | tt, ss_cold, ff_hot | CI d7850f7 | extracted bump column, other blocks schematic | 93, 86, 103 mV | (design target 4 UT, 80 mV at -40 C) |
-| edge bits wrong, 16-row pattern (pattern, function_tt) | slice | tt, ss_cold, ff_hot | CI d7850f7 | extracted bump column, other blocks schematic | 0, 0, 0 | 0 |
-| slice power | slice | tt | CI d7850f7 | extracted bump column, other blocks schematic | 23.0 uW | 25 uW |
-| edge bits of the whole slice moved by tolerances ten times tighter | slice_tol | tt | CI d7850f7 | extracted bump column, other blocks schematic | 0 | 0 |
-| start-up settling, worst of 1 us and 1 ms ramps, from a dead circuit, the slice's loads | startup | tt, ss_cold, ff_hot | CI d7850f7 | schematic, loads from the extracted column | 11, 15, 9 us (1 us step limit) | 20 us |
-| progdiff loop phase margin, DC loop gain | stability | tt, ss_cold, ff_hot | CI d7850f7 | schematic, loads from the extracted column | 79, 81, 76 deg; 62.9, 61.2, 59.7 dB | 60 deg |
-| model threshold less transistor threshold, sign pp | model | tt, ss_cold, ff_hot | CI d7850f7 | model; extracted bump column, other blocks schematic | 0.9, 1.1, 1.4 mV (0.4 mV clocked brackets) | 10 mV |
-| model frames agreeing with the bump rule's contour, pixels 5 mV or more from it | frames | tt, ss_cold, ff_hot | CI d7850f7 | model | 100, 100, 100 %, no miss | 98 % (stretch) |
-| 64-column threshold less the column's alone | array | tt, ss_cold, ff_hot | CI d7850f7 | extracted bump column, other blocks schematic, 62 further columns lumped | +0.8, 0.0, +1.9 mV (0.4 mV clocked brackets) | 2 mV (array_threshold) |
-| 64-column tail current less the column's alone | array | tt, ss_cold, ff_hot | CI d7850f7 | same | -0.19, -0.11, -0.23 % | 2 % (array_tail) |
-| flat dark area read over a whole step; bracket's ends read over a whole step against at rest | array | tt, ss_cold, ff_hot | CI d7850f7 | same | no edge; both as at rest, at every corner | no edge, 0 misses (array_flat, array_step) |
-| VBN at the clock less VBN before the row swap, worst of three reads; largest kick of the swap | array | tt, ss_cold, ff_hot | CI d7850f7 | same | under 0.02 mV at every corner (the solver's tolerance on VBN); 5.6, 7.6, 4.0 mV | 1 mV (array_vbn) |
-| bias start-up of a 64-column array, worst of 1 us and 1 ms ramps | array_startup | tt, ss_cold, ff_hot | CI d7850f7 | schematic, every block of 64 columns lumped | 15, 16, 15 us (1 us step limit) | 20 us (array_startup) |
-| logic bench failures, unknowns after reset | logic | | CI d7850f7 | RTL and model | 0, 0 | 0 |
-| setup and hold slack (worst of slow and fast), violations | flow | slow, fast | CI d7850f7 | routed sequencer | 77.79 ns, 0.104 ns, 0 | 0 ns, 0 ns, 0 |
-| column threshold at its pixel inputs, 4 signs, 12 points | column_threshold | tt, ss_cold, ff_hot | CI d7850f7 | extracted bump column | 102 to 106 mV (DC, 2 mV sweep) | 90 to 150 mV |
-| DRC, LVS, planted faults | bumpcol, sawgrass | | CI d7850f7 | layout | clean, match, all four caught | |
+| threshold, 4 signs at -40 and 85 C, 1.08 and 1.32 V (48 values) | threshold | tt, ss_cold, ff_hot | CI e040fef | extracted bump column, other blocks schematic | 118 to 120 mV (DC crossings 118.4 to 119.8 mV, each confirmed by clocked reads 3 mV either side) | 90 to 150 mV |
+| threshold sigma, 40 seeds (of DC crossings, each clocked-confirmed) | sigma | tt | CI e040fef | extracted bump column, other blocks schematic | 8.1 mV | 12 mV |
+| decision time from WORD (both read rows' WORD with EN, from rest with the loads off) at thr +20 and -20 mV | decision | tt, ss_cold, ff_hot | CI e040fef | extracted bump column, other blocks schematic | 500, 600, 500 ns on the 100 ns clock grid, plus the latch's resolution of under 1 ns | 2000 ns |
+| decision time from EN with WORD a step ahead (the sequencer's read), and its margin to the sequencer's clock | decision | tt, ss_cold, ff_hot | CI e040fef | extracted bump column, other blocks schematic | 500, 500, 500 ns (same grid); 1200, 1200, 1200 ns | |
+| preamp gain, preamp tail drain-source voltage | decision | tt, ss_cold, ff_hot | CI e040fef | extracted bump column, other blocks schematic | 12.2, 14.2, 10.5; 644, 409, 866 mV | (design targets 10, 80 mV) |
+| sense-node span | range | ss_cold | CI e040fef | extracted bump column, other blocks schematic | 421 mV within 3 mV, a lower bound (every 20 mV level down to 300 mV good) | 200 mV |
+| flat dark pixel's bump tail drain-source voltage, lowest at each corner | threshold | tt, ss_cold, ff_hot | CI e040fef | extracted bump column, other blocks schematic | 96, 88, 107 mV | (design target 4 UT, 80 mV at -40 C) |
+| edge bits wrong, 16-row pattern (pattern, function_tt) | slice | tt, ss_cold, ff_hot | CI e040fef | extracted bump column, other blocks schematic | 0, 0, 0 | 0 |
+| slice power | slice | tt | CI e040fef | extracted bump column, other blocks schematic | 23.5 uW | 25 uW |
+| edge bits of the whole slice moved by tolerances ten times tighter | slice_tol | tt | CI e040fef | extracted bump column, other blocks schematic | 0 | 0 |
+| start-up settling, worst of 1 us and 1 ms ramps, from a dead circuit, the slice's loads | startup | tt, ss_cold, ff_hot | CI e040fef | schematic, loads from the extracted column | 8, 14, 6 us (1 us step limit) | 20 us |
+| progdiff loop phase margin, DC loop gain | stability | tt, ss_cold, ff_hot | CI e040fef | schematic, loads from the extracted column | 79, 81, 76 deg; 62.9, 61.2, 59.7 dB | 60 deg |
+| model threshold less transistor threshold, sign pp | model | tt, ss_cold, ff_hot | CI e040fef | model; extracted bump column, other blocks schematic | 1.2, 0.6, 1.8 mV (0.4 mV clocked brackets) | 10 mV |
+| model frames agreeing with the bump rule's contour, pixels 5 mV or more from it | frames | tt, ss_cold, ff_hot | CI e040fef | model | 100, 100, 100 %, no miss | 98 % (stretch) |
+| 64-column threshold less the column's alone | array | tt, ss_cold, ff_hot | CI e040fef | extracted bump column, other blocks schematic, 62 further columns lumped | +0.8, 0.0, +1.9 mV (0.4 mV clocked brackets) | 2 mV (array_threshold) |
+| 64-column tail current less the column's alone | array | tt, ss_cold, ff_hot | CI e040fef | same | -0.18, -0.10, -0.21 % | 2 % (array_tail) |
+| flat dark area read over a whole step; bracket's ends read over a whole step against at rest | array | tt, ss_cold, ff_hot | CI e040fef | same | no edge; both as at rest, at every corner | no edge, 0 misses (array_flat, array_step) |
+| VBN at the clock less VBN before the row swap, worst of three reads; largest kick of the swap | array | tt, ss_cold, ff_hot | CI e040fef | same | under 0.02 mV at every corner (the solver's tolerance on VBN); 5.6, 7.6, 4.0 mV | 1 mV (array_vbn) |
+| bias start-up of a 64-column array, worst of 1 us and 1 ms ramps | array_startup | tt, ss_cold, ff_hot | CI e040fef | schematic, every block of 64 columns lumped | 15, 15, 14 us (1 us step limit) | 20 us (array_startup) |
+| logic bench failures, unknowns after reset | logic | | CI e040fef | RTL and model | 0, 0 | 0 |
+| setup and hold slack (worst of slow and fast), violations | flow | slow, fast | CI e040fef | routed sequencer | 77.79 ns, 0.104 ns, 0 | 0 ns, 0 ns, 0 |
+| column threshold at its pixel inputs, 4 signs, 12 points | column_threshold | tt, ss_cold, ff_hot | CI e040fef | extracted bump column | 102 to 106 mV (DC, 2 mV sweep) | 90 to 150 mV |
+| DRC, LVS, planted faults | bumpcol, sawgrass | | CI e040fef | layout | clean, match, all four caught | |
 
-The column threshold is lower than the slice's because it is taken at the pixel outputs, after the followers, whose gain the replica's own followers cancel at the sense nodes. Timed from WORD with the read rows' loads off before the read, the decision at ss_cold is right from the clock 800 ns after WORD, the read without an edge being the slow one; with WORD a step ahead, as the sequencer reads, from 600 ns after EN.
+The column threshold is lower than the slice's because it is taken at the pixel outputs, after the followers, whose gain the replica's own followers cancel at the sense nodes. Timed from WORD with the read rows' loads off before the read, the decision at ss_cold is right from the clock 600 ns after WORD, the read without an edge being the slow one; with WORD a step ahead, as the sequencer reads, from 500 ns after EN.
 
 Outside CI, `make mismatch MISMATCH_JOBS=5` on commit ec9b861 (the redrawn unit, the same shapes and devices as the CI run's column) gave a threshold sigma of 7.55 mV (6.88 to 8.38 mV at 95%) over 200 seeds at tt, within the 9 mV that the redraw was held to, 8.71 mV over 40 seeds at ss_cold and 9.00 mV over 40 at ff_hot, with mean plus and minus 3 sigma inside 90 to 150 mV at each (doc/mismatch.rst); it took 220 CPU minutes. Before the redraw the same campaign gave 7.31, 7.61 and 8.58 mV. The crossings (doc/crossings.rst) and the slice pattern over three mismatch seeds (doc/slice_mismatch.rst) were run on commit f837f2e, before the column bias, and have not been run again.
 
 Every row of the specification and every row of the project's own (array_threshold, array_tail, array_flat, array_step, array_vbn, array_startup) is met, and signoff/pending lists nothing. The stretch rows threshold_tight (105 to 135 mV) and frames hold at every point.
 
-Design target missed: slice power is 23.0 uW against the 15 uW target. The flat dark pixel's tail headroom meets its 4 UT target at every point. The review's R22 (matched pairs drawn in opposite directions) and R27 (the unit did not fit its pixel) are closed by the redrawn unit (doc/design_review.rst).
+Design target missed: slice power is 23.5 uWuW against the 15 uW target. The flat dark pixel's tail headroom meets its 4 UT target at every point. The review's R22 (matched pairs drawn in opposite directions) and R27 (the unit did not fit its pixel) are closed by the redrawn unit (doc/design_review.rst).
 
 The bias at 64 columns costs 250 nA a column by design (0.30 uW at 1.2 V, 19.2 uW for 64 columns) and 15 devices with 65 um^2 of gate a column, estimated at a 20 x 8 um strip at the pitch and not yet drawn; the bias generator lost its 10 pF VBN capacitor (about 6,700 um^2). The datasheet's Power section gives the array's supply in its power-up state.
 
-CI took 33 minutes on 8 cores for commit d7850f7 and used 179 CPU minutes (user plus system, as .ci/run prints them), with nothing else simulating on the machine. The largest shares are the three slice runs (about 10 CPU minutes each), the tolerance bench's two whole slices (10.8 and 16.2 CPU minutes in a run of the bench at tt), the 40 sigma seeds at about 0.75 CPU minutes each, the three array runs at about 8 each, the 12 threshold runs at about 2 each and the three array start-up runs at about 3 each; these shares are from single runs of each bench outside CI.
+CI took 28 minutes on 8 cores for commit e040fef and used 169 CPU minutes (user plus system, as .ci/run prints them), with nothing else simulating on the machine. The largest shares are the three slice runs (about 11 CPU minutes each), the tolerance bench's two whole slices, the 40 sigma seeds at about 0.8 CPU minutes each, the three array runs at about 9 each, the 12 threshold runs at about 2 each and the three start-up runs at about 3 each; these shares are from single runs of each bench outside CI on the same circuit. The first clean CI of the redrawn column (commit d7b3793) used 237 CPU minutes, because its decks also allowed 1000 Newton iterations a step (see Design failures, 'Operating points at ss_cold on the redrawn column').
