@@ -49,7 +49,7 @@ NODESET = "* no nodeset"
 # output switch and the idle pixels' outputs carry femtoamps: on the redrawn column, points at ss_cold
 # fell to the transient fallback or failed, and 1e15 ohm on every node (1 fA a volt) let them
 # converge by dynamic gmin stepping (Design failures, 'Operating points at ss_cold on the redrawn
-# column'). It costs about a tenth of a read's time.
+# column').
 OPTIONS = ".option rshunt=1e15 reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear maxord=2"
 MAX_STEP = 20e-9
 

@@ -7,7 +7,8 @@
 XMT1 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMT2 TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* enable switch, on with EN_N low; 1 um wide for a drop of a mV or two at 0.6 uA
+* enable switch, on with EN_N low; 1 um wide, so that its strips hold two tracks of the row, with half
+* the drop of the 0.5 um switch before it
 XMEN CS EN_N TAIL VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * keep-alives on VBK, a few nA each (ip/keepalive.sp sets it); 1u x 1u, so that a 20 um pixel has room
