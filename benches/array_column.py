@@ -158,7 +158,7 @@ def further_columns(definitions):
               f"XFUI OUTF0 OUTF0 OUTF0 ENO0 ENN0 BLF VBP VBKF VDD VSS {idle}",
               f"XFR A B BLRF VBP VBKF VBNC VDD VSS {lumped_name('replica', UNIT_COPIES)}",
               f"XFK VBNC VBKF VDD VSS {lumped_name('keepalive', UNIT_COPIES)}",
-              f"XFC BLF BLRF EQ CLK EDGEF VBNC VDD VSS {lumped_name('comparator', UNIT_COPIES)}",
+              f"XFC BLF BLRF EQ CLK EDGEF PD VBNC VDD VSS {lumped_name('comparator', UNIT_COPIES)}",
               f"XFB PB NB NBC VBP VBN VBNC VDD VSS {lumped_name('colbias', PIXEL_COPIES)}"]
 
     # wire estimates of the shared lines across the further columns
@@ -409,7 +409,7 @@ def array_loads(columns=COLUMNS):
              f"XU OUT OUT OUT VSS VDD BL VBP VBK VDD VSS {lumped_name('bumpunit', units)}",
              f"XR A B BLR VBP VBK VBNC VDD VSS {lumped_name('replica', columns)}",
              f"XK VBNC VBK VDD VSS {lumped_name('keepalive', columns)}",
-             f"XC BL BLR VDD VSS EDGE VBNC VDD VSS {lumped_name('comparator', columns)}",
+             f"XC BL BLR VDD VSS EDGE VSS VBNC VDD VSS {lumped_name('comparator', columns)}",
              f"CWVBPC VBP VSS {COLUMN_VBP_WIRE * columns:.6e}"]
     lines += [f"CW{node} {node} VSS {wire:.6e}" for node in ("PB", "NB", "NBC", "VBP", "VBN", "VBNC", "A", "B")]
     lines.append(".ends array_columns")

@@ -9,8 +9,8 @@ bias of a 64-column array, start-up from a 1 us and a 1 ms supply ramp
 * Every block of the 64 columns is lumped at its power-up bias (benches/array_loads.inc), its kit
 * devices multiplied, so that every bias line carries the array's gates, leakage and wires.
 .subckt array_bias VDD VREF A B TAIL LOAD PREAMP VSS
-xbias PB NB NBC VBP VBN VBNC VDD VSS biasgen
-xpd VREF A B VBP VDD VSS progdiff
+xbias PB NB NBC VBP VBN VBNC VSS VDD VSS biasgen
+xpd VREF A B VDD VSS VSS VBP VDD VSS progdiff
 xcolumns PB NB NBC VBP VBN VBNC A B VDD VSS array_columns
 * copies of a bump tail, a pixel load unit and a preamp tail unit, read by the bench
 xtail TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -63,7 +63,7 @@ elevel_run level_run 0 vdd_run 0 0.4167
 .control
 set num_threads=1
 save i(vtail_fast) i(vload_fast) i(vpreamp_fast) a_fast b_fast i(vtail_slow) i(vload_slow) i(vpreamp_slow)
-+ a_slow b_slow i(vtail_run) i(vload_run) i(vpreamp_run) a_run b_run i(vsupply_run)
++ a_slow b_slow i(vtail_run) i(vload_run) i(vpreamp_run) a_run b_run i(vsupply_run) v(xrun.xpd.xoutput.t1)
 
 * every copy from a dead circuit, every node at 0 V and no operating point
 tran 5n 1.1m 0 1u uic
@@ -125,5 +125,11 @@ print preamp_run_na
 print dvp_run_mv
 print drift_pct
 print supply_run_ua
+
+* drop of the 120 mV tap's switch, which carries the gate current of 64 columns' replica followers on B
+let switch_signed_uv = 1e6*(v(xrun.xpd.xoutput.t1)[last] - v(b_run)[last])
+let switch_uv = abs(switch_signed_uv)
+print switch_uv
+print switch_signed_uv
 .endc
 .end

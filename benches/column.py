@@ -1,4 +1,4 @@
-"""Threshold, sigma, decision and range benches of the column, run by signoff as commands.
+"""Threshold, sigma, decision, range and threshold-setting benches of the column, run by signoff as commands.
 
 They read the target column of ip/column.sp, which has the left column's pixels but not its bump
 column and comparator. Each crossing comes from a DC sweep of the whole column (latch in reset, preamp output read)
@@ -41,6 +41,9 @@ WHERE = {"T": f"SNB{TARGET}", "U": f"SNB{TARGET - 1}", "L": f"SNA{TARGET}"}
 # and 2 sigma seeds that were compared, and saved about 40 s of a threshold run.
 SWEEP = (0.06, 0.17, 0.01)
 FINE_SWEEP = (0.06, 0.17, 0.005)
+
+# programmed difference A-B of each threshold code, SEL1 SEL0 = 00 to 11
+SETTINGS = (0.09, 0.12, 0.15, 0.18)
 
 # The bias generator's start-up acts in DC as well, so the operating point needs no nodeset.
 NODESET = "* no nodeset"
@@ -100,8 +103,11 @@ def failures(log):
 class Column:
     """Decks of the column with row TARGET read, and the ngspice runs that make their data."""
 
-    def __init__(self, folder, header, netlist, vdd, limits, options=OPTIONS):
+    def __init__(self, folder, header, netlist, vdd, limits, options=OPTIONS, code=1):
         self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
+        if code not in range(4):
+            raise MeasureError(f"threshold code {code} is not one of 0 to 3")
+        self.code = code         # threshold code: 90, 120, 150 or 180 mV
         self.options = options
         self.word_ahead = True   # clocked reads: read rows' WORD on before EN, else rising with it
         self.refuse_fallback = False   # fail a run whose operating point needed the transient fallback
@@ -118,9 +124,14 @@ class Column:
     def _common(self, title):
         sense = " ".join(f"SN{column}{r}" for column in "AB" for r in range(ROWS))
         rows = " ".join(f"{name}{r}" for name in ("WORD", "EN", "RSTIN") for r in range(ROWS))
+        # threshold code and power-down, static logic levels through 2 kohm
+        levels = {"SEL0": self.code & 1, "SEL1": self.code >> 1, "PD": 0}
+        controls = []
+        for name, level in levels.items():
+            controls += [f"V{name} {name}_s 0 {'{vdd}' if level else 0}", f"R{name} {name}_s {name} 2k"]
         return [title, f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{ROOT}/ip/column.sp"',
-                self.options, "VDD VDD 0 {vdd}", "VREFS VREFS 0 {vref}", "RREF VREFS VREF 1k",
-                f"XS {sense} {rows} EQ CLK VREF EDGEB VDD 0 column", NODESET]
+                self.options, "VDD VDD 0 {vdd}", "VREFS VREFS 0 {vref}", "RREF VREFS VREF 1k", *controls,
+                f"XS {sense} {rows} EQ CLK VREF SEL0 SEL1 PD EDGEB VDD 0 column", NODESET]
 
     def _rows(self, clocked, clock):
         """Row, reset, EQ and clock controls, each through 2 kohm; in a clocked read they follow the sequencer.
@@ -349,9 +360,12 @@ def rest_voltages(path):
     return voltages
 
 
-def sequencer_read(sign, d, level=0.0):
-    """A read clocked and sampled as the sequencer does it."""
-    return {"sign": sign, "d": d, "level": level, "clock": TIMING["clock"], "stop": TIMING["sample"] + 5e-9}
+def sequencer_read(sign, d, level=0.0, levels=None):
+    """A read clocked and sampled as the sequencer does it; levels (T, U and L) stand in for the others."""
+    read = {"sign": sign, "d": d, "level": level, "clock": TIMING["clock"], "stop": TIMING["sample"] + 5e-9}
+    if levels is not None:
+        read["levels"] = dict(levels)
+    return read
 
 
 def read_bit(wave, vdd, t=T_SAMPLE):
@@ -410,31 +424,136 @@ def thresholds(bench, name, cases, limit=None, flat=False, sweep=SWEEP, resoluti
     return found
 
 
-def threshold_bench(bench):
-    results = thresholds(bench, "thr", {sign: (sign, 0.0) for sign in SIGNS}, flat=True)
-    tails = results.pop("flat")
+def threshold_lines(results):
+    """Printed figures of the four signs' clocked thresholds, and whether any sign is missing."""
+    lines = []
     failed = False
     measured = {sign: result for sign, result in results.items() if isinstance(result, dict)}
     for sign, result in results.items():
         if not isinstance(result, dict):
-            print(f"thr_mv ({sign}) not measured: {result}")
+            lines.append(f"thr_mv ({sign}) not measured: {result}")
     # All four sign cases or none, so that a row is never judged on the cases that happened to resolve
-    if len(measured) == len(SIGNS):
+    if set(measured) == set(SIGNS):
         for sign in SIGNS:
-            print(f"thr_mv = {measured[sign]['thr'] * 1e3:.2f}")
+            lines.append(f"thr_mv = {measured[sign]['thr'] * 1e3:.2f}")
     else:
         failed = True
         for sign, result in measured.items():
-            print(f"thr_partial_{sign}_mv = {result['thr'] * 1e3:.2f}")
+            lines.append(f"thr_partial_{sign}_mv = {result['thr'] * 1e3:.2f}")
     for sign, result in measured.items():
-        print(f"dc_{sign}_mv = {result['dc'] * 1e3:.2f}")
-        print(f"diff_{sign}_mv = {(result['thr'] - result['dc']) * 1e3:.2f}")
+        lines.append(f"dc_{sign}_mv = {result['dc'] * 1e3:.2f}")
+        lines.append(f"diff_{sign}_mv = {(result['thr'] - result['dc']) * 1e3:.2f}")
         # the clocked threshold is known only to lie between these two reads
-        print(f"low_{sign}_mv = {result['low'] * 1e3:.2f}")
-        print(f"high_{sign}_mv = {result['high'] * 1e3:.2f}")
+        lines.append(f"low_{sign}_mv = {result['low'] * 1e3:.2f}")
+        lines.append(f"high_{sign}_mv = {result['high'] * 1e3:.2f}")
+    return lines, failed
+
+
+def threshold_bench(bench):
+    results = thresholds(bench, "thr", {sign: (sign, 0.0) for sign in SIGNS}, flat=True)
+    tails = results.pop("flat")
+    lines, failed = threshold_lines(results)
+    for line in lines:
+        print(line)
 
     # flat dark pixel, the lower of its two bump tails
     print(f"tail_vds_mv = {worst(tails, largest=False)[1] * 1e3:.1f}")
+    return failed
+
+
+# THRESHOLD SETTINGS
+
+def setting_sweep(code):
+    """DC sweep of the difference around a code's setting, from 60 mV below it to 50 mV above in 10 mV steps."""
+    if isinstance(code, bool) or code not in range(len(SETTINGS)):
+        raise MeasureError(f"threshold code {code!r} is not one of 0 to {len(SETTINGS) - 1}")
+    setting = SETTINGS[code]
+    return (round(setting - 0.06, 6), round(setting + 0.05, 6), SWEEP[2])
+
+
+def no_edge_levels(vdd, step=0.2):
+    """T, U and L of the flat areas and the one-axis steps, none of which may read as an edge.
+
+    A brighter node lies lower. A step darker than the other two lifts it to the reset level and
+    takes the other two down by step, so that no node goes above the reset level.
+    """
+    if not 0 < step < vdd:
+        raise MeasureError(f"a step of {step!r} V does not fit under a {vdd!r} V reset level")
+    top, low = vdd, vdd - step
+    flats = {"flat_reset": {"T": top, "U": top, "L": top},
+             "flat_low": {"T": low, "U": low, "L": low}}
+    steps = {"u_brighter": {"T": top, "U": low, "L": top},
+             "u_darker": {"T": low, "U": top, "L": low},
+             "l_brighter": {"T": top, "U": top, "L": low},
+             "l_darker": {"T": low, "U": low, "L": top}}
+    return {"flat": flats, "step": steps}
+
+
+def count_edges(groups, bits):
+    """Edge bits per group, and the names of the reads that gave one.
+
+    groups maps each group to its reads' names, in the order in which bits holds their bits.
+    """
+    names = [(group, label) for group, labels in groups.items() for label in labels]
+    if not names or len(bits) != len(names):
+        raise MeasureError(f"{len(bits)} bits read for {len(names)} reads")
+    counts = {group: 0 for group in groups}
+    edges = []
+    for (group, label), bit in zip(names, bits):
+        if not isinstance(bit, bool):
+            raise MeasureError(f"{label} read {bit!r}, not a bit")
+        if bit:
+            counts[group] += 1
+            edges.append(label)
+    return counts, edges
+
+
+def no_edge_bench(bench, step=0.2):
+    """Flat areas and one-axis steps read as the sequencer reads, after the thresholds' sweeps."""
+    cases = no_edge_levels(bench.vdd, step)
+    reads = [sequencer_read(None, None, levels=levels) for group in cases.values() for levels in group.values()]
+    waves = bench.reads("no_edge", reads)
+    counts, edges = count_edges({group: list(labels) for group, labels in cases.items()},
+                                [read_bit(wave, bench.vdd) for wave in waves])
+    return [f"flat_edges = {counts['flat']}", f"step_edges = {counts['step']}",
+            f"note: flat_edges counts the edge bits of flat areas at the reset level and {step * 1e3:.0f} mV below it; "
+            f"step_edges those of U brighter, U darker, L brighter and L darker by {step * 1e3:.0f} mV than the other "
+            f"two, which are equal; every read is clocked and sampled as the sequencer does it; "
+            f"reads with an edge: {', '.join(edges) or 'none'}"]
+
+
+def setting_decision(bench, thr):
+    """Decision time from WORD at the setting, 20 mV either way of the clocked threshold of sign pp."""
+    word_rest(bench, "decision_word_rest")
+    lines, name = decision_lines(decision_reads(bench, ["pp"], {"pp": thr}, name="decision_word"))
+    return lines + [f"note: time_ns counts from WORD, which rises with EN from rows at rest with their loads off, "
+                    f"20 mV either way of the clocked threshold of sign pp ({thr * 1e3:.2f} mV), worst read {name}"]
+
+
+def setting_bench(bench, flat_and_steps=False, decision=False):
+    """Clocked thresholds of the four signs at the bench's code, then its extra reads; True where a figure is missing."""
+    print(f"note: threshold code {bench.code}, programmed difference {SETTINGS[bench.code] * 1e3:.0f} mV")
+    results = thresholds(bench, "thr", {sign: (sign, 0.0) for sign in SIGNS}, sweep=setting_sweep(bench.code))
+    lines, failed = threshold_lines(results)
+    for line in lines:
+        print(line)
+    if flat_and_steps:
+        try:
+            for line in no_edge_bench(bench):
+                print(line)
+        except MeasureError as error:
+            failed = True
+            print(f"flat_edges and step_edges not measured: {error}")
+    if decision:
+        pp = results.get("pp")
+        try:
+            if not isinstance(pp, dict):
+                raise MeasureError(f"no clocked threshold for pp: {pp}")
+            for line in setting_decision(bench, pp["thr"]):
+                print(line)
+        except MeasureError as error:
+            failed = True
+            print(f"time_ns not measured: {error}")
     return failed
 
 
@@ -640,11 +759,14 @@ def main(mode):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     limits = {"threshold": {"dc": 5, "op": 2, "tran": 20}, "sigma": {"dc": 1, "op": 1, "tran": 5},
-              "decision": {"dc": 1, "op": 2, "tran": 24}, "range": {"dc": 2, "op": 2, "tran": 11}}
+              "decision": {"dc": 1, "op": 2, "tran": 24}, "range": {"dc": 2, "op": 2, "tran": 11},
+              "setting90": {"dc": 4, "op": 1, "tran": 26}, "setting150": {"dc": 4, "op": 1, "tran": 20},
+              "setting180": {"dc": 4, "op": 2, "tran": 34}}
+    codes = {"setting90": 0, "setting150": 2, "setting180": 3}
     if mode not in limits:
         print(f"unknown bench {mode}", file=sys.stderr)
         return 2
-    bench = Column(folder, header, netlist, vdd, limits[mode])
+    bench = Column(folder, header, netlist, vdd, limits[mode], code=codes.get(mode, 1))
     failed = False
 
     def figure(label, compute):
@@ -671,6 +793,12 @@ def main(mode):
         figure("thr_mv", sigma)
     elif mode == "decision":
         figure("time_ns", lambda: decision_bench(bench, ["pp"]))
+    elif mode in codes:
+        try:
+            failed = setting_bench(bench, flat_and_steps=mode == "setting90", decision=mode == "setting180")
+        except MeasureError as error:
+            failed = True
+            print(f"thr_mv not measured: {error}")
     else:
         figure("span_mv", lambda: sense_range(bench))
     print(f"note: {bench.runs} ngspice runs, {bench.count['dc']} DC sweeps, {bench.count['op']} operating points, "

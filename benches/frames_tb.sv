@@ -39,15 +39,15 @@ module frames_tb;
     sequencer rows (
         .clk(clk), .rst_n(rst_n), .word(word[column]), .en(en[column]),
         .rst_row_n(rst_row_n[column]), .eq(eq[column]), .comp_clk(comp_clk[column]),
-        .\edge (edge_bit[column]), .edge_bits(edge_bits[column]));
+        .\edge (edge_bit[column]), .edge_bits(edge_bits[column]), .code(2'd1), .pd(1'b0), .sel(), .col_pd());
     if (column == 0) begin : edge_column
       column_model model (
-          .word(word[0]), .en(en[0]), .rst_row_n(rst_row_n[0]), .eq(eq[0]), .comp_clk(comp_clk[0]),
+          .word(word[0]), .en(en[0]), .rst_row_n(rst_row_n[0]), .eq(eq[0]), .comp_clk(comp_clk[0]), .sel(2'd1),
           .rate(rate), .left(out), .out(out), .sense(sense), .bitline_current(bitline),
           .replica_current(replica), .edge_bit(edge_bit[column]));
     end else begin : inner_column
       column_model model (
-          .word(word[0]), .en(en[0]), .rst_row_n(rst_row_n[0]), .eq(eq[0]), .comp_clk(comp_clk[0]),
+          .word(word[0]), .en(en[0]), .rst_row_n(rst_row_n[0]), .eq(eq[0]), .comp_clk(comp_clk[0]), .sel(2'd1),
           .rate(rate), .left(columns[column - 1].out), .out(out), .sense(sense), .bitline_current(bitline),
           .replica_current(replica), .edge_bit(edge_bit[column]));
     end

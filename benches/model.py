@@ -23,6 +23,12 @@ LATCH_DELAY = 1.0                # ns from the clock to a held bit
 FAR = 0.5                        # input difference that turns a bump off, V
 # The transistor threshold is bisected to 0.5 mV, so that an agreement of a few mV is resolved.
 SPICE_RESOLUTION = 0.5e-3
+# threshold codes and their programmed differences, mV; the model is also compared at 90 and 180 mV
+CODES = (0, 1, 2, 3)
+SETTINGS = {0: 90, 1: 120, 2: 150, 3: 180}
+COMPARED = (0, 3)
+# bracket of those two, against the row's 10 mV
+COMPARED_RESOLUTION = 1e-3
 
 # Block decks are DC only; these are the column benches' own tolerances.
 OPTIONS = ".option rshunt=1e15 reltol=1e-4 abstol=1e-12 vntol=1e-6"
@@ -135,7 +141,7 @@ def run_deck(folder, name, lines):
 
 def head(title, header, netlist):
     return [title, f'.include "{header}"', f'.include "{netlist}"', OPTIONS, "VDD VDD 0 {vdd}",
-            "XBIAS PB NB NBC VBP VBN VBNC VDD 0 biasgen", "XCBA PB NB NBC VBP VBN VBNC VDD 0 colbias",
+            "XBIAS PB NB NBC VBP VBN VBNC 0 VDD 0 biasgen", "XCBA PB NB NBC VBP VBN VBNC VDD 0 colbias",
             "XCBB PB NB NBC VBP VBN VBNC VDD 0 colbias"]
 
 
@@ -217,15 +223,24 @@ def characterise(folder, header, netlist, vdd):
     # PROGRAMMED DIFFERENCE AND PIXEL FOLLOWER
     # The pixel reads through its own row driver with WORD high, its sense node through 10 kohm.
     lines = head("model blocks", header, netlist) + [
-        "VREFS VREFS 0 {vref}", "RREF VREFS VREF 1k", "XPD VREF A B VBP VDD 0 progdiff",
+        "VREFS VREFS 0 {vref}", "RREF VREFS VREF 1k", "XPD VREF A B SEL0 SEL1 0 VBP VDD 0 progdiff",
+        "VSEL0 SEL0_s 0 0", "RSEL0 SEL0_s SEL0 2k", "VSEL1 SEL1_s 0 0", "RSEL1 SEL1_s SEL1 2k",
         "VWORD WORD_s 0 {vdd}", "RWORD WORD_s WORD 2k", "VEN EN_s 0 0", "REN EN_s EN 2k",
         "VRST RST_s 0 {vdd}", "RRST RST_s RST 2k", "XRD WORD EN RST WB ENO ENN RSTN VDD 0 rowdrv",
         "VSN SN_s 0 {vdd}", "RSN SN_s SN 10k", "XP SN OUT RSTN WB VBN VDD 0 pixel",
-        ".control", "set num_threads=1", "op", "let a = v(a)", "let b = v(b)", "wrdata model_prog.dat a b",
+        ".control", "set num_threads=1"]
+    # A and B at each threshold code
+    for code in CODES:
+        lines += [f"alter @vsel0[dc] = {vdd if code & 1 else 0}", f"alter @vsel1[dc] = {vdd if code >> 1 else 0}",
+                  "op", "let a = v(a)", "let b = v(b)", f"wrdata model_prog{code}.dat a b"]
+    lines += [f"alter @vsel0[dc] = {vdd}", "alter @vsel1[dc] = 0",
         f"dc VSN {vdd - 0.4:.4f} {vdd + 1e-6:.6f} 0.005", "wrdata model_pixel.dat v(out)", ".endc"]
     run_deck(folder, "model_blocks", lines)
-    prog = read_table(folder / "model_prog.dat", 2)
-    params["ProgA"], params["ProgB"] = prog[1][-1], prog[2][-1]
+    for code in CODES:
+        prog = read_table(folder / f"model_prog{code}.dat", 2)
+        params[f"ProgB{code}"] = prog[2][-1]
+        if code == 1:
+            params["ProgA"] = prog[1][-1]
     sense, out = read_table(folder / "model_pixel.dat", 1)
     window = [(s, o) for s, o in zip(sense, out) if s >= vdd - 0.3]
     params["PixelGain"], params["PixelOffset"] = fit_line(*zip(*window))
@@ -244,10 +259,10 @@ def characterise(folder, header, netlist, vdd):
     lins = " ".join(f"LIN{r}" for r in range(16))
     ens = " ".join(f"EN{r}" for r in range(16))
     enns = " ".join(f"ENN{r}" for r in range(16))
-    lines += [f"VA A 0 {params['ProgA']:.6f}", f"VB B 0 {params['ProgB']:.6f}",
+    lines += [f"VA A 0 {params['ProgA']:.6f}", f"VB B 0 {params['ProgB1']:.6f}",
               f"XBC {outs} {lins} {ens} {enns} A B BL BLR VBP VBNC VDD 0 bumpcol",
               "VAMB BLC BL 0", "VAMR BLRC BLR 0", "VEQ EQ 0 0", "VCK CLK 0 0",
-              "XC BLC BLRC EQ CLK EDGE VBNC VDD 0 comparator",
+              "XC BLC BLRC EQ CLK EDGE 0 VBNC VDD 0 comparator",
               ".control", "set num_threads=1",
               f"save i(vamb) i(vamr) v({replica_nodes[0]}) v({replica_nodes[1]}) {' '.join(switches)}",
               f"alter VLIN{TARGET} dc = {top - FAR:.6f}",
@@ -287,16 +302,16 @@ def characterise(folder, header, netlist, vdd):
                          [second[index] for index in order], [current[index] for index in order])
     for key, value in zip(("Peak", "Slope", "Centre", "KeepAlive"), fitted):
         params[f"Replica{key}"] = value
-    window = [(b, r) for b, r in zip(b_level, rb) if abs(b - params["ProgB"]) <= 0.15]
+    window = [(b, r) for b, r in zip(b_level, rb) if abs(b - params["ProgB1"]) <= 0.15]
     params["ReplicaGain"], params["ReplicaOffset"] = fit_line(*zip(*window))
-    replica_current = interpolate(b_level, current, params["ProgB"])
+    replica_current = interpolate(b_level, current, params["ProgB1"])
 
     # COMPARATOR
     # BLR carries the replica's current at the programmed difference; the BL current is swept
     # through it. The input offset is BL - BLR where the preamp output crosses zero.
     half = replica_current / 2
     lines = head("model comparator", header, netlist) + [
-        "VEQ EQ 0 0", "VCK CLK 0 0", "XC BL BLR EQ CLK EDGE VBNC VDD 0 comparator",
+        "VEQ EQ 0 0", "VCK CLK 0 0", "XC BL BLR EQ CLK EDGE 0 VBNC VDD 0 comparator",
         f"IBL BL 0 {half:.6e}", f"IBLR BLR 0 {replica_current:.6e}",
         ".control", "set num_threads=1",
         f"dc IBL {0.5 * half:.6e} {1.5 * half:.6e} {half / 200:.6e}",
@@ -332,7 +347,10 @@ PARAM_ORDER = [
     ("ReplicaCentre", "V", ""),
     ("ReplicaKeepAlive", "A", ""),
     ("ProgA", "V", "programmed difference, A"),
-    ("ProgB", "V", "programmed difference, B"),
+    ("ProgB0", "V", "B at code 0, 90 mV"),
+    ("ProgB1", "V", "B at code 1, 120 mV"),
+    ("ProgB2", "V", "B at code 2, 150 mV"),
+    ("ProgB3", "V", "B at code 3, 180 mV"),
     ("IdleLeak", "A", "one idle unit into BL"),
     ("LoadSlope", "V", "n UT of a diode load"),
     ("LoadBlAt10n", "V", "BL load VSG at 10 nA"),
@@ -379,12 +397,13 @@ def parse_model(text):
     return found
 
 
-def run_model(folder, name, params_file, benches, overrides):
+def run_model(folder, name, params_file, benches, overrides, top=None):
     """Compile the model with its parameters and a testbench in Icarus, run it, and return its output."""
     folder = Path(folder)
     binary = folder / f"{name}.vvp"
+    top = top or name
     sources = [str(params_file)] + [str(ROOT / "model" / file) for file in MODEL_FILES] + [str(b) for b in benches]
-    options = [f"-P{name}.{key}={value}" for key, value in overrides.items()]
+    options = [f"-P{top}.{key}={value}" for key, value in overrides.items()]
     done = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + options + sources, capture_output=True, text=True)
     if done.returncode:
         raise MeasureError(f"iverilog failed: {done.stderr.strip()[:300]}")
@@ -395,23 +414,27 @@ def run_model(folder, name, params_file, benches, overrides):
     return done.stdout
 
 
-def model_thresholds(folder, params_file):
-    text = run_model(folder, "model_threshold_tb", params_file, [ROOT / "benches" / "model_threshold_tb.sv"],
-                     read_cycles())
+def model_thresholds(folder, params_file, code=1):
+    overrides = {**read_cycles(), "Code": code}
+    text = run_model(folder, f"model_threshold_tb{code}", params_file, [ROOT / "benches" / "model_threshold_tb.sv"],
+                     overrides, top="model_threshold_tb")
     return parse_model(text)
 
 
 # TRANSISTORS
 
-def spice_threshold(folder, header, netlist, vdd):
+def spice_threshold(folder, header, netlist, vdd, code=1, resolution=SPICE_RESOLUTION):
     """Clocked threshold of the transistor column, T darker than both neighbours (sign pp), in mV.
 
     Returns the middle of the clocked bracket, its ends and the DC crossing.
     """
     from column import Column, thresholds
-    reads = most_reads(resolution=SPICE_RESOLUTION)
-    bench = Column(folder, header, netlist, vdd, {"dc": 1, "op": 1, "tran": reads})
-    result = thresholds(bench, "model_spice", {"pp": ("pp", 0.0)}, limit=reads, resolution=SPICE_RESOLUTION)["pp"]
+    reads = most_reads(resolution=resolution)
+    bench = Column(folder, header, netlist, vdd, {"dc": 1, "op": 1, "tran": reads}, code=code)
+    setting = SETTINGS[code] * 1e-3
+    sweep = (setting - 0.06, setting + 0.05, 0.01)
+    result = thresholds(bench, f"model_spice{code}", {"pp": ("pp", 0.0)}, limit=reads, resolution=resolution,
+                        sweep=sweep)["pp"]
     if not isinstance(result, dict):
         raise result
     return {key: result[name] * 1e3 for key, name in (("thr", "thr"), ("low", "low"), ("high", "high"), ("dc", "dc"))}
@@ -438,6 +461,21 @@ def main():
     except MeasureError as error:
         print(f"model_thr_mv, spice_thr_mv and err_mv not measured: {error}")
         return 1
+    failed = 0
+    for code in COMPARED:
+        setting = SETTINGS[code]
+        try:
+            other = model_thresholds(folder, params_file, code)["pp"]
+            transistors = spice_threshold(folder, header, netlist, vdd, code, COMPARED_RESOLUTION)
+        except MeasureError as error:
+            print(f"err{setting}_mv not measured: {error}")
+            failed = 1
+            continue
+        print(f"model{setting}_thr_mv = {other:.2f}")
+        print(f"spice{setting}_thr_mv = {transistors['thr']:.2f}")
+        print(f"spice{setting}_low_mv = {transistors['low']:.2f}")
+        print(f"spice{setting}_high_mv = {transistors['high']:.2f}")
+        print(f"err{setting}_mv = {abs(other - transistors['thr']):.2f}")
     print(f"model_thr_mv = {model['pp']:.2f}")
     print(f"spice_thr_mv = {spice['thr']:.2f}")
     print(f"spice_low_mv = {spice['low']:.2f}")
@@ -445,7 +483,8 @@ def main():
     print(f"spice_dc_mv = {spice['dc']:.2f}")
     print(f"err_mv = {abs(model['pp'] - spice['thr']):.2f}")
     print("note: spice_thr_mv is the middle of the clocked bracket from spice_low_mv (no edge) to spice_high_mv (edge)")
-    return 0
+    print("note: err_mv is at code 1 (120 mV), err90_mv at code 0 and err180_mv at code 3, each of sign pp")
+    return failed
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ module model_threshold_tb;
   parameter int CompStart = 177;
   parameter int ReadEnd   = 180;
   parameter int Target    = 8;
+  parameter int Code      = 1;       // threshold code
   localparam real Cycle   = 100.0;
 
   logic [15:0] word = '0;
@@ -16,6 +17,7 @@ module model_threshold_tb;
   logic [15:0] rst_row_n = '0;
   logic        eq = 1'b1;
   logic        comp_clk = 1'b0;
+  logic [1:0]  sel = 2'(Code);
   real rate_a [0:15];
   real rate_b [0:15];
   real out_a [0:15];
@@ -27,11 +29,11 @@ module model_threshold_tb;
 
   // LEFT-EDGE COLUMN AND TARGET COLUMN
   column_model column_a (
-      .word(word), .en(en), .rst_row_n(rst_row_n), .eq(eq), .comp_clk(comp_clk),
+      .word(word), .en(en), .rst_row_n(rst_row_n), .eq(eq), .comp_clk(comp_clk), .sel(sel),
       .rate(rate_a), .left(out_a), .out(out_a), .sense(sense_a),
       .bitline_current(bitline_a), .replica_current(replica_a), .edge_bit(edge_a));
   column_model column_b (
-      .word(word), .en(en), .rst_row_n(rst_row_n), .eq(eq), .comp_clk(comp_clk),
+      .word(word), .en(en), .rst_row_n(rst_row_n), .eq(eq), .comp_clk(comp_clk), .sel(sel),
       .rate(rate_b), .left(out_a), .out(out_b), .sense(sense_b),
       .bitline_current(bitline_b), .replica_current(replica_b), .edge_bit(edge_b));
 

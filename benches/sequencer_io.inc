@@ -2,12 +2,13 @@
 * Icarus runs the compiled RTL. Vector bits enter and leave d_cosim most
 * significant first, in the order of the module's ports.
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1n
-Aseq [seq_clk seq_rst_n seq_edge]
+Aseq [seq_clk seq_rst_n seq_edge seq_code1 seq_code0 seq_pd]
 + [seq_word15 seq_word14 seq_word13 seq_word12 seq_word11 seq_word10 seq_word9 seq_word8 seq_word7 seq_word6 seq_word5 seq_word4 seq_word3 seq_word2 seq_word1 seq_word0
 + seq_en15 seq_en14 seq_en13 seq_en12 seq_en11 seq_en10 seq_en9 seq_en8 seq_en7 seq_en6 seq_en5 seq_en4 seq_en3 seq_en2 seq_en1 seq_en0
 + seq_rst15 seq_rst14 seq_rst13 seq_rst12 seq_rst11 seq_rst10 seq_rst9 seq_rst8 seq_rst7 seq_rst6 seq_rst5 seq_rst4 seq_rst3 seq_rst2 seq_rst1 seq_rst0
 + seq_eq seq_cclk
-+ seq_bit15 seq_bit14 seq_bit13 seq_bit12 seq_bit11 seq_bit10 seq_bit9 seq_bit8 seq_bit7 seq_bit6 seq_bit5 seq_bit4 seq_bit3 seq_bit2 seq_bit1]
++ seq_bit15 seq_bit14 seq_bit13 seq_bit12 seq_bit11 seq_bit10 seq_bit9 seq_bit8 seq_bit7 seq_bit6 seq_bit5 seq_bit4 seq_bit3 seq_bit2 seq_bit1
++ seq_sel1 seq_sel0 seq_col_pd]
 + seq_logic
 
 * CLOCK AND POWER-ON RESET
@@ -18,6 +19,12 @@ Aseq [seq_clk seq_rst_n seq_edge]
 Vseq_rst seq_rst_a 0 PWL(0 {vdd} 1n {vdd} 2n 0 150n 0 152n {vdd})
 .model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 Aseq_in [seq_rst_a EDGEB] [seq_rst_n seq_edge] seq_adc
+
+* THRESHOLD CODE AND POWER-DOWN REQUEST
+* code is tied to 01 (120 mV) and pd low for the whole frame.
+Vseq_high seq_high_a 0 {vdd}
+Vseq_low seq_low_a 0 0
+Aseq_mode [seq_low_a seq_high_a seq_low_a] [seq_code1 seq_code0 seq_pd] seq_adc
 
 * The 10 MHz clock is a digital oscillator because it drives only the logic: an analog clock
 * source through a bridge made the frame nine times slower for the same edges on the row lines.
@@ -40,11 +47,11 @@ Rseq_mark seq_mark 0 1meg
 Aseq_out [seq_word15 seq_word14 seq_word13 seq_word12 seq_word11 seq_word10 seq_word9 seq_word8 seq_word7 seq_word6 seq_word5 seq_word4 seq_word3 seq_word2 seq_word1 seq_word0
 + seq_en15 seq_en14 seq_en13 seq_en12 seq_en11 seq_en10 seq_en9 seq_en8 seq_en7 seq_en6 seq_en5 seq_en4 seq_en3 seq_en2 seq_en1 seq_en0
 + seq_rst15 seq_rst14 seq_rst13 seq_rst12 seq_rst11 seq_rst10 seq_rst9 seq_rst8 seq_rst7 seq_rst6 seq_rst5 seq_rst4 seq_rst3 seq_rst2 seq_rst1 seq_rst0
-+ seq_eq seq_cclk]
++ seq_eq seq_cclk seq_sel1 seq_sel0 seq_col_pd]
 + [seq_word15_a seq_word14_a seq_word13_a seq_word12_a seq_word11_a seq_word10_a seq_word9_a seq_word8_a seq_word7_a seq_word6_a seq_word5_a seq_word4_a seq_word3_a seq_word2_a seq_word1_a seq_word0_a
 + seq_en15_a seq_en14_a seq_en13_a seq_en12_a seq_en11_a seq_en10_a seq_en9_a seq_en8_a seq_en7_a seq_en6_a seq_en5_a seq_en4_a seq_en3_a seq_en2_a seq_en1_a seq_en0_a
 + seq_rst15_a seq_rst14_a seq_rst13_a seq_rst12_a seq_rst11_a seq_rst10_a seq_rst9_a seq_rst8_a seq_rst7_a seq_rst6_a seq_rst5_a seq_rst4_a seq_rst3_a seq_rst2_a seq_rst1_a seq_rst0_a
-+ seq_eq_a seq_cclk_a]
++ seq_eq_a seq_cclk_a seq_sel1_a seq_sel0_a seq_col_pd_a]
 + seq_dac
 
 * ROW LINE BUFFERS
@@ -101,6 +108,11 @@ Xseq_brst15 RSTIN15 seq_rst15_a VDDD 0 sg13g2_buf_1
 * buf_2, each line reaches both columns
 Xseq_beq EQ seq_eq_a VDDD 0 sg13g2_buf_2
 Xseq_bcclk CCLK seq_cclk_a VDDD 0 sg13g2_buf_2
+
+* CODE AND POWER-DOWN BUFFERS
+Xseq_bsel0 SEL0 seq_sel0_a VDDD 0 sg13g2_buf_1
+Xseq_bsel1 SEL1 seq_sel1_a VDDD 0 sg13g2_buf_1
+Xseq_bpd PD seq_col_pd_a VDDD 0 sg13g2_buf_1
 
 * EDGE BITS FOR THE BENCH
 Aseq_bits [seq_bit15 seq_bit14 seq_bit13 seq_bit12 seq_bit11 seq_bit10 seq_bit9 seq_bit8 seq_bit7 seq_bit6 seq_bit5 seq_bit4 seq_bit3 seq_bit2 seq_bit1]

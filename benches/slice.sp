@@ -20,7 +20,7 @@ XS SNA0 SNA1 SNA2 SNA3 SNA4 SNA5 SNA6 SNA7 SNA8 SNA9 SNA10 SNA11 SNA12 SNA13 SNA
 + WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7 WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14 WORD15
 + EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15
 + RSTIN0 RSTIN1 RSTIN2 RSTIN3 RSTIN4 RSTIN5 RSTIN6 RSTIN7 RSTIN8 RSTIN9 RSTIN10 RSTIN11 RSTIN12 RSTIN13 RSTIN14 RSTIN15
-+ EQ CCLK VREF EDGEA EDGEB VDD 0 slice
++ EQ CCLK VREF SEL0 SEL1 PD EDGEA EDGEB VDD 0 slice
 
 * the left column's bit goes to a sequencer input of the array, here its bridge load
 CEDGEA EDGEA 0 5f

@@ -9,21 +9,23 @@ vreference vref_source 0 {vref}
 rreference vref_source vref 1k
 
 * BIAS
-xbias pb nb nbc vbp vbn vbnc vdd 0 biasgen
+xbias pb nb nbc vbp vbn vbnc 0 vdd 0 biasgen
 xcolumn_bias_a pb nb nbc vbp vbn vbnc vdd 0 colbias
 xcolumn_bias_b pb nb nbc vbp vbn vbnc vdd 0 colbias
 
 * LOOP, BROKEN BETWEEN R1 AND THE OTA INPUT
-xdivider vref ref cascode 0 progdiff_divider
-xota ref cascode fb_in gate vbp vdd 0 progdiff_ota
-xoutput gate fb_out a b vdd 0 progdiff_output
+xdivider vref ref cascode vdd 0 progdiff_divider
+xota ref cascode fb_in gate 0 vbp vdd 0 progdiff_ota
+xoutput gate fb_out a b tap0_n tap1_n tap2_n tap3_n vdd 0 progdiff_output
+* code 1, 120 mV
+xcode vdd 0 tap0_n tap1_n tap2_n tap3_n vdd 0 progdiff_code
 vinject fb_in fb_out dc 0 ac 1
 iinject 0 fb_in dc 0 ac 0
 
 * CLOSED-LOOP CELL FOR A - B
 vreference_cell vref_cell_source 0 {vref}
 rreference_cell vref_cell_source vref_cell 1k
-xpd vref_cell a_cell b_cell vbp vdd 0 progdiff
+xpd vref_cell a_cell b_cell vdd 0 0 vbp vdd 0 progdiff
 
 * BUMP COLUMNS ON A AND B
 * Each loop drives the bump columns of both slice columns, every unit idle, with the replica at the
@@ -105,5 +107,6 @@ if op1.closed_error lt 10m
 else
   echo "loop not regulating: no figures"
 end
+
 .endc
 .end

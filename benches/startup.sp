@@ -35,10 +35,10 @@ cwire_blr BLR VSS 20f
 
 * BIAS SYSTEM WITH ITS LOADS
 .subckt bias_system VDD VREF VBP VBN A B TAIL VSS
-xbias PB NB NBC VBP VBN VBNC VDD VSS biasgen
+xbias PB NB NBC VBP VBN VBNC VSS VDD VSS biasgen
 xcolumn_bias_a PB NB NBC VBP VBN VBNC VDD VSS colbias
 xcolumn_bias_b PB NB NBC VBP VBN VBNC VDD VSS colbias
-xpd VREF A B VBP VDD VSS progdiff
+xpd VREF A B VDD VSS VSS VBP VDD VSS progdiff
 xcolumn VBN VBNC VSS column_bias_load
 * bump columns of the slice, every unit idle, with the replica at the foot of each
 xcolumn_a PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS
@@ -64,10 +64,10 @@ xtail TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * biasgen, the column bias cells, progdiff and the tail copy alone, for the running reference: the
 * slice's column loads are gates and move no DC value, and this copy is read only at the operating point
 .subckt bias_core VDD VREF VBP VBN A B TAIL VSS
-xbias PB NB NBC VBP VBN VBNC VDD VSS biasgen
+xbias PB NB NBC VBP VBN VBNC VSS VDD VSS biasgen
 xcolumn_bias_a PB NB NBC VBP VBN VBNC VDD VSS colbias
 xcolumn_bias_b PB NB NBC VBP VBN VBNC VDD VSS colbias
-xpd VREF A B VBP VDD VSS progdiff
+xpd VREF A B VDD VSS VSS VBP VDD VSS progdiff
 xtail TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends bias_core
 

@@ -673,3 +673,60 @@ it ran at tt and ss_cold without them. A shunt of
 1e14 ohm moved the switches' middle nodes by 134 mV, the idle pixels' load
 nodes by 16 mV, and BL and BLR by 0.2 uV, at the threshold bench's point at
 rest (ss_cold, -40 C, 1.08 V).
+
+Standby current at ff_hot
+-------------------------
+
+The standby row asks for at most 50 nA at ff_hot. The standby bench (whole
+slice, rows idle and dark, PD high) gives 2498 nA there, 72 nA at tt and under
+5 nA at ss_cold, where it is still falling after 200 us. The lv devices leak
+at 85 C whether their bias is on or off: an off lv NMOS about 0.6 to 1.9 nA
+per um of width at minimum length and about 12 nA per um at 0.5 to 1 um, an
+lv PMOS 4.3 nA per um at minimum length and 0.19 nA per um at 1 um, and NMOS
+gate tunnelling about 5 nA per um^2 at 1.32 V. Split by block at ff_hot
+(outside CI, one standby run with each block's supply read apart):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - ff_hot
+     - tt
+   * - bump column, each (correlators under the COR pull-up about 490 nA,
+       replica follower loads about 277 nA)
+     - 908 nA
+     - 24.8 nA
+   * - 16 row drivers
+     - 294 nA
+     - 4.7 nA
+   * - progdiff (its output NMOS off at 1.27 V, about 100 nA)
+     - 121 nA
+     - 7.3 nA
+   * - comparator, each
+     - 101.5 nA
+     - 2.6 nA
+   * - 32 pixels
+     - 36 nA
+     - 4.2 nA
+   * - biasgen
+     - 20.9 nA
+     - 0.6 nA
+
+We made three attempts, each run as the standby bench at ff_hot:
+
+1. The bias lines clamped (PB and VBP to VDD, NB, NBC, VBN and VBNC to VSS)
+   with the start-up's kick held high and its pull-down opened. XMS1 and XMS3
+   then drew about 25 nA of gate current, so kick is now held low, with the
+   path of its hold device XMS4 opened and run held low.
+2. progdiff's VREF divider opened at its foot and its OTA output clamped to
+   VSS, so its output branch carries no current in standby. The reference
+   then supplies 6 nA at ff_hot, against 0.5 uA while the divider runs.
+3. The comparator's preamp tail switched off at its sources: with VBN parked
+   at VSS the four tail units still leaked 213 nA, and the comparator's
+   standby current fell from 311 to 101.5 nA each.
+
+The slice stays at 2498 nA. With every block outside the bump column at zero
+it would still draw 1.8 uA, in the two drawn bump columns, whose units and
+replica have no power-down of their own. Meeting 50 nA needs a foot switch in
+each unit and on the replica's loads, with new ports and a redrawn column, so
+the row stays in signoff/pending with its figure.

@@ -16,6 +16,8 @@ BITLINES = ("BL", "BLR")                 # recorded since the decision bench sav
 READ_CORNER = "tt"
 OVERDRIVE_MV = 20
 BIN_MV = 2.0
+SETTINGS = {"setting90": 90, "setting150": 150, "setting180": 180}   # threshold codes' benches, mV
+SETTING_BAND = 0.25                      # rows of the project's own, +/-25% of each setting
 
 SIZE = (6.4, 4.0)
 DPI = 100
@@ -269,6 +271,32 @@ def collect_thresholds(run, setup, rows, gaps):
     return {point: found[point] for point in expected if point in found}
 
 
+def collect_settings(run, setup, thresholds, gaps):
+    """Thresholds of each threshold setting at each corner, {(corner, setting): four values}.
+
+    The settings' benches run at each corner's own point; the 120 mV setting is the threshold
+    bench's, whose four points at a corner are pooled into one bar.
+    """
+    found = {}
+    for bench, setting in SETTINGS.items():
+        for corner in setup["corners"]:
+            log = run / "spec" / bench / corner / "command.log"
+            if not log.is_file():
+                gaps.add(f"no {log}")
+                continue
+            try:
+                found[(corner, setting)] = threshold_signs(read_text(log), log)
+            except PlotError as error:
+                gaps.add(str(error))
+    for corner in setup["corners"]:
+        pooled = [value for point, values in thresholds.items() if point[0] == corner for value in values]
+        if pooled:
+            found[(corner, 120)] = pooled
+        else:
+            gaps.add(f"no 120 mV thresholds at {corner}")
+    return found
+
+
 def collect_sigma(run, setup, rows, gaps):
     folder = run / "spec" / "sigma"
     if not folder.is_dir():
@@ -409,6 +437,39 @@ def plot_thresholds(plt, found, setup, words, label, gaps, path):
     save(figure, path, plt)
 
 
+def plot_settings(plt, found, setup, words, label, gaps, path):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    figure.subplots_adjust(left=0.11, right=0.70, bottom=0.19, top=0.91)
+
+    # each setting's band, then one bar a corner spanning its signs (and points at 120 mV)
+    settings = sorted({setting for _, setting in found} | set(SETTINGS.values()) | {120})
+    for index, setting in enumerate(settings):
+        axes.fill_between([setting - 8, setting + 8], setting * (1 - SETTING_BAND), setting * (1 + SETTING_BAND),
+                          color="0.92", linewidth=0, label="band, +/-25% of the setting" if index == 0 else None)
+        axes.hlines(setting, setting - 8, setting + 8, color="0.6", linewidth=0.8)
+    corners = setup["corners"]
+    for index, corner in enumerate(corners):
+        color = COLORS.get(corner, f"C{index}")
+        shift = (index - (len(corners) - 1) / 2) * 4
+        rows = sorted((setting, *band(values)) for (name, setting), values in found.items() if name == corner)
+        if not rows:
+            continue
+        xs = [row[0] + shift for row in rows]
+        axes.plot(xs, [row[2] for row in rows], color=color, marker="o", markersize=3, linewidth=0, label=corner)
+        axes.vlines(xs, [row[1] for row in rows], [row[3] for row in rows], color=color, linewidth=2.5)
+
+    axes.set_xticks(settings)
+    axes.set_xlim(settings[0] - 20, settings[-1] + 20)
+    axes.set_ylim(settings[0] * (1 - SETTING_BAND) - 10, settings[-1] * (1 + SETTING_BAND) + 10)
+    axes.set_xlabel("programmed difference (mV)")
+    axes.set_ylabel("threshold (mV)")
+    axes.set_title("Edge threshold by setting, bars span the four signs", fontsize=10)
+    axes.grid(True, color="0.9", linewidth=0.6)
+    axes.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), borderaxespad=0, fontsize=8, frameon=False)
+    caption(figure, label, words, gaps, "120 mV: the four supply and temperature points of each corner")
+    save(figure, path, plt)
+
+
 def plot_sigma(plt, values, words, label, gaps, path):
     from matplotlib.ticker import MaxNLocator
 
@@ -492,7 +553,7 @@ def main(argv=None):
         setup = read_limits(read_text(LIMITS))
 
         # every input is read before any plot is drawn
-        gaps = {name: Gaps(args.allow_partial) for name in ("values", "threshold", "sigma", "decision")}
+        gaps = {name: Gaps(args.allow_partial) for name in ("values", "threshold", "settings", "sigma", "decision")}
         values = args.run / "spec" / "values.csv"
         rows = []
         if values.is_file():
@@ -500,6 +561,7 @@ def main(argv=None):
         else:
             gaps["values"].add(f"no {values}")
         thresholds = collect_thresholds(args.run, setup, rows, gaps["threshold"])
+        settings = collect_settings(args.run, setup, thresholds, gaps["settings"])
         samples = collect_sigma(args.run, setup, rows, gaps["sigma"])
         timing = read_timing()
         reads = collect_reads(args.run, timing, gaps["decision"])
@@ -510,12 +572,13 @@ def main(argv=None):
         except PlotError as error:
             gaps["values"].add(str(error))
             caption = "netlists not recorded"
-        words = {name: caption for name in ("threshold", "sigma", "decision")}
+        words = {name: caption for name in ("threshold", "settings", "sigma", "decision")}
 
         missing = [item for name in gaps for item in gaps[name].items]
         for item in missing:
             print(f"missing: {item}", file=sys.stderr)
-        plans = [(thresholds, "threshold_corners.png"), (samples, "threshold_sigma.png"), (reads, "read_waveforms.png")]
+        plans = [(thresholds, "threshold_corners.png"), (settings, "threshold_settings.png"),
+                 (samples, "threshold_sigma.png"), (reads, "read_waveforms.png")]
         if not any(data for data, _ in plans):
             raise PlotError(f"nothing to plot in {args.run}")
 
@@ -523,6 +586,9 @@ def main(argv=None):
         if thresholds:
             plot_thresholds(plt, thresholds, setup, words["threshold"], label, gaps["threshold"],
                             args.out / "threshold_corners.png")
+        if settings:
+            plot_settings(plt, settings, setup, words["settings"], label, gaps["settings"],
+                          args.out / "threshold_settings.png")
         if samples:
             plot_sigma(plt, samples, words["sigma"], label, gaps["sigma"], args.out / "threshold_sigma.png")
         if reads:

@@ -7,7 +7,8 @@ set_timing_derate -late 1.05
 
 # PORTS
 # The comparator output is settled two cycles before it is sampled, so the 20 ns
-# budget is pessimistic for edge.
+# budget is pessimistic for edge. pd is asynchronous and goes only to its
+# synchroniser, and code is static, so the same budget serves both.
 set inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]

@@ -1,5 +1,5 @@
 * BIAS GENERATOR
-.subckt biasgen PB NB NBC VBP VBN VBNC VDD VSS
+.subckt biasgen PB NB NBC VBP VBN VBNC PD VDD VSS
 
 * CORE
 * 4 um^2 unit of 50 nA, long for output resistance
@@ -58,12 +58,32 @@ XMS2b run PB VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XMS3a run kick s3 VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMS3b s3 kick VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * hold of kick while run is low, off once run is high
-XMS4 kick run VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMS4 kick run s4 VDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* opens the hold in power-down, twenty times the W/L of XMS4 so that it does not weaken it
+XMS6 s4 PD VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * ends the kick once the core's NMOS side is up, small so its leakage loses to XMS4 at ff_hot
 XMS5 kick NB VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* kick and run held low in power-down, so that the start-up acts again when PD falls
+* Minimum length, where the lv NMOS leaks least, so that they lose to XMS4 and XMS2.
+XMS7 kick PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMS8 run PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * at power-up kick follows VDD and run stays at VSS
 XC3 VDD kick cap_cmim w=8u l=8u
 XC4 run VSS cap_cmim w=8u l=8u
+
+* POWER-DOWN
+* inverter for the PMOS clamps, its PMOS long because it is off for the whole standby
+XMPDN pd_n PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPDP pd_n PD VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* clamps of PB and VBP, 1 um long for low leakage while the core runs
+XMCPB PB pd_n VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCVBP VBP pd_n VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* clamps of the NMOS lines at minimum length
+* A longer lv NMOS leaks several times more at ff_hot, and these lines feed the array's 64 columns.
+XMCNB NB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCNBC NBC PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCVBN VBN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCVBNC VBNC PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * WIRE ESTIMATES
 Cw1 PB VSS 5f

@@ -1,6 +1,6 @@
 * Column comparator: diode loads, equaliser, preamp, StrongARM latch and SR hold
 
-.subckt comparator BL BLR EQ CLK EDGE VBN VDD VSS
+.subckt comparator BL BLR EQ CLK EDGE PD VBN VDD VSS
 
 * BITLINE LOADS
 * 9 um^2 and W/L 4, for matching and so that VSG stays near VTH
@@ -22,6 +22,11 @@ C_wire_bl BL VSS 20f
 * wire estimate, 320 um of replica line
 C_wire_blr BLR VSS 20f
 
+* POWER-DOWN INVERTER
+* its PMOS long because it is off for the whole standby
+XMPDN pd_n PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPDP pd_n PD VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * EQUALISER
 * inverter for the PMOS switch gate, minimum size
 XMEQN eqb EQ VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -33,10 +38,15 @@ XMSWP BL eqb BLR VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * PREAMP TAIL
 * four units of the VBN reference
 * Their drains sit far above the reference diode's, so each carries about 0.4 uA at tt rather than 0.25 uA.
-XMT1 ptail VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMT2 ptail VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMT3 ptail VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMT4 ptail VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMT1 ptail VBN tsrc VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMT2 ptail VBN tsrc VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMT3 ptail VBN tsrc VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMT4 ptail VBN tsrc VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* tail switch, opened in power-down
+* With VBN parked at VSS the four units still leak about 0.2 uA through the preamp at ff_hot.
+* At the sources its gate sees the whole supply and it drops under 0.5 mV. At the drains its gate
+* would see only about 0.5 V, and there it took 70 mV of the units' VDS at ff_hot.
+XMTS tsrc pd_n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * PREAMP INPUTS
 * 16 um^2 for matching, W/L 4 for weak inversion and tail headroom
@@ -131,9 +141,12 @@ XMSP set ln VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMRN reset lp VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRP reset lp VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * NOR SR latch, minimum size with the series PMOS doubled
+* PD is a third input on the q side, so power-down clears the latch and parks EDGE low without a fight.
 XMQN1 q reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMQN2 q qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMQP1 qm reset VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMQN3 q PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMQP0 qpd PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMQP1 qm reset qpd VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMQP2 q qb qm VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMQBN1 qb set VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMQBN2 qb q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -5,7 +5,7 @@
 + WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7 WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14
 + WORD15 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15 RSTIN0 RSTIN1
 + RSTIN2 RSTIN3 RSTIN4 RSTIN5 RSTIN6 RSTIN7 RSTIN8 RSTIN9 RSTIN10 RSTIN11 RSTIN12 RSTIN13
-+ RSTIN14 RSTIN15 EQ CLK VREF EDGEA EDGEB VDD VSS
++ RSTIN14 RSTIN15 EQ CLK VREF SEL0 SEL1 PD EDGEA EDGEB VDD VSS
 
 * ROW DRIVERS
 XRD0 WORD0 EN0 RSTIN0 WB0 ENO0 ENN0 RSTN0 VDD VSS rowdrv
@@ -48,7 +48,7 @@ XBCA OUTA0 OUTA1 OUTA2 OUTA3 OUTA4 OUTA5 OUTA6 OUTA7 OUTA8 OUTA9 OUTA10 OUTA11 O
 + OUTA13 OUTA14 OUTA15 ENO0 ENO1 ENO2 ENO3 ENO4 ENO5 ENO6 ENO7 ENO8 ENO9 ENO10 ENO11 ENO12 ENO13
 + ENO14 ENO15 ENN0 ENN1 ENN2 ENN3 ENN4 ENN5 ENN6 ENN7 ENN8 ENN9 ENN10 ENN11 ENN12 ENN13 ENN14
 + ENN15 A B BLA BLRA VBP VBNC VDD VSS bumpcol
-XCMPA BLA BLRA EQ CLK EDGEA VBNC VDD VSS comparator
+XCMPA BLA BLRA EQ CLK EDGEA PD VBNC VDD VSS comparator
 
 * TARGET COLUMN
 XPB0 SNB0 OUTB0 RSTN0 WB0 VBN VDD VSS pixel
@@ -72,13 +72,13 @@ XBCB OUTB0 OUTB1 OUTB2 OUTB3 OUTB4 OUTB5 OUTB6 OUTB7 OUTB8 OUTB9 OUTB10 OUTB11 O
 + OUTA13 OUTA14 OUTA15 ENO0 ENO1 ENO2 ENO3 ENO4 ENO5 ENO6 ENO7 ENO8 ENO9 ENO10 ENO11 ENO12 ENO13
 + ENO14 ENO15 ENN0 ENN1 ENN2 ENN3 ENN4 ENN5 ENN6 ENN7 ENN8 ENN9 ENN10 ENN11 ENN12 ENN13 ENN14
 + ENN15 A B BLB BLRB VBP VBNC VDD VSS bumpcol
-XCMPB BLB BLRB EQ CLK EDGEB VBNC VDD VSS comparator
+XCMPB BLB BLRB EQ CLK EDGEB PD VBNC VDD VSS comparator
 
 * BIAS AND PROGRAMMED DIFFERENCE
 * each column's own bias diodes on the shared lines
 XCBA PB NB NBC VBP VBN VBNC VDD VSS colbias
 XCBB PB NB NBC VBP VBN VBNC VDD VSS colbias
-XBIAS PB NB NBC VBP VBN VBNC VDD VSS biasgen
-XPD VREF A B VBP VDD VSS progdiff
+XBIAS PB NB NBC VBP VBN VBNC PD VDD VSS biasgen
+XPD VREF A B SEL0 SEL1 PD VBP VDD VSS progdiff
 
 .ends slice

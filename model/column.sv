@@ -9,6 +9,7 @@ module column_model
     input  logic [15:0] rst_row_n,
     input  logic        eq,
     input  logic        comp_clk,
+    input  logic [1:0]  sel,          // threshold code: 90, 120, 150 or 180 mV
     input  real         rate [0:15],  // photocurrent over sense-node capacitance, V/ns
     input  real         left [0:15],  // follower outputs of the column to the left
     output real         out [0:15],   // follower outputs, to the column on the right
@@ -42,7 +43,7 @@ module column_model
                          + unit_current[12] + unit_current[13] + unit_current[14] + unit_current[15];
 
   // REPLICA AND COMPARATOR
-  replica_model replica (.current(replica_current));
+  replica_model replica (.sel(sel), .current(replica_current));
   comparator_model comparator (
       .bitline_current(bitline_current), .replica_current(replica_current),
       .eq(eq), .clk(comp_clk), .edge_bit(edge_bit));

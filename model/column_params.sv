@@ -20,7 +20,10 @@ package column_params;
   localparam real ReplicaCentre = 1.091131e-04;  // V
   localparam real ReplicaKeepAlive = 1.102791e-08;  // A
   localparam real ProgA = 1.100105e+00;  // V, programmed difference, A
-  localparam real ProgB = 9.802319e-01;  // V, programmed difference, B
+  localparam real ProgB0 = 1.010232e+00;  // V, B at code 0, 90 mV
+  localparam real ProgB1 = 9.802319e-01;  // V, B at code 1, 120 mV
+  localparam real ProgB2 = 9.502319e-01;  // V, B at code 2, 150 mV
+  localparam real ProgB3 = 9.202319e-01;  // V, B at code 3, 180 mV
   localparam real IdleLeak = -4.137801e-13;  // A, one idle unit into BL
   localparam real LoadSlope = 3.384105e-02;  // V, n UT of a diode load
   localparam real LoadBlAt10n = 2.236712e-01;  // V, BL load VSG at 10 nA

@@ -4,17 +4,22 @@
 module replica_model
   import column_params::*;
 (
+    input  logic [1:0] sel,       // threshold code
     output real current           // drawn from BLR, A
 );
 
+  real prog_b;
   real out_a;
   real out_b;
   real unit_current [0:3];
 
+  // TAP OF THE CODE
+  assign prog_b = sel == 2'd0 ? ProgB0 : sel == 2'd1 ? ProgB1 : sel == 2'd2 ? ProgB2 : ProgB3;
+
   // FOLLOWERS
   // A and B come from the rppd ratio applied to the reference.
   assign out_a = ReplicaGain * ProgA + ReplicaOffset;
-  assign out_b = ReplicaGain * ProgB + ReplicaOffset;
+  assign out_b = ReplicaGain * prog_b + ReplicaOffset;
 
   // BUMPS
   // Two unit bumps take A-B and two take B-A, each one like the pixel's. The parameters come from

@@ -224,7 +224,8 @@ def test_params_text_needs_every_parameter():
 def ideal(**changes):
     """A column whose pixel and replica bumps, followers and loads are equal, with no offsets."""
     params = {"Vdd": 1.2, "SenseFloor": 0.5, "PixelGain": 0.87, "PixelOffset": -0.32, "ReplicaGain": 0.87,
-              "ReplicaOffset": -0.32, "ProgA": 1.1, "ProgB": 0.98, "IdleLeak": 0.0, "LoadSlope": 0.033,
+              "ReplicaOffset": -0.32, "ProgA": 1.1, "ProgB0": 1.01, "ProgB1": 0.98, "ProgB2": 0.95,
+              "ProgB3": 0.92, "IdleLeak": 0.0, "LoadSlope": 0.033,
               "LoadBlAt10n": 0.225, "LoadBlrAt10n": 0.225, "ComparatorOffset": 0.0, "LatchDelay": 1.0}
     for prefix in ("Upper", "Left", "Replica"):
         params.update({f"{prefix}Peak": 130e-9, f"{prefix}Slope": 14.5, f"{prefix}Centre": 0.0,
@@ -233,10 +234,10 @@ def ideal(**changes):
     return params
 
 
-def model_run(tmp_path, params):
+def model_run(tmp_path, params, code=1):
     path = tmp_path / "column_params.sv"
     path.write_text(model.params_text(params, "a test"))
-    return model.model_thresholds(tmp_path, path)
+    return model.model_thresholds(tmp_path, path, code)
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="the model runs in Icarus")
@@ -244,6 +245,14 @@ def test_model_threshold_is_the_programmed_difference(tmp_path):
     found = model_run(tmp_path, ideal())
     for sign in ("pp", "mm", "pm", "mp"):
         assert found[sign] == pytest.approx(120.0, abs=0.2)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="the model runs in Icarus")
+def test_model_threshold_follows_the_code(tmp_path):
+    # each code picks its own B; the taps are written unevenly so that a swapped pair shows
+    params = ideal(ProgB0=1.1 - 0.085, ProgB1=0.98, ProgB2=1.1 - 0.155, ProgB3=1.1 - 0.185)
+    for code, expected in ((0, 85.0), (1, 120.0), (2, 155.0), (3, 185.0)):
+        assert model_run(tmp_path, params, code)["pp"] == pytest.approx(expected, abs=0.3)
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="the model runs in Icarus")

@@ -200,6 +200,39 @@ def test_eleven_threshold_points_fail(tmp_path):
     assert gaps.items == ["no thresholds at ff_hot 85 C 1.32 V"]
 
 
+def settings_run(folder, setup, skip=()):
+    for bench, setting in plots.SETTINGS.items():
+        for index, corner in enumerate(setup["corners"]):
+            if (bench, corner) in skip:
+                continue
+            values = [setting - 1.0 - index, setting - 1.0 - index, setting + index, setting + index]
+            write(folder / "spec" / bench / corner / "command.log",
+                  "".join(f"thr_mv = {value:.2f}\n" for value in values) + "flat_edges = 0\nnote: a note\n")
+
+
+def test_settings_run(tmp_path):
+    setup = plots.read_limits(plots.LIMITS.read_text())
+    thresholds = plots.collect_thresholds(tmp_path, setup, threshold_run(tmp_path, setup), plots.Gaps(False))
+    settings_run(tmp_path, setup)
+    found = plots.collect_settings(tmp_path, setup, thresholds, plots.Gaps(False))
+    assert len(found) == 12
+    assert found[("ss_cold", 180)] == [178.0, 178.0, 181.0, 181.0]
+    assert plots.band(found[("ff_hot", 90)]) == (87.0, 89.5, 92.0)
+    # the 120 mV bar pools the threshold bench's four points of the corner
+    assert len(found[("tt", 120)]) == 16
+
+
+def test_settings_run_missing_a_corner_fails(tmp_path):
+    setup = plots.read_limits(plots.LIMITS.read_text())
+    thresholds = plots.collect_thresholds(tmp_path, setup, threshold_run(tmp_path, setup), plots.Gaps(False))
+    settings_run(tmp_path, setup, skip=[("setting150", "ff_hot")])
+    with pytest.raises(plots.PlotError, match="setting150"):
+        plots.collect_settings(tmp_path, setup, thresholds, plots.Gaps(False))
+    gaps = plots.Gaps(True)
+    assert len(plots.collect_settings(tmp_path, setup, thresholds, gaps)) == 11
+    assert len(gaps.items) == 1
+
+
 def test_stale_values_table_fails(tmp_path):
     setup = plots.read_limits(plots.LIMITS.read_text())
     rows = threshold_run(tmp_path, setup)
