@@ -78,6 +78,14 @@ The slice (ip/slice.sp) has these pins. Logic levels are 0 and VDD.
      - input
      - logic, rising edge decides
      - comparator clock
+   * - SEL1, SEL0
+     - input
+     - logic, static through a frame
+     - threshold code: 00, 01, 10 and 11 set 90, 120, 150 and 180 mV (01 from the sequencer's reset)
+   * - PD
+     - input
+     - logic, high powers down
+     - stops biasgen, progdiff and the comparators and parks EDGEA and EDGEB low; the rows must be idle
    * - EDGEA, EDGEB
      - output
      - logic, high for an edge
@@ -87,7 +95,31 @@ Inside an array, PB, NB and NBC (from biasgen), VBP, VBN and VBNC (from the
 columns' own bias diodes on those lines), A and B (from progdiff) are shared by
 all columns. The row sequencer (rtl/sequencer.sv) has the ports clk,
 rst_n, word[15:0], en[15:0], rst_row_n[15:0], eq, comp_clk, edge and
-edge_bits[15:1].
+edge_bits[15:1], and for the modes these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - code[1:0]
+     - input
+     - threshold code, static; loaded as each frame starts
+   * - pd
+     - input
+     - power-down request, asynchronous, taken through two flops
+   * - sel[1:0]
+     - output
+     - the code of the current frame, to SEL1 and SEL0; 01 after reset
+   * - col_pd
+     - output
+     - to PD, one clock after the synchronised pd; 0 after reset
+
+While the synchronised pd is high the sequencer holds every row idle (WORD,
+EN and the row resets low, EQ high, the comparator clock low), and the edge
+bits and the code hold. When it falls, col_pd falls on the next edge, the
+rows stay idle for 250 cycles (25 us), and step 0 of a new frame follows.
 
 Operating conditions
 --------------------
@@ -128,7 +160,7 @@ each corner.
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the CI run of commit e040fef
+Every figure in this section comes from the CI run of commit 84d3406
 (``bash .ci/run`` on a clean clone, ``signoff run`` on signoff/sawgrass.toml
 and signoff/bumpcol.toml). In every transistor figure the bump column is the
 extracted layout (capacitance only) and the other blocks are schematics. The
@@ -155,8 +187,8 @@ tt.
      - bench
    * - edge threshold
      - 3 corners, -40 and 85 C, 1.08 and 1.32 V, 4 signs
-     - 118.4 mV
-     - 118.9 to 119.8 mV
+     - 117.9 mV
+     - 118.7 to 119.8 mV
      - 119.8 mV
      - 90 to 150 mV
      - threshold
@@ -170,7 +202,7 @@ tt.
    * - threshold sigma
      - tt, 40 mismatch seeds, sign pp
      - 
-     - 8.1 mV
+     - 7.5 mV
      - 
      - 12 mV
      - sigma
@@ -197,7 +229,7 @@ tt.
      - decision
    * - sense-node span, threshold within 90 to 150 mV
      - ss_cold, -40 C, 1.08 V
-     - 421 mV, within 3 mV, a lower bound
+     - 422 mV, within 3 mV, a lower bound
      - 
      - 
      - 200 mV
@@ -225,9 +257,9 @@ tt.
      - slice_tol
    * - start-up settling from a dead circuit, worst of a 1 us and a 1 ms ramp
      - each corner, the slice's loads; 1 us step limit
-     - 6 us
-     - 8 us
-     - 14 us
+     - 6.5 us
+     - 8.4 us
+     - 13.8 us
      - 20 us
      - startup
    * - phase margin of the progdiff loop
@@ -241,7 +273,7 @@ tt.
      - each corner, sign pp, transistor bracket 0.5 mV
      - 0.6 mV
      - 1.2 mV
-     - 1.8 mV
+     - 1.7 mV
      - 10 mV
      - model
    * - model frames agreeing with the bump rule's contour
@@ -267,7 +299,7 @@ tt.
      - array
    * - 64-column tail current less the column's own
      - each corner, at rest
-     - -0.21 %
+     - -0.19 %
      - -0.18 %
      - -0.10 %
      - +/-2 % (the project's row)
@@ -295,9 +327,9 @@ tt.
      - array
    * - start-up settling of the 64-column array's bias, worst of a 1 us and a 1 ms ramp
      - each corner, every block of 64 columns on the lines; 1 us step limit
-     - 14 us
-     - 15 us
-     - 15 us
+     - 14.4 us
+     - 14.7 us
+     - 15.3 us
      - 20 us (the project's row)
      - array_startup
 
@@ -318,13 +350,13 @@ Design figures printed beside the rows, from the same run:
      - design target
    * - preamp gain at the crossing
      - 12.18
-     - 14.18
-     - 10.48
+     - 14.20
+     - 10.47
      - 10
    * - preamp tail drain-source voltage
      - 644 mV
      - 409 mV
-     - 866 mV
+     - 867 mV
      - 80 mV
    * - dip of VBNC during a read
      - 0.05 mV
@@ -339,11 +371,155 @@ Design figures printed beside the rows, from the same run:
 
 The threshold sigma is the spread of one run's 40 seeds. Over 200 seeds at tt
 outside CI (one run of ``make mismatch`` on commit ec9b861, the same column
-shapes and devices as this run's) it is 7.55 mV (6.88 to 8.38 mV at 95%),
+shapes and devices as this run's, before the comparator's tail switch and
+progdiff's tap string) it is 7.55 mV (6.88 to 8.38 mV at 95%),
 8.71 mV over 40 seeds at ss_cold and 9.00 mV over 40 at ff_hot, with mean
 plus and minus 3 sigma inside 90 to 150 mV at each corner (doc/mismatch.rst).
 ngspice has no noise
 in transient, and no noise figure is given.
+
+Modes
+-----
+
+The threshold code SEL1 SEL0 sets the programmed difference to 90, 120, 150
+or 180 mV (codes 00, 01, 10 and 11). progdiff takes B at one of four taps of
+its R2 string, 4.5, 6, 7.5 and 9 rppd units below A (each half unit is two
+units in parallel), so every setting is a ratio of rppd units applied to
+VREF, untrimmed. The ratio's current stays in the string. Each tap reaches B
+through a PMOS switch that carries only the gate current of the replica
+followers on B, and with the followers of a 64-column array lumped on B the
+on switch drops 3.3, 1.0 and 13.8 uV at tt, ss_cold and ff_hot (array start-up
+bench, row tap_switch, 200 uV). The specification's rows are judged at code
+01, the sequencer's reset value.
+
+The settings are judged at each corner's own supply and temperature (tt at
+1.2 V and 27 C, ss at 1.08 V and -40 C, ff at 1.32 V and 85 C), which are the
+points that bind: slow and cold for the settling of the 180 mV read, whose
+bitline current at the threshold is about a fifth of that at 120 mV, and fast
+and hot for the idle units' leakage against that current and for the
+one-axis margin at 90 mV. The 120 mV row is the specification's, over its
+supply and temperature box. Figures are from the CI run of commit 84d3406,
+extracted bump column and schematic blocks; the band of each setting is
++/-25% of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - tt
+     - ss_cold
+     - ff_hot
+     - band
+     - bench
+   * - 90 mV
+     - 89.3 to 89.6 mV
+     - 89.3 to 89.6 mV
+     - 88.6 to 88.8 mV
+     - 67.5 to 112.5 mV
+     - setting90
+   * - 120 mV (4 points a corner)
+     - 118.7 to 119.8 mV
+     - 118.9 to 119.8 mV
+     - 117.9 to 119.8 mV
+     - 90 to 150 mV
+     - threshold
+   * - 150 mV
+     - 149.3 to 149.7 mV
+     - 149.2 to 149.7 mV
+     - 147.8 to 148.2 mV
+     - 112.5 to 187.5 mV
+     - setting150
+   * - 180 mV
+     - 179.2 to 179.8 mV
+     - 174.5 to 175.3 mV
+     - 177.0 to 177.5 mV
+     - 135 to 225 mV
+     - setting180
+   * - A-B, 90, 120, 150 and 180 mV
+     - 89.91, 119.88, 149.85, 179.82 mV
+     - 89.93, 119.90, 149.88, 179.85 mV
+     - 89.44, 119.26, 149.07, 178.88 mV
+     - within 3 mV
+     - codes
+   * - decision time from WORD at 180 mV, 20 mV of overdrive
+     - 600 ns
+     - 1301 ns
+     - 600 ns
+     - 2000 ns
+     - setting180
+   * - edge bits of 2 flat areas and 4 one-axis steps at 90 mV
+     - 0
+     - 0
+     - 0
+     - 0
+     - setting90
+   * - model less transistors, sign pp, 90 mV and 180 mV
+     - 1.2, 3.1 mV
+     - 0.5, 6.8 mV
+     - 1.8, 3.4 mV
+     - 10 mV
+     - model
+
+.. image:: threshold_settings.png
+
+At 180 mV and ss_cold the clocked threshold lies 4.5 mV under the DC
+crossing (179.0 mV): the read without an edge first swings toward an edge
+after EQ and is right only from 1.3 us after WORD, so the clock at 1.7 us
+after EN leaves it 400 ns. The model has no settling term, so its agreement
+there is 6.8 mV. The flat areas are at the reset level and 200 mV below it;
+the one-axis steps have U or L 200 mV brighter or darker than the other two
+nodes.
+
+A step along one axis alone (one difference zero, the other large) carries
+one bump's peak I0 on the bitline against the replica's 2 I0
+sech^2(kappa dVp/2UT), so it would read as an edge below the setting at which
+sech^2 is one half. With the slope and follower gain that the model bench
+fits at each corner, that is 72.4 mV at tt (27 C), 54.4 mV at ss_cold (-40 C)
+and 85.4 mV at ff_hot (85 C). This is why 90 mV is the lowest setting. The
+margin at 85 C is 4.6 mV, or 7% of the bitline current. The flat and
+one-axis reads above were right at every corner without mismatch, but the
+margin at 85 C is less than one sigma of the threshold's mismatch, so some
+pixels of an array can read one-axis steps as edges at 90 mV and 85 C. No
+mismatch run covers that setting.
+
+PD high powers the column down. biasgen clamps PB and VBP to VDD and NB, NBC,
+VBN and VBNC to VSS, holds the start-up's kick and run nodes low and opens
+the hold of kick, progdiff opens its VREF divider at the foot and clamps its
+OTA output to VSS, and each comparator switches its preamp tail off at the
+sources and clears its hold latch, so EDGE is low (5 uV at ff_hot). When PD
+falls, the start-up kicks the core as at power-on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+     - bench
+   * - standby current of the slice, VDD and VREF, rows idle and dark
+     - 72.1 nA
+     - under 5.1 nA, still falling
+     - 2498 nA
+     - 50 nA at ff_hot (not met)
+     - standby
+   * - wake-up from the end of PD until a bump tail, a pixel load, a preamp
+       tail and A-B are within 2% of their values before power-down
+     - 9.4 us
+     - 16.0 us
+     - 6.8 us
+     - 20 us
+     - standby
+
+The standby current is averaged over the last 50 us of 200 us of power-down
+and is given only where it lies within 2% and 1 nA of the 50 us before; at
+ss_cold it fell from 5.1 to 4.0 nA between the two and is not given. The
+standby row is not met. With the bias off, the lv devices still leak at
+85 C, 1.8 uA of it in the two drawn bump columns, which have no power-down of
+their own (see Design failures, 'Standby current at ff_hot', and the row in
+signoff/pending). Wake-up at ss_cold is set by VBNC's 2 pF, recharged by the
+slice's two 50 nA column feeds.
 
 Timing of a read
 ----------------
@@ -460,28 +636,28 @@ area.
      - limit
    * - threshold (sign pp), 64 columns
      - 119.9 mV
-     - 118.4 mV
-     - 120.4 mV
+     - 119.1 mV
+     - 120.0 mV
      - 
    * - threshold (sign pp), the column alone
      - 119.2 mV
-     - 118.4 mV
-     - 118.5 mV
+     - 119.1 mV
+     - 118.1 mV
      - 
    * - difference
-     - +0.8 mV
+     - +0.75 mV
      - 0.00 mV
-     - +1.9 mV
+     - +1.87 mV
      - +/-2 mV
    * - bump tail current at rest (two units), 64 columns and alone
-     - 603.9, 605.1 nA
-     - 418.3, 418.8 nA
-     - 827.0, 828.9 nA
+     - 604.0, 605.1 nA
+     - 418.4, 418.8 nA
+     - 823.7, 825.2 nA
      - 
    * - difference
+     - -0.18 %
+     - -0.10 %
      - -0.19 %
-     - -0.11 %
-     - -0.23 %
      - +/-2 %
    * - flat dark area read over a whole step
      - no edge
@@ -588,36 +764,36 @@ The parameters at tt, from the committed model/column_params.sv (made by
      - value at tt
      - meaning
    * - PixelGain, PixelOffset
-     - 0.868, -0.319 V
+     - 0.866, -0.328 V
      - pixel follower, OUT = gain SN + offset
    * - ReplicaGain, ReplicaOffset
-     - 0.864, -0.316 V
+     - 0.862, -0.325 V
      - replica follower
    * - UpperPeak, UpperSlope, UpperKeepAlive
-     - 131.9 nA, 14.48 /V, 6.33 nA
+     - 163.8 nA, 14.07 /V, 11.4 nA
      - T-U bump: I0, kappa/2UT, keep-alive (the T-L bump is the same)
    * - ReplicaPeak, ReplicaSlope, ReplicaCentre, ReplicaKeepAlive
-     - 133.5 nA, 14.53 /V, 0.12 mV, 6.12 nA
+     - 165.2 nA, 14.12 /V, 0.11 mV, 11.0 nA
      - each of the replica's four unit bumps
-   * - ProgA, ProgB
-     - 1.1001 V, 0.9802 V
-     - programmed difference, A - B = 119.9 mV
+   * - ProgA, ProgB0 to ProgB3
+     - 1.1001 V; 1.0102, 0.9802, 0.9503, 0.9203 V
+     - programmed difference at codes 0 to 3, A - B = 89.9, 119.9, 149.8 and 179.8 mV
    * - IdleLeak
      - -0.41 pA
      - one idle unit into BL (it leaks current into the line)
    * - LoadSlope, LoadBlAt10n
-     - 33.1 mV, 225.0 mV
+     - 33.8 mV, 223.7 mV
      - diode load, n UT and VSG at 10 nA
    * - ComparatorOffset
      - 0.0 mV
      - preamp input offset, BL - BLR at the trip
 
-The model's thresholds for sign pp were 120.06, 119.52 and 119.91 mV at tt,
-ss_cold and ff_hot, against clocked transistor thresholds of 119.18, 118.44
-and 118.52 mV (brackets of 0.37 mV). At ss_cold the transistor DC crossing is
-119.37 mV, so 0.9 mV of the 1.08 mV there is the read's settling, which the
-model leaves out (see Design failures, 'Model without the read's settling at
-ss_cold').
+The model's thresholds for sign pp were 120.36, 119.71 and 119.86 mV at tt,
+ss_cold and ff_hot, against clocked transistor thresholds of 119.15, 119.09
+and 118.13 mV (brackets of 0.37 mV). At ss_cold the transistor DC crossing is
+119.28 mV, so 0.2 mV of the 0.6 mV there is the read's settling, which the
+model leaves out; at 180 mV it is 4.5 mV of the 6.8 mV (see Modes, and
+Design failures, 'Model without the read's settling at ss_cold').
 
 The frames bench reads seven frames through 16 model columns with the
 sequencer at each corner's own parameters: a bright square, 4 x 4 tiles, a
@@ -643,12 +819,16 @@ Logic
 
 The row sequencer (rtl/sequencer.sv) is synthesisable SystemVerilog. Its
 testbench (benches/logic_tb.sv) runs it around two column models through
-three frames and checks WORD (two rows at every cycle), EN, EQ, the comparator
+seven frames and checks WORD (two rows at every cycle), EN, EQ, the comparator
 clock and the row resets cycle by cycle against cycle numbers written out in
-the testbench, and the
-edge bits of a 16-row step pattern after each frame: 0 failures. The reset
-test (benches/reset_tb.sv) finds no unknown output bit during or after reset,
-with the clock running or stopped.
+the testbench, and the edge bits after each frame: 0 failures. Frames at
+codes 00 and 11 read a pattern of 135 mV differences as all edges and as no
+edge, the code is changed within frames and must reach sel only as the next
+frame starts, sel is 01 after reset, and a power-down within a frame must
+idle the rows three clock edges after pd rises and hold them idle until 250
+cycles after col_pd falls, when the first read of a new frame follows. The
+reset test (benches/reset_tb.sv) finds no unknown output bit during or after
+reset, with the clock running or stopped and with pd low or high.
 
 The sequencer goes through the kit's stock OpenROAD flow (flow/run.py) with
 the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the kit and a 5%
@@ -661,25 +841,28 @@ derate.
      - value
      - limit
    * - setup slack, slow and fast
-     - 77.79 and 78.95 ns
+     - 77.18 and 78.67 ns
      - 0 ns
    * - hold slack, slow and fast
-     - 0.320 and 0.104 ns
+     - 0.316 and 0.098 ns
      - 0 ns
    * - routing DRC and antenna violations
      - 0
      - 0
    * - die
-     - 158.4 x 158.4 um, 382 cells without fillers
+     - 172.1 x 172.1 um, 511 cells without fillers
      - 
 
-Four slips are planted as faults, and the same run caught each of them: the
+Six slips are planted as faults, and the same run caught each of them: the
 OTA's inputs swapped (stability fails), R2 of progdiff drawn with eight units
-instead of six (the range row fails), row 0's U input opened in the layout
-(LVS fails) and the edge bit sampled one cycle early (the logic bench fails).
-With the R2 slip applied to a copy, a model bench run at tt outside CI moved
-the model's threshold from 120.9 to 161.7 mV and the transistors' to
-159.3 mV.
+instead of six above its 120 mV tap (the range row fails), row 0's U input
+opened in the layout (LVS fails), the edge bit sampled one cycle early (the
+logic bench fails), the 90 and 150 mV taps swapped (programmed_codes fails
+with 60 mV) and the start-up's kick clamp wired to the inverted power-down,
+so that the bias never restarts after PD (wake fails). With the R2 slip
+applied to a copy of an earlier circuit (six R2 units, no taps), a model
+bench run at tt outside CI moved the model's threshold from 120.9 to 161.7 mV
+and the transistors' to 159.3 mV; it was not run again on the tap string.
 
 Layout
 ------
@@ -766,25 +949,31 @@ Plots
 .. image:: read_waveforms.png
 
 The plots are drawn by ``make plots`` (doc/plots.py) from the data of the
-CI run of commit e040fef: the threshold at each corner against temperature
+CI run of commit 84d3406: the threshold at each corner against temperature
 and supply, the threshold histogram over 40 seeds, and one read at tt with BL,
 BLR and the preamp output at 20 mV on either side of the clocked threshold.
+The plot of the threshold by setting is in Modes.
 
 Rows not met and targets missed
 -------------------------------
 
-Every binding and stretch row of the specification and every row of the
-project's own (array_threshold, array_tail, array_flat, array_step,
-array_vbn, array_startup) are met, and signoff/pending lists nothing. The flat
-dark pixel's bump tail has 88 mV at ss_cold, -40 C, 1.08 V and meets its 4 UT
-target at every point. This design target is missed:
+Every binding and stretch row of the specification is met, and every row of
+the project's own but one. The standby current at ff_hot is 2498 nA against
+the 50 nA of the row standby_current, which is out of reach in this design and
+stands in signoff/pending (see Modes, and Design failures, 'Standby current at
+ff_hot', for the analysis and the three attempts). The CI run used 334 CPU
+minutes, over the 200 aimed at, which also stands in signoff/pending (README,
+Results). The flat dark pixel's bump tail has 88 mV at ss_cold, -40 C, 1.08 V
+and meets its 4 UT target at every point. This design target is missed:
 
 * Slice power is 23.5 uW against the 15 uW target, within the 25 uW row.
 
 Not simulated: noise (ngspice has none in transient), the slice's step
 pattern under mismatch in CI (three seeds outside CI, doc/slice_mismatch.rst),
 the crossings in CI (outside CI, doc/crossings.rst, on a circuit before the
-column bias), and the 64-column array with its columns drawn out one by one
-(the benches lump the further columns). The unit is drawn at the pixel pitch
-with its matched pairs drawn alike, which closes R22 and R27 of the review
+column bias), the 64-column array with its columns drawn out one by one
+(the benches lump the further columns), the threshold settings under
+mismatch and over the supply and temperature box, and the standby and wake
+of a 64-column array. The unit is drawn at the pixel pitch with its matched
+pairs drawn alike, which closes R22 and R27 of the review
 (doc/design_review.rst).

@@ -445,7 +445,7 @@ def plot_settings(plt, found, setup, words, label, gaps, path):
     settings = sorted({setting for _, setting in found} | set(SETTINGS.values()) | {120})
     for index, setting in enumerate(settings):
         axes.fill_between([setting - 8, setting + 8], setting * (1 - SETTING_BAND), setting * (1 + SETTING_BAND),
-                          color="0.92", linewidth=0, label="band, +/-25% of the setting" if index == 0 else None)
+                          color="0.92", linewidth=0, label="band, +/-25%" if index == 0 else None)
         axes.hlines(setting, setting - 8, setting + 8, color="0.6", linewidth=0.8)
     corners = setup["corners"]
     for index, corner in enumerate(corners):
@@ -466,7 +466,7 @@ def plot_settings(plt, found, setup, words, label, gaps, path):
     axes.set_title("Edge threshold by setting, bars span the four signs", fontsize=10)
     axes.grid(True, color="0.9", linewidth=0.6)
     axes.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), borderaxespad=0, fontsize=8, frameon=False)
-    caption(figure, label, words, gaps, "120 mV: the four supply and temperature points of each corner")
+    caption(figure, label, words, gaps, "120 mV: 4 points a corner")
     save(figure, path, plt)
 
 

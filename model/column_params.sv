@@ -3,31 +3,31 @@
 package column_params;
   localparam real Vdd = 1.200000e+00;  // V, supply
   localparam real SenseFloor = 5.000000e-01;  // V, lowest sense node kept
-  localparam real PixelGain = 8.658728e-01;  // pixel follower, OUT = gain SN + offset
-  localparam real PixelOffset = -3.280995e-01;  // V
-  localparam real ReplicaGain = 8.622021e-01;  // replica follower
-  localparam real ReplicaOffset = -3.250648e-01;  // V
-  localparam real UpperPeak = 1.638598e-07;  // A, T-U bump, I0
-  localparam real UpperSlope = 1.406873e+01;  // 1/V, kappa / 2UT
-  localparam real UpperCentre = 2.993672e-04;  // V
-  localparam real UpperKeepAlive = 1.139367e-08;  // A, keep-alive of each mirror diode
-  localparam real LeftPeak = 1.638598e-07;  // A, T-L bump
-  localparam real LeftSlope = 1.406873e+01;  // 1/V
-  localparam real LeftCentre = 2.993622e-04;  // V
-  localparam real LeftKeepAlive = 1.139370e-08;  // A
-  localparam real ReplicaPeak = 1.651871e-07;  // A, each of the replica's four unit bumps
-  localparam real ReplicaSlope = 1.412486e+01;  // 1/V
-  localparam real ReplicaCentre = 1.091131e-04;  // V
-  localparam real ReplicaKeepAlive = 1.102791e-08;  // A
-  localparam real ProgA = 1.100105e+00;  // V, programmed difference, A
-  localparam real ProgB0 = 1.010232e+00;  // V, B at code 0, 90 mV
-  localparam real ProgB1 = 9.802319e-01;  // V, B at code 1, 120 mV
-  localparam real ProgB2 = 9.502319e-01;  // V, B at code 2, 150 mV
-  localparam real ProgB3 = 9.202319e-01;  // V, B at code 3, 180 mV
-  localparam real IdleLeak = -4.137801e-13;  // A, one idle unit into BL
-  localparam real LoadSlope = 3.384105e-02;  // V, n UT of a diode load
-  localparam real LoadBlAt10n = 2.236712e-01;  // V, BL load VSG at 10 nA
-  localparam real LoadBlrAt10n = 2.235567e-01;  // V, BLR load VSG at 10 nA
-  localparam real ComparatorOffset = -7.196626e-10;  // V, preamp input offset, BL - BLR at the trip
+  localparam real PixelGain = 8.658737e-01;  // pixel follower, OUT = gain SN + offset
+  localparam real PixelOffset = -3.280952e-01;  // V
+  localparam real ReplicaGain = 8.622032e-01;  // replica follower
+  localparam real ReplicaOffset = -3.250606e-01;  // V
+  localparam real UpperPeak = 1.638481e-07;  // A, T-U bump, I0
+  localparam real UpperSlope = 1.406877e+01;  // 1/V, kappa / 2UT
+  localparam real UpperCentre = 2.998421e-04;  // V
+  localparam real UpperKeepAlive = 1.139318e-08;  // A, keep-alive of each mirror diode
+  localparam real LeftPeak = 1.638481e-07;  // A, T-L bump
+  localparam real LeftSlope = 1.406877e+01;  // 1/V
+  localparam real LeftCentre = 2.998370e-04;  // V
+  localparam real LeftKeepAlive = 1.139320e-08;  // A
+  localparam real ReplicaPeak = 1.651755e-07;  // A, each of the replica's four unit bumps
+  localparam real ReplicaSlope = 1.412490e+01;  // 1/V
+  localparam real ReplicaCentre = 1.091008e-04;  // V
+  localparam real ReplicaKeepAlive = 1.102744e-08;  // A
+  localparam real ProgA = 1.100101e+00;  // V, programmed difference, A
+  localparam real ProgB0 = 1.010191e+00;  // V, B at code 0, 90 mV
+  localparam real ProgB1 = 9.802214e-01;  // V, B at code 1, 120 mV
+  localparam real ProgB2 = 9.502520e-01;  // V, B at code 2, 150 mV
+  localparam real ProgB3 = 9.202827e-01;  // V, B at code 3, 180 mV
+  localparam real IdleLeak = -4.121055e-13;  // A, one idle unit into BL
+  localparam real LoadSlope = 3.384058e-02;  // V, n UT of a diode load
+  localparam real LoadBlAt10n = 2.236721e-01;  // V, BL load VSG at 10 nA
+  localparam real LoadBlrAt10n = 2.235576e-01;  // V, BLR load VSG at 10 nA
+  localparam real ComparatorOffset = 5.134147e-10;  // V, preamp input offset, BL - BLR at the trip
   localparam real LatchDelay = 1.000000e+00;  // ns, clock to held bit
 endpackage

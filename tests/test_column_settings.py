@@ -7,6 +7,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from measure import MeasureError  # noqa: E402
 import column  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from test_decision import latch_read  # noqa: E402
+
 VDD = 1.2
 # clocked thresholds of the fake column, each sign a little apart so that a mix-up shows
 OFFSETS = {"pp": 0.0, "mm": 0.002, "pm": -0.003, "mp": 0.004}
@@ -96,15 +99,7 @@ def wave(bit, clock, stop, settle=None):
         out = [(0.05 if bit else -0.05) * (1 if t >= settle else -1) for t in since]
         flat = [0.0] * len(times)
         return [times, flat, flat, [VDD] * len(times), [VDD] * len(times), vbnc, out, flat, flat]
-    at = column.T_READ + clock
-    falls = at + column.EDGE_TIME / 2 + 1e-9
-    clk = [min(VDD, max(0.0, (t - at) / column.EDGE_TIME * VDD)) for t in times]
-    low = [VDD if t < falls else max(0.0, VDD - (t - falls) / 0.5e-9 * VDD) for t in times]
-    high = [VDD] * len(times)
-    ln, lp = (low, high) if bit else (high, low)
-    edge = [(VDD if bit else 0.0) if t > falls else 0.0 for t in times]
-    out = [0.05 if bit else -0.05] * len(times)
-    return [times, edge, clk, ln, lp, vbnc, out, out, out]
+    return latch_read(times, column.T_READ + clock, bit, vbnc, [0.05 if bit else -0.05] * len(times))
 
 
 class FakeColumn:

@@ -82,6 +82,17 @@ def test_rows_word_with_en(tmp_path):
 
 # READS OF A DECISION
 
+def latch_read(times, clock, bit, vbnc, out):
+    """Vectors of a clocked read whose latch falls 1 ns after the clock's midpoint and holds bit."""
+    falls = clock + column.EDGE_TIME / 2 + 1e-9
+    clk = [min(VDD, max(0.0, (t - clock) / column.EDGE_TIME * VDD)) for t in times]
+    low = [VDD if t < falls else max(0.0, VDD - (t - falls) / 0.5e-9 * VDD) for t in times]
+    high = [VDD] * len(times)
+    ln, lp = (low, high) if bit else (high, low)
+    edge = [(VDD if bit else 0.0) if t > falls else 0.0 for t in times]
+    return [times, edge, clk, ln, lp, vbnc, out, out, out]
+
+
 class FakeBench:
     """Reads of a column whose preamp output takes `settle` after EN to come right on each side,
     and whose latch is right from `right` after EN; the latch falls 1 ns after the clock's midpoint."""
@@ -103,15 +114,8 @@ class FakeBench:
         if read["clock"] is None:
             flat = [0.0] * len(times)
             return [times, [0.0] * len(times), flat, [VDD] * len(times), [VDD] * len(times), vbnc, out, flat, flat]
-        clock = column.T_READ + read["clock"]
         bit = expect if read["clock"] >= self.right[expect] else not expect
-        falls = clock + column.EDGE_TIME / 2 + 1e-9
-        clk = [min(VDD, max(0.0, (t - clock) / column.EDGE_TIME * VDD)) for t in times]
-        low = [VDD if t < falls else max(0.0, VDD - (t - falls) / 0.5e-9 * VDD) for t in times]
-        high = [VDD] * len(times)
-        ln, lp = (low, high) if bit else (high, low)
-        edge = [(VDD if bit else 0.0) if t > falls else 0.0 for t in times]
-        return [times, edge, clk, ln, lp, vbnc, out, out, out]
+        return latch_read(times, column.T_READ + read["clock"], bit, vbnc, out)
 
 
 def test_decision_reads_known_answer():

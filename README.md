@@ -25,14 +25,14 @@ The edge rule is that of the bump circuit edge detector ("Image Edge Detector Ba
 | replica | ip/replica.sp | A B BLR VBP VBK VBN VDD VSS | four pixel followers on each of A and B, and two bump units always read, one a sign of A-B |
 | keepalive | ip/keepalive.sp | VBN VBK VDD VSS | one a column: four load units in series on VBN sink about 60 nA from ten copies of the keep-alive device, which set VBK |
 | bumpcol | ip/bumpcol.sp | OUT[0:15] LIN[0:15] EN[0:15] EN_N[0:15] A B BL BLR VBP VBN VDD VSS | 16 bump units, the replica and the keep-alive bias at the foot; the drawn block (layout/bumpcol.py) |
-| comparator | ip/comparator.sp | BL BLR EQ CLK EDGE VBN VDD VSS | always-on diode loads (one on BL, two on BLR), EQ switch, preamp, StrongARM latch, SR hold |
-| biasgen | ip/biasgen.sp | PB NB NBC VBP VBN VBNC VDD VSS | rppd beta multiplier in weak inversion with start-up and cascoded mirrors; its core unit's gates PB, NB and NBC go to every column, and it holds the 2 pF on VBP and VBNC |
+| comparator | ip/comparator.sp | BL BLR EQ CLK EDGE PD VBN VDD VSS | always-on diode loads (one on BL, two on BLR), EQ switch, preamp with its tail switched off by PD, StrongARM latch, SR hold cleared by PD |
+| biasgen | ip/biasgen.sp | PB NB NBC VBP VBN VBNC PD VDD VSS | rppd beta multiplier in weak inversion with start-up and cascoded mirrors; its core unit's gates PB, NB and NBC go to every column, and it holds the 2 pF on VBP and VBNC; PD parks every line and rearms the start-up |
 | colbias | ip/colbias.sp | PB NB NBC VBP VBN VBNC VDD VSS | one a column: 50 nA core units into stacks of five 4u/1u units for VBN (pixel loads) and VBNC (comparators and replica), a 150 nA copy of the core's reference into a stack of two 2u/2u tail units for VBP |
-| progdiff | ip/progdiff.sp | VREF A B VBP VDD VSS | VREF divider, telescopic OTA, A = VDD - I R3, B = A - I R2 |
-| column | ip/column.sp | SNA[0:15] SNB[0:15] WORD[0:15] EN[0:15] RSTIN[0:15] EQ CLK VREF EDGEB VDD VSS | the target column whole with the left column's pixels, row drivers, biasgen, a colbias for each column and progdiff, for the column benches |
-| slice | ip/slice.sp | SNA[0:15] SNB[0:15] WORD[0:15] EN[0:15] RSTIN[0:15] EQ CLK VREF EDGEA EDGEB VDD VSS | two columns, 16 row drivers, biasgen, a colbias for each column and progdiff |
-| sequencer | rtl/sequencer.sv | clk rst_n word en rst_row_n eq comp_clk edge edge_bits | row sequencer, run in the slice bench through d_cosim and Icarus |
-| column model | model/*.sv | word en rst_row_n eq comp_clk rate left out sense edge_bit | the column in real-number SystemVerilog, for Icarus |
+| progdiff | ip/progdiff.sp | VREF A B SEL0 SEL1 PD VBP VDD VSS | VREF divider, telescopic OTA, A = VDD - I R3, B = A - I R2 taken at one of four taps of R2 by the code SEL1 SEL0; PD opens the divider and clamps the OTA output |
+| column | ip/column.sp | SNA[0:15] SNB[0:15] WORD[0:15] EN[0:15] RSTIN[0:15] EQ CLK VREF SEL0 SEL1 PD EDGEB VDD VSS | the target column whole with the left column's pixels, row drivers, biasgen, a colbias for each column and progdiff, for the column benches |
+| slice | ip/slice.sp | SNA[0:15] SNB[0:15] WORD[0:15] EN[0:15] RSTIN[0:15] EQ CLK VREF SEL0 SEL1 PD EDGEA EDGEB VDD VSS | two columns, 16 row drivers, biasgen, a colbias for each column and progdiff |
+| sequencer | rtl/sequencer.sv | clk rst_n word en rst_row_n eq comp_clk edge edge_bits code pd sel col_pd | row sequencer, run in the slice bench through d_cosim and Icarus |
+| column model | model/*.sv | word en rst_row_n eq comp_clk sel rate left out sense edge_bit | the column in real-number SystemVerilog, for Icarus |
 
 The slice places its pixels, bump columns and comparators directly, with no column level between them, because ngspice renames a supply node in subcircuit calls of more than about 100 nodes (see Design failures, 'Supply node renamed in large subcircuit calls'). The column benches (threshold, sigma, decision, range and model) read the target column of ip/column.sp, which is the slice without the left column's bump column and comparator, at half the cost of a read (see Design failures, 'CI over its CPU budget'). The slice benches run the whole slice.
 
@@ -41,6 +41,16 @@ The bias lines are defined by their unit devices: VBP is the gate of a diode PMO
 ## Timing
 
 The sequencer runs from a 10 MHz clock, 200 cycles a row. WORD keeps exactly two rows on. At step k rows k-1 and k are on, and the sequencer releases their reset, lets them integrate for 16 us, asserts EN on row k alone, holds EQ for 400 ns more while the unit turns on, drops EQ, clocks the comparator 1.7 us after EN, samples EDGE 200 ns after that, and then resets both rows. At that moment WORD moves on by a row: row k-1 turns off and row k+1, still in reset, turns on. A row's load therefore turns on a whole step before its row is read, and its kick on VBN meets another row's turn-off. A frame is 16 steps (320 us). Row 0 has no upper neighbour, so its bit is not judged, and the left column of the slice has L tied to its own T.
+
+## Modes
+
+A 2-bit code on SEL1 SEL0 sets the programmed difference, and so the threshold, to 90, 120, 150 or 180 mV (codes 00, 01, 10 and 11). progdiff takes B at one of four taps of its R2 string, 4.5, 6, 7.5 and 9 rppd units below A, so every setting is a ratio of rppd units applied to VREF and stays untrimmed. The ratio's current stays in the string, and each tap reaches B through a PMOS switch that carries only the gate current of the replica followers on B. The sequencer takes the code as a static input, loads it on the edge that starts each frame and holds it through the frame; its reset value is 01 (120 mV), where the specification's rows are judged.
+
+Below about 72 mV at 27 C a step along one axis alone would read as an edge, because one bump at zero difference then carries less than the replica's two sech^2 at the threshold. 90 mV is therefore the lowest setting (see the datasheet, Modes, for the margin at 85 C).
+
+PD high powers the column down. biasgen clamps PB and VBP to VDD and NB, NBC, VBN and VBNC to VSS and holds its start-up ready, progdiff opens its VREF divider and clamps its OTA output, and each comparator switches its preamp tail off and clears its hold latch, so EDGE is low. The sequencer holds every row idle (in reset, WORD and EN low, EQ high, the comparator clock low) while its pd input is high, and drives col_pd to the column. When pd falls it waits 250 cycles (25 us) and then starts step 0 of a new frame, and biasgen restarts through its own start-up circuit.
+
+The rows of the modes are the project's own, in signoff/sawgrass.toml (threshold_90, threshold_150, threshold_180, decision_180, flat_90, step_90, programmed_codes, tap_switch, model_90, model_180, standby_current and wake). The settings' benches run at each corner's own supply and temperature (tt at 1.2 V and 27 C, ss at 1.08 V and -40 C, ff at 1.32 V and 85 C) and not over the threshold row's supply and temperature box, to keep CI within its CPU budget. These are the points that bind: slow and cold for the settling of the 180 mV read, whose bitline current is the smallest, and fast and hot for the idle units' leakage against that current and for the one-axis margin at 90 mV, which shrinks as UT grows.
 
 ## Array
 
@@ -92,42 +102,53 @@ make test       # unit tests of the benches' measurements
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives every figure with its conditions. Every figure below comes from the CI run (`bash .ci/run` on a clean clone with an empty HOME) of commit e040fef, which ran `signoff run` whole on signoff/sawgrass.toml and signoff/bumpcol.toml and ended SIGNOFF PASS for both. In the transistor benches the bump column is the extracted layout (capacitance only) and every other block is the schematic; signoff labels such figures 'met on the schematic' because the other blocks are schematics. Threshold figures are clocked thresholds at the sense nodes. Where a clocked threshold is given as the DC crossing, the clocked reads 3 mV either side confirmed it, so it is known within 3 mV; the model and array benches bisect their clocked brackets to 0.5 mV.
+The datasheet (doc/datasheet.rst) gives every figure with its conditions. Every figure below comes from the CI run (`bash .ci/run` on a clean clone with an empty HOME) of commit 84d3406, which ran `signoff run` whole on signoff/sawgrass.toml and signoff/bumpcol.toml. signoff/bumpcol.toml ended SIGNOFF PASS and signoff/sawgrass.toml SIGNOFF OPEN, because the standby row stands in signoff/pending (below). In the transistor benches the bump column is the extracted layout (capacitance only) and every other block is the schematic; signoff labels such figures 'met on the schematic' because the other blocks are schematics. Threshold figures are clocked thresholds at the sense nodes. Where a clocked threshold is given as the DC crossing, the clocked reads 3 mV either side confirmed it, so it is known within 3 mV; the model and array benches bisect their clocked brackets to 0.5 mV (1 mV at 90 and 180 mV in the model bench).
 
 | figure | bench | corner | run | netlist | value | limit |
 |---|---|---|---|---|---|---|
-| threshold, 4 signs at -40 and 85 C, 1.08 and 1.32 V (48 values) | threshold | tt, ss_cold, ff_hot | CI e040fef | extracted bump column, other blocks schematic | 118 to 120 mV (DC crossings 118.4 to 119.8 mV, each confirmed by clocked reads 3 mV either side) | 90 to 150 mV |
-| threshold sigma, 40 seeds (of DC crossings, each clocked-confirmed) | sigma | tt | CI e040fef | extracted bump column, other blocks schematic | 8.1 mV | 12 mV |
-| decision time from WORD (both read rows' WORD with EN, from rest with the loads off) at thr +20 and -20 mV | decision | tt, ss_cold, ff_hot | CI e040fef | extracted bump column, other blocks schematic | 500, 600, 500 ns on the 100 ns clock grid, plus the latch's resolution of under 1 ns | 2000 ns |
-| decision time from EN with WORD a step ahead (the sequencer's read), and its margin to the sequencer's clock | decision | tt, ss_cold, ff_hot | CI e040fef | extracted bump column, other blocks schematic | 500, 500, 500 ns (same grid); 1200, 1200, 1200 ns | |
-| preamp gain, preamp tail drain-source voltage | decision | tt, ss_cold, ff_hot | CI e040fef | extracted bump column, other blocks schematic | 12.2, 14.2, 10.5; 644, 409, 866 mV | (design targets 10, 80 mV) |
-| sense-node span | range | ss_cold | CI e040fef | extracted bump column, other blocks schematic | 421 mV within 3 mV, a lower bound (every 20 mV level down to 300 mV good) | 200 mV |
-| flat dark pixel's bump tail drain-source voltage, lowest at each corner | threshold | tt, ss_cold, ff_hot | CI e040fef | extracted bump column, other blocks schematic | 96, 88, 107 mV | (design target 4 UT, 80 mV at -40 C) |
-| edge bits wrong, 16-row pattern (pattern, function_tt) | slice | tt, ss_cold, ff_hot | CI e040fef | extracted bump column, other blocks schematic | 0, 0, 0 | 0 |
-| slice power | slice | tt | CI e040fef | extracted bump column, other blocks schematic | 23.5 uW | 25 uW |
-| edge bits of the whole slice moved by tolerances ten times tighter | slice_tol | tt | CI e040fef | extracted bump column, other blocks schematic | 0 | 0 |
-| start-up settling, worst of 1 us and 1 ms ramps, from a dead circuit, the slice's loads | startup | tt, ss_cold, ff_hot | CI e040fef | schematic, loads from the extracted column | 8, 14, 6 us (1 us step limit) | 20 us |
-| progdiff loop phase margin, DC loop gain | stability | tt, ss_cold, ff_hot | CI e040fef | schematic, loads from the extracted column | 79, 81, 76 deg; 62.9, 61.2, 59.7 dB | 60 deg |
-| model threshold less transistor threshold, sign pp | model | tt, ss_cold, ff_hot | CI e040fef | model; extracted bump column, other blocks schematic | 1.2, 0.6, 1.8 mV (0.4 mV clocked brackets) | 10 mV |
-| model frames agreeing with the bump rule's contour, pixels 5 mV or more from it | frames | tt, ss_cold, ff_hot | CI e040fef | model | 100, 100, 100 %, no miss | 98 % (stretch) |
-| 64-column threshold less the column's alone | array | tt, ss_cold, ff_hot | CI e040fef | extracted bump column, other blocks schematic, 62 further columns lumped | +0.8, 0.0, +1.9 mV (0.4 mV clocked brackets) | 2 mV (array_threshold) |
-| 64-column tail current less the column's alone | array | tt, ss_cold, ff_hot | CI e040fef | same | -0.18, -0.10, -0.21 % | 2 % (array_tail) |
-| flat dark area read over a whole step; bracket's ends read over a whole step against at rest | array | tt, ss_cold, ff_hot | CI e040fef | same | no edge; both as at rest, at every corner | no edge, 0 misses (array_flat, array_step) |
-| VBN at the clock less VBN before the row swap, worst of three reads; largest kick of the swap | array | tt, ss_cold, ff_hot | CI e040fef | same | under 0.02 mV at every corner (the solver's tolerance on VBN); 5.6, 7.6, 4.0 mV | 1 mV (array_vbn) |
-| bias start-up of a 64-column array, worst of 1 us and 1 ms ramps | array_startup | tt, ss_cold, ff_hot | CI e040fef | schematic, every block of 64 columns lumped | 15, 15, 14 us (1 us step limit) | 20 us (array_startup) |
-| logic bench failures, unknowns after reset | logic | | CI e040fef | RTL and model | 0, 0 | 0 |
-| setup and hold slack (worst of slow and fast), violations | flow | slow, fast | CI e040fef | routed sequencer | 77.79 ns, 0.104 ns, 0 | 0 ns, 0 ns, 0 |
-| column threshold at its pixel inputs, 4 signs, 12 points | column_threshold | tt, ss_cold, ff_hot | CI e040fef | extracted bump column | 102 to 106 mV (DC, 2 mV sweep) | 90 to 150 mV |
-| DRC, LVS, planted faults | bumpcol, sawgrass | | CI e040fef | layout | clean, match, all four caught | |
+| threshold, 4 signs at -40 and 85 C, 1.08 and 1.32 V (48 values) | threshold | tt, ss_cold, ff_hot | CI 84d3406 | extracted bump column, other blocks schematic | 117.9 to 119.8 mV (DC crossings, each confirmed by clocked reads 3 mV either side) | 90 to 150 mV |
+| threshold sigma, 40 seeds (of DC crossings, each clocked-confirmed) | sigma | tt | CI 84d3406 | extracted bump column, other blocks schematic | 7.5 mV | 12 mV |
+| decision time from WORD (both read rows' WORD with EN, from rest with the loads off) at thr +20 and -20 mV | decision | tt, ss_cold, ff_hot | CI 84d3406 | extracted bump column, other blocks schematic | 500, 600, 500 ns on the 100 ns clock grid, plus the latch's resolution of under 1 ns | 2000 ns |
+| decision time from EN with WORD a step ahead (the sequencer's read), and its margin to the sequencer's clock | decision | tt, ss_cold, ff_hot | CI 84d3406 | extracted bump column, other blocks schematic | 500, 500, 500 ns (same grid); 1200, 1200, 1200 ns | |
+| preamp gain, preamp tail drain-source voltage | decision | tt, ss_cold, ff_hot | CI 84d3406 | extracted bump column, other blocks schematic | 12.2, 14.2, 10.5; 644, 409, 867 mV | (design targets 10, 80 mV) |
+| sense-node span | range | ss_cold | CI 84d3406 | extracted bump column, other blocks schematic | 422 mV within 3 mV, a lower bound (every 20 mV level down to 300 mV good) | 200 mV |
+| flat dark pixel's bump tail drain-source voltage, lowest at each corner | threshold | tt, ss_cold, ff_hot | CI 84d3406 | extracted bump column, other blocks schematic | 96, 88, 107 mV | (design target 4 UT, 80 mV at -40 C) |
+| edge bits wrong, 16-row pattern (pattern, function_tt) | slice | tt, ss_cold, ff_hot | CI 84d3406 | extracted bump column, other blocks schematic | 0, 0, 0 | 0 |
+| slice power | slice | tt | CI 84d3406 | extracted bump column, other blocks schematic | 23.5 uW | 25 uW |
+| edge bits of the whole slice moved by tolerances ten times tighter | slice_tol | tt | CI 84d3406 | extracted bump column, other blocks schematic | 0 | 0 |
+| start-up settling, worst of 1 us and 1 ms ramps, from a dead circuit, the slice's loads | startup | tt, ss_cold, ff_hot | CI 84d3406 | schematic, loads from the extracted column | 8.4, 13.8, 6.5 us (1 us step limit) | 20 us |
+| progdiff loop phase margin, DC loop gain | stability | tt, ss_cold, ff_hot | CI 84d3406 | schematic, loads from the extracted column | 79, 81, 76 deg; 62.2, 60.6, 52.6 dB | 60 deg |
+| model threshold less transistor threshold, sign pp | model | tt, ss_cold, ff_hot | CI 84d3406 | model; extracted bump column, other blocks schematic | 1.2, 0.6, 1.7 mV (0.4 mV clocked brackets) | 10 mV |
+| model frames agreeing with the bump rule's contour, pixels 5 mV or more from it | frames | tt, ss_cold, ff_hot | CI 84d3406 | model | 100, 100, 100 %, no miss | 98 % (stretch) |
+| 64-column threshold less the column's alone | array | tt, ss_cold, ff_hot | CI 84d3406 | extracted bump column, other blocks schematic, 62 further columns lumped | +0.75, 0.00, +1.87 mV (0.4 mV clocked brackets) | 2 mV (array_threshold) |
+| 64-column tail current less the column's alone | array | tt, ss_cold, ff_hot | CI 84d3406 | same | -0.18, -0.10, -0.19 % | 2 % (array_tail) |
+| flat dark area read over a whole step; bracket's ends read over a whole step against at rest | array | tt, ss_cold, ff_hot | CI 84d3406 | same | no edge; both as at rest, at every corner | no edge, 0 misses (array_flat, array_step) |
+| VBN at the clock less VBN before the row swap, worst of three reads; largest kick of the swap | array | tt, ss_cold, ff_hot | CI 84d3406 | same | under 0.02 mV at every corner (the solver's tolerance on VBN); 5.6, 7.6, 4.0 mV | 1 mV (array_vbn) |
+| bias start-up of a 64-column array, worst of 1 us and 1 ms ramps | array_startup | tt, ss_cold, ff_hot | CI 84d3406 | schematic, every block of 64 columns lumped | 14.7, 15.3, 14.4 us (1 us step limit) | 20 us (array_startup) |
+| threshold at code 00 (90 mV), 4 signs | setting90 | tt, ss_cold, ff_hot | CI 84d3406 | extracted bump column, other blocks schematic | 89.3 to 89.6, 89.3 to 89.6, 88.6 to 88.8 mV | 67.5 to 112.5 mV (threshold_90) |
+| edge bits of 2 flat areas and of 4 one-axis steps at 90 mV | setting90 | tt, ss_cold, ff_hot | CI 84d3406 | same | 0 and 0 at every corner | 0 (flat_90, step_90) |
+| threshold at code 10 (150 mV), 4 signs | setting150 | tt, ss_cold, ff_hot | CI 84d3406 | same | 149.3 to 149.7, 149.2 to 149.7, 147.8 to 148.2 mV | 112.5 to 187.5 mV (threshold_150) |
+| threshold at code 11 (180 mV), 4 signs | setting180 | tt, ss_cold, ff_hot | CI 84d3406 | same | 179.2 to 179.8, 174.5 to 175.3, 177.0 to 177.5 mV | 135 to 225 mV (threshold_180) |
+| decision time from WORD at 180 mV, 20 mV overdrive | setting180 | tt, ss_cold, ff_hot | CI 84d3406 | same | 600, 1301, 600 ns | 2000 ns (decision_180) |
+| A-B at the four codes, worst error against the setting | codes | tt, ss_cold, ff_hot | CI 84d3406 | schematic | 0.18, 0.15, 1.12 mV | 3 mV (programmed_codes) |
+| drop of the 120 mV tap switch with 64 columns on B | array_startup | tt, ss_cold, ff_hot | CI 84d3406 | schematic, every block of 64 columns lumped | 3.3, 1.0, 13.8 uV | 200 uV (tap_switch) |
+| model less transistors at 90 and 180 mV, sign pp | model | tt, ss_cold, ff_hot | CI 84d3406 | model; extracted bump column, other blocks schematic | 1.2 and 3.1, 0.5 and 6.8, 1.8 and 3.4 mV | 10 mV (model_90, model_180) |
+| standby current of the slice, VDD and VREF | standby | ff_hot (tt) | CI 84d3406 | extracted bump column, other blocks schematic | 2498 nA (72.1 nA at tt) | 50 nA at ff_hot (standby_current), not met |
+| wake-up from the end of PD, bias and A-B within 2% of their values before power-down | standby | tt, ss_cold, ff_hot | CI 84d3406 | same | 9.4, 16.0, 6.8 us | 20 us (wake) |
+| logic bench failures, unknowns after reset | logic | | CI 84d3406 | RTL and model | 0, 0 | 0 |
+| setup and hold slack (worst of slow and fast), violations | flow | slow, fast | CI 84d3406 | routed sequencer | 77.18 ns, 0.098 ns, 0 | 0 ns, 0 ns, 0 |
+| DRC, LVS, planted faults | bumpcol, sawgrass | | CI 84d3406 | layout | clean, match, all six caught | |
 
-The column threshold is lower than the slice's because it is taken at the pixel outputs, after the followers, whose gain the replica's own followers cancel at the sense nodes. Timed from WORD with the read rows' loads off before the read, the decision at ss_cold is right from the clock 600 ns after WORD, the read without an edge being the slow one; with WORD a step ahead, as the sequencer reads, from 500 ns after EN.
+The column threshold is lower than the slice's because it is taken at the pixel outputs, after the followers, whose gain the replica's own followers cancel at the sense nodes. Timed from WORD with the read rows' loads off before the read, the decision at ss_cold is right from the clock 600 ns after WORD, the read without an edge being the slow one; with WORD a step ahead, as the sequencer reads, from 500 ns after EN. At 180 mV and ss_cold the clocked threshold lies 4.5 mV under the DC crossing and the read is right from 1.3 us after WORD.
 
-Outside CI, `make mismatch MISMATCH_JOBS=5` on commit ec9b861 (the redrawn unit, the same shapes and devices as the CI run's column) gave a threshold sigma of 7.55 mV (6.88 to 8.38 mV at 95%) over 200 seeds at tt, within the 9 mV that the redraw was held to, 8.71 mV over 40 seeds at ss_cold and 9.00 mV over 40 at ff_hot, with mean plus and minus 3 sigma inside 90 to 150 mV at each (doc/mismatch.rst); it took 220 CPU minutes. Before the redraw the same campaign gave 7.31, 7.61 and 8.58 mV. The crossings (doc/crossings.rst) and the slice pattern over three mismatch seeds (doc/slice_mismatch.rst) were run on commit f837f2e, before the column bias, and have not been run again.
+The six planted faults are the OTA's inputs swapped (stability), R2 drawn two units long (range), row 0's U input opened in the layout (LVS), the edge bit sampled a cycle early (logic bench), the 90 and 150 mV taps swapped (programmed_codes) and the start-up's kick clamp wired to the inverted power-down (wake).
 
-Every row of the specification and every row of the project's own (array_threshold, array_tail, array_flat, array_step, array_vbn, array_startup) is met, and signoff/pending lists nothing. The stretch rows threshold_tight (105 to 135 mV) and frames hold at every point.
+Outside CI, `make mismatch MISMATCH_JOBS=5` on commit ec9b861 (the redrawn unit, the same column shapes and devices as this run's) gave a threshold sigma of 7.55 mV (6.88 to 8.38 mV at 95%) over 200 seeds at tt, 8.71 mV over 40 seeds at ss_cold and 9.00 mV over 40 at ff_hot, with mean plus and minus 3 sigma inside 90 to 150 mV at each (doc/mismatch.rst). It was not run again on this commit, whose comparator has a new tail switch and whose progdiff has the tap string. The crossings (doc/crossings.rst) and the slice pattern over three mismatch seeds (doc/slice_mismatch.rst) were run on commit f837f2e and have not been run again. No mismatch run covers the 90, 150 and 180 mV settings.
 
-Design target missed: slice power is 23.5 uWuW against the 15 uW target. The flat dark pixel's tail headroom meets its 4 UT target at every point. The review's R22 (matched pairs drawn in opposite directions) and R27 (the unit did not fit its pixel) are closed by the redrawn unit (doc/design_review.rst).
+Every row of the specification is met, and every row of the project's own but one: the standby current at ff_hot, 2498 nA against 50 nA, is out of reach in this design and stands in signoff/pending with its reason. With the bias off, the lv devices still leak at 85 C, 1.8 uA of it in the two drawn bump columns, which have no power-down of their own (doc/design_failures.rst, 'Standby current at ff_hot', records the analysis and three attempts). The stretch rows threshold_tight (105 to 135 mV) and frames hold at every point.
+
+Design target missed: slice power is 23.5 uW against the 15 uW target. The flat dark pixel's tail headroom meets its 4 UT target at every point.
 
 The bias at 64 columns costs 250 nA a column by design (0.30 uW at 1.2 V, 19.2 uW for 64 columns) and 15 devices with 65 um^2 of gate a column, estimated at a 20 x 8 um strip at the pitch and not yet drawn; the bias generator lost its 10 pF VBN capacitor (about 6,700 um^2). The datasheet's Power section gives the array's supply in its power-up state.
 
-CI took 28 minutes on 8 cores for commit e040fef and used 169 CPU minutes (user plus system, as .ci/run prints them), with nothing else simulating on the machine. The largest shares are the three slice runs (about 11 CPU minutes each), the tolerance bench's two whole slices, the 40 sigma seeds at about 0.8 CPU minutes each, the three array runs at about 9 each, the 12 threshold runs at about 2 each and the three start-up runs at about 3 each; these shares are from single runs of each bench outside CI on the same circuit. The first clean CI of the redrawn column (commit d7b3793) used 237 CPU minutes, because its decks also allowed 1000 Newton iterations a step (see Design failures, 'Operating points at ss_cold on the redrawn column').
+CI took 48 minutes on 8 cores for commit 84d3406 and used 334 CPU minutes (user plus system, as .ci/run prints them), over the 200 CPU minutes and the 30 minutes aimed at; this stands in signoff/pending. The three slice runs took about 33 minutes each and the tolerance bench's two slices 45, the 12 threshold runs about 3.5 each, the 40 sigma seeds about 1 each, the three array runs about 12 each and the model about 8 a corner (file times of the run folders, with CI's eight runs sharing the machine). The new benches of the modes added about 50 CPU minutes: the three settings benches 38 (3 to 7 minutes a run), the model's reads at 90 and 180 mV about 12, and the standby, codes and fault runs the rest. On the same machine, on its own, the decision bench at tt took 3.9 CPU minutes on commit 4275d33 and 4.2 on 84d3406, and the first 40 us of the slice at tt 140 and 156 CPU seconds, so the circuit changes cost about 10% a run; the earlier CI records of 158 and 169 CPU minutes were made on a faster machine, where the decision bench took about 3 minutes. The settings are run at each corner's own supply and temperature only, as the Modes section says.
