@@ -12,7 +12,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from column import failures  # noqa: E402
+from column import SETTINGS, failures, setting_sweep  # noqa: E402
 from measure import MeasureError, localparams, most_reads, read_table, rising_crossing  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,8 +24,7 @@ FAR = 0.5                        # input difference that turns a bump off, V
 # The transistor threshold is bisected to 0.5 mV, so that an agreement of a few mV is resolved.
 SPICE_RESOLUTION = 0.5e-3
 # threshold codes and their programmed differences, mV; the model is also compared at 90 and 180 mV
-CODES = (0, 1, 2, 3)
-SETTINGS = {0: 90, 1: 120, 2: 150, 3: 180}
+CODES = range(len(SETTINGS))
 COMPARED = (0, 3)
 # bracket of those two, against the row's 10 mV
 COMPARED_RESOLUTION = 1e-3
@@ -431,10 +430,8 @@ def spice_threshold(folder, header, netlist, vdd, code=1, resolution=SPICE_RESOL
     from column import Column, thresholds
     reads = most_reads(resolution=resolution)
     bench = Column(folder, header, netlist, vdd, {"dc": 1, "op": 1, "tran": reads}, code=code)
-    setting = SETTINGS[code] * 1e-3
-    sweep = (setting - 0.06, setting + 0.05, 0.01)
     result = thresholds(bench, f"model_spice{code}", {"pp": ("pp", 0.0)}, limit=reads, resolution=resolution,
-                        sweep=sweep)["pp"]
+                        sweep=setting_sweep(code))["pp"]
     if not isinstance(result, dict):
         raise result
     return {key: result[name] * 1e3 for key, name in (("thr", "thr"), ("low", "low"), ("high", "high"), ("dc", "dc"))}
@@ -463,7 +460,7 @@ def main():
         return 1
     failed = 0
     for code in COMPARED:
-        setting = SETTINGS[code]
+        setting = round(SETTINGS[code] * 1e3)
         try:
             other = model_thresholds(folder, params_file, code)["pp"]
             transistors = spice_threshold(folder, header, netlist, vdd, code, COMPARED_RESOLUTION)
