@@ -54,7 +54,8 @@ XMN5b vc1 VC VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 XC1 GATE VSS cap_cmim w=36.5u l=36.5u
 * GATE clamp
 * In power-down the tail is off and C1 would hold GATE, and with it the output branch's 1 uA,
-* for milliseconds. Long, so that its leakage into GATE stays far under the OTA's current.
+* for milliseconds. Narrow, so that its leakage into GATE, a few nA at ff_hot, stays far under the
+* OTA's 300 nA.
 XMOFF GATE PD VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Cw1 GATE VSS 5f
 Cw2 FB VSS 5f
@@ -106,8 +107,8 @@ XR33 u2 u3 VSS rppd w=0.5u l=38.5u
 XR34 u3 u4 VSS rppd w=0.5u l=38.5u
 XR35 u4 A VSS rppd w=0.5u l=38.5u
 * TAP SWITCHES
-* The ratio's current stays in the string; a switch carries only the followers' gate current on B,
-* so at about 2 kohm it drops some 25 uV with the 12 nA of 64 columns at ff_hot.
+* The ratio's current stays in the string; a switch carries only the followers' gate current on B.
+* With 64 columns' followers on B the 120 mV tap's switch drops 14 uV at ff_hot (array start-up bench).
 XMS0 t0 TAP0_N B VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS1 t1 TAP1_N B VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS2 t2 TAP2_N B VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -116,7 +116,7 @@ The datasheet (doc/datasheet.rst) gives every figure with its conditions. Every 
 | edge bits wrong, 16-row pattern (pattern, function_tt) | slice | tt, ss_cold, ff_hot | CI 84d3406 | extracted bump column, other blocks schematic | 0, 0, 0 | 0 |
 | slice power | slice | tt | CI 84d3406 | extracted bump column, other blocks schematic | 23.5 uW | 25 uW |
 | edge bits of the whole slice moved by tolerances ten times tighter | slice_tol | tt | CI 84d3406 | extracted bump column, other blocks schematic | 0 | 0 |
-| start-up settling, worst of 1 us and 1 ms ramps, from a dead circuit, the slice's loads | startup | tt, ss_cold, ff_hot | CI 84d3406 | schematic, loads from the extracted column | 8.4, 13.8, 6.5 us (1 us step limit) | 20 us |
+| start-up settling, worst of 1 us and 1 ms ramps, from a dead circuit, the slice's loads | startup | tt, ss_cold, ff_hot | CI 84d3406 | schematic, loads from the extracted column | 8, 14, 6 us (1 us step limit) | 20 us |
 | progdiff loop phase margin, DC loop gain | stability | tt, ss_cold, ff_hot | CI 84d3406 | schematic, loads from the extracted column | 79, 81, 76 deg; 62.2, 60.6, 52.6 dB | 60 deg |
 | model threshold less transistor threshold, sign pp | model | tt, ss_cold, ff_hot | CI 84d3406 | model; extracted bump column, other blocks schematic | 1.2, 0.6, 1.7 mV (0.4 mV clocked brackets) | 10 mV |
 | model frames agreeing with the bump rule's contour, pixels 5 mV or more from it | frames | tt, ss_cold, ff_hot | CI 84d3406 | model | 100, 100, 100 %, no miss | 98 % (stretch) |
@@ -124,17 +124,17 @@ The datasheet (doc/datasheet.rst) gives every figure with its conditions. Every 
 | 64-column tail current less the column's alone | array | tt, ss_cold, ff_hot | CI 84d3406 | same | -0.18, -0.10, -0.19 % | 2 % (array_tail) |
 | flat dark area read over a whole step; bracket's ends read over a whole step against at rest | array | tt, ss_cold, ff_hot | CI 84d3406 | same | no edge; both as at rest, at every corner | no edge, 0 misses (array_flat, array_step) |
 | VBN at the clock less VBN before the row swap, worst of three reads; largest kick of the swap | array | tt, ss_cold, ff_hot | CI 84d3406 | same | under 0.02 mV at every corner (the solver's tolerance on VBN); 5.6, 7.6, 4.0 mV | 1 mV (array_vbn) |
-| bias start-up of a 64-column array, worst of 1 us and 1 ms ramps | array_startup | tt, ss_cold, ff_hot | CI 84d3406 | schematic, every block of 64 columns lumped | 14.7, 15.3, 14.4 us (1 us step limit) | 20 us (array_startup) |
-| threshold at code 00 (90 mV), 4 signs | setting90 | tt, ss_cold, ff_hot | CI 84d3406 | extracted bump column, other blocks schematic | 89.3 to 89.6, 89.3 to 89.6, 88.6 to 88.8 mV | 67.5 to 112.5 mV (threshold_90) |
+| bias start-up of a 64-column array, worst of 1 us and 1 ms ramps | array_startup | tt, ss_cold, ff_hot | CI 84d3406 | schematic, every block of 64 columns lumped | 15, 15, 14 us (1 us step limit) | 20 us (array_startup) |
+| threshold at code 00 (90 mV), 4 signs | setting90 | tt, ss_cold, ff_hot | CI 84d3406 | extracted bump column, other blocks schematic | 89 to 90, 89 to 90, 89 mV (DC crossings 89.3 to 89.6, 89.3 to 89.6, 88.6 to 88.8 mV, each confirmed by clocked reads 3 mV either side) | 67.5 to 112.5 mV (threshold_90) |
 | edge bits of 2 flat areas and of 4 one-axis steps at 90 mV | setting90 | tt, ss_cold, ff_hot | CI 84d3406 | same | 0 and 0 at every corner | 0 (flat_90, step_90) |
-| threshold at code 10 (150 mV), 4 signs | setting150 | tt, ss_cold, ff_hot | CI 84d3406 | same | 149.3 to 149.7, 149.2 to 149.7, 147.8 to 148.2 mV | 112.5 to 187.5 mV (threshold_150) |
-| threshold at code 11 (180 mV), 4 signs | setting180 | tt, ss_cold, ff_hot | CI 84d3406 | same | 179.2 to 179.8, 174.5 to 175.3, 177.0 to 177.5 mV | 135 to 225 mV (threshold_180) |
-| decision time from WORD at 180 mV, 20 mV overdrive | setting180 | tt, ss_cold, ff_hot | CI 84d3406 | same | 600, 1301, 600 ns | 2000 ns (decision_180) |
+| threshold at code 10 (150 mV), 4 signs | setting150 | tt, ss_cold, ff_hot | CI 84d3406 | same | 149 to 150, 149 to 150, 148 mV (DC crossings, each confirmed by clocked reads 3 mV either side) | 112.5 to 187.5 mV (threshold_150) |
+| threshold at code 11 (180 mV), 4 signs | setting180 | tt, ss_cold, ff_hot | CI 84d3406 | same | 179 to 180 and 177 mV at tt and ff_hot (DC crossings, confirmed 3 mV either side); 175 to 176 mV at ss_cold (clocked brackets of 3 mV, 4.5 mV under the DC crossings) | 135 to 225 mV (threshold_180) |
+| decision time from WORD at 180 mV, 20 mV overdrive | setting180 | tt, ss_cold, ff_hot | CI 84d3406 | same | 600, 1300, 600 ns on the 100 ns clock grid, plus the latch's resolution of under 1 ns | 2000 ns (decision_180) |
 | A-B at the four codes, worst error against the setting | codes | tt, ss_cold, ff_hot | CI 84d3406 | schematic | 0.18, 0.15, 1.12 mV | 3 mV (programmed_codes) |
 | drop of the 120 mV tap switch with 64 columns on B | array_startup | tt, ss_cold, ff_hot | CI 84d3406 | schematic, every block of 64 columns lumped | 3.3, 1.0, 13.8 uV | 200 uV (tap_switch) |
-| model less transistors at 90 and 180 mV, sign pp | model | tt, ss_cold, ff_hot | CI 84d3406 | model; extracted bump column, other blocks schematic | 1.2 and 3.1, 0.5 and 6.8, 1.8 and 3.4 mV | 10 mV (model_90, model_180) |
+| model less transistors at 90 and 180 mV, sign pp | model | tt, ss_cold, ff_hot | CI 84d3406 | model; extracted bump column, other blocks schematic | 1 and 3, 0.5 and 7, 2 and 3 mV (clocked brackets of 0.75 mV) | 10 mV (model_90, model_180) |
 | standby current of the slice, VDD and VREF | standby | ff_hot (tt) | CI 84d3406 | extracted bump column, other blocks schematic | 2498 nA (72.1 nA at tt) | 50 nA at ff_hot (standby_current), not met |
-| wake-up from the end of PD, bias and A-B within 2% of their values before power-down | standby | tt, ss_cold, ff_hot | CI 84d3406 | same | 9.4, 16.0, 6.8 us | 20 us (wake) |
+| wake-up from the end of PD, bias and A-B within 2% of their values before power-down | standby | tt, ss_cold, ff_hot | CI 84d3406 | same | 9.5, 16, 7 us (0.5 us step limit) | 20 us (wake) |
 | logic bench failures, unknowns after reset | logic | | CI 84d3406 | RTL and model | 0, 0 | 0 |
 | setup and hold slack (worst of slow and fast), violations | flow | slow, fast | CI 84d3406 | routed sequencer | 77.18 ns, 0.098 ns, 0 | 0 ns, 0 ns, 0 |
 | DRC, LVS, planted faults | bumpcol, sawgrass | | CI 84d3406 | layout | clean, match, all six caught | |
@@ -151,4 +151,4 @@ Design target missed: slice power is 23.5 uW against the 15 uW target. The flat 
 
 The bias at 64 columns costs 250 nA a column by design (0.30 uW at 1.2 V, 19.2 uW for 64 columns) and 15 devices with 65 um^2 of gate a column, estimated at a 20 x 8 um strip at the pitch and not yet drawn; the bias generator lost its 10 pF VBN capacitor (about 6,700 um^2). The datasheet's Power section gives the array's supply in its power-up state.
 
-CI took 48 minutes on 8 cores for commit 84d3406 and used 334 CPU minutes (user plus system, as .ci/run prints them), over the 200 CPU minutes and the 30 minutes aimed at; this stands in signoff/pending. The three slice runs took about 33 minutes each and the tolerance bench's two slices 45, the 12 threshold runs about 3.5 each, the 40 sigma seeds about 1 each, the three array runs about 12 each and the model about 8 a corner (file times of the run folders, with CI's eight runs sharing the machine). The new benches of the modes added about 50 CPU minutes: the three settings benches 38 (3 to 7 minutes a run), the model's reads at 90 and 180 mV about 12, and the standby, codes and fault runs the rest. On the same machine, on its own, the decision bench at tt took 3.9 CPU minutes on commit 4275d33 and 4.2 on 84d3406, and the first 40 us of the slice at tt 140 and 156 CPU seconds, so the circuit changes cost about 10% a run; the earlier CI records of 158 and 169 CPU minutes were made on a faster machine, where the decision bench took about 3 minutes. The settings are run at each corner's own supply and temperature only, as the Modes section says.
+CI took 48 minutes on 8 cores for commit 84d3406 and used 334 CPU minutes (user plus system, as .ci/run prints them); a second clean-clone run on commit 5f935b0, whose benches are the same but for the model bench taking its sweeps from the column benches, took 44 minutes and 302 CPU minutes with nothing else simulating on the machine. Both are over the 200 CPU minutes and the 30 minutes aimed at, and this stands in signoff/pending. The three slice runs took about 33 minutes each and the tolerance bench's two slices 45, the 12 threshold runs about 3.5 each, the 40 sigma seeds about 1 each, the three array runs about 12 each and the model about 8 a corner (file times of the run folders, with CI's eight runs sharing the machine). The new benches of the modes added about 50 CPU minutes: the three settings benches 38 (3 to 7 minutes a run), the model's reads at 90 and 180 mV about 12, and the standby, codes and fault runs the rest. On the same machine, on its own, the decision bench at tt took 3.9 CPU minutes on commit 4275d33 and 4.2 on 84d3406, and the first 40 us of the slice at tt 140 and 156 CPU seconds, so the circuit changes cost about 10% a run; the earlier CI records of 158 and 169 CPU minutes were made on a faster machine, where the decision bench took about 3 minutes. The settings are run at each corner's own supply and temperature only, as the Modes section says.
