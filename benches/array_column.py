@@ -29,7 +29,7 @@ PIXEL_COPIES = COLUMNS - 2
 UNIT_COPIES = COLUMNS - 1
 BLOCKS = ["pixel.sp", "bump.sp", "bumpunit.sp", "replica.sp", "keepalive.sp", "comparator.sp", "colbias.sp",
           "pwrswitch.sp"]
-KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_pmos")
 KIT_REPEATED = ("cap_cmim",)      # kit cells without a multiplier
 # wire estimate of a row or bias line across one column, 20 um at about 0.2 fF/um
 WIRE_PER_COLUMN = 4e-15

@@ -80,7 +80,7 @@ def test_array_netlist_holds_the_further_columns():
         assert f"XFP{r} SNF{r} OUTF{r} RSTN{r} WB{r} VBN VDDV VSS pixel_x62" in text
     # the further columns' 62 headers, one device of 62 copies
     assert "XFSW VDD VDDV PD VSS pwrswitch_x62" in text
-    assert "sg13_lv_pmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u m=62" in text
+    assert "sg13_hv_pmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u m=62" in text
 
 
 def test_further_columns_reject_an_unknown_pixel_port():
