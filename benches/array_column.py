@@ -27,9 +27,8 @@ ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = 64
 PIXEL_COPIES = COLUMNS - 2
 UNIT_COPIES = COLUMNS - 1
-BLOCKS = ["pixel.sp", "bump.sp", "bumpunit.sp", "replica.sp", "keepalive.sp", "comparator.sp", "colbias.sp",
-          "pwrswitch.sp"]
-KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_pmos")
+BLOCKS = ["pixel.sp", "bump.sp", "bumpunit.sp", "replica.sp", "keepalive.sp", "comparator.sp", "colbias.sp"]
+KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 KIT_REPEATED = ("cap_cmim",)      # kit cells without a multiplier
 # wire estimate of a row or bias line across one column, 20 um at about 0.2 fF/um
 WIRE_PER_COLUMN = 4e-15
@@ -147,7 +146,7 @@ def further_columns(definitions):
     lines = ["* FURTHER COLUMNS, LUMPED"]
     for r in range(ROWS):
         nodes = {"SN": f"SNF{r}", "OUT": f"OUTF{r}", "RST_N": f"RSTN{r}", "WB": f"WB{r}", "VBN": "VBN",
-                 "VDD": "VDDV", "VSS": "VSS"}
+                 "VDD": "VDD", "VSS": "VSS"}
         missing = [port for port in ports if port not in nodes]
         if missing:
             raise MeasureError(f"the pixel has ports the array bench does not know: {missing}")
@@ -155,13 +154,12 @@ def further_columns(definitions):
         if r in (TARGET - 1, TARGET):
             lines += [f"VSNF{r} SNF{r}_s VSS {{vdd}}", f"RSNF{r} SNF{r}_s SNF{r} {10e3 / PIXEL_COPIES:.6g}"]
     unit, idle = lumped_name("bumpunit", UNIT_COPIES), lumped_name("bumpunit", UNIT_COPIES * (ROWS - 1))
-    lines += [f"XFU{TARGET} OUTF{TARGET} OUTF{TARGET - 1} OUTF{TARGET} ENO{TARGET} ENN{TARGET} BLF VBP VBKF VDDV VSS {unit}",
-              f"XFUI OUTF0 OUTF0 OUTF0 ENO0 ENN0 BLF VBP VBKF VDDV VSS {idle}",
-              f"XFR A B BLRF VBP VBKF VBNC VDDV VSS {lumped_name('replica', UNIT_COPIES)}",
-              f"XFK VBNC VBKF VDDV VSS {lumped_name('keepalive', UNIT_COPIES)}",
-              f"XFC BLF BLRF EQ CLK EDGEF PD VBNC VDDV VSS {lumped_name('comparator', UNIT_COPIES)}",
-              f"XFB PB NB NBC VBP VBN VBNC VDDV VSS {lumped_name('colbias', PIXEL_COPIES)}",
-              f"XFSW VDD VDDV PD VSS {lumped_name('pwrswitch', PIXEL_COPIES)}"]
+    lines += [f"XFU{TARGET} OUTF{TARGET} OUTF{TARGET - 1} OUTF{TARGET} ENO{TARGET} ENN{TARGET} BLF VBP VBKF VDD VSS {unit}",
+              f"XFUI OUTF0 OUTF0 OUTF0 ENO0 ENN0 BLF VBP VBKF VDD VSS {idle}",
+              f"XFR A B BLRF VBP VBKF VBNC VDD VSS {lumped_name('replica', UNIT_COPIES)}",
+              f"XFK VBNC VBKF VDD VSS {lumped_name('keepalive', UNIT_COPIES)}",
+              f"XFC BLF BLRF EQ CLK EDGEF PD VBNC VDD VSS {lumped_name('comparator', UNIT_COPIES)}",
+              f"XFB PB NB NBC VBP VBN VBNC VDD VSS {lumped_name('colbias', PIXEL_COPIES)}"]
 
     # wire estimates of the shared lines across the further columns
     wire = WIRE_PER_COLUMN * PIXEL_COPIES
@@ -177,7 +175,7 @@ def array_netlist():
     blocks = [lumped(definitions, name, copies, done) for name, copies in (
         ("pixel", PIXEL_COPIES), ("bumpunit", UNIT_COPIES), ("bumpunit", UNIT_COPIES * (ROWS - 1)),
         ("replica", UNIT_COPIES), ("keepalive", UNIT_COPIES), ("comparator", UNIT_COPIES),
-        ("colbias", PIXEL_COPIES), ("pwrswitch", PIXEL_COPIES))]
+        ("colbias", PIXEL_COPIES))]
     text = (ROOT / "ip" / "column.sp").read_text()
     if text.count(".subckt column ") != 1 or text.count(".ends column") != 1:
         raise MeasureError("ip/column.sp does not hold one column subcircuit")
@@ -323,7 +321,7 @@ def step_lines(found, bracket):
 # TAIL CURRENT
 
 # source-drain voltage of the bump tail in a read, about that of a flat area; both decks' currents
-# are taken at the same one, so only VBP and the switched rail differ between them
+# are taken at the same one, so only VBP and VDD differ between them
 TAIL_DROP = 0.3
 
 
@@ -331,7 +329,7 @@ def tail_probe(definitions, vbp):
     """Lines of the bump's tail devices, copied from its subcircuit, with their gates on vbp at the given
     levels and their drains held at the tail's working level through 0 V sources.
 
-    vbp gives per label the switched rail and VBP of a deck's point at rest; the currents are i(vtp_label).
+    vbp gives per label the VDD and VBP of a deck's point at rest; the currents are i(vtp_label).
     """
     tail = [line.split() for line in definitions["bump"][1] if line.split()[2:4] == ["VBP", "VDD"]
             and line.split()[1] == "TAIL"]
@@ -349,17 +347,15 @@ def tail_probe(definitions, vbp):
 
 
 def tail_current(folder, header, netlist, rests, name="tail"):
-    """The bump tail's current at each deck's switched rail and VBP at rest, in one operating point of its own.
+    """The bump tail's current at each deck's VDD and VBP at rest, in one operating point of its own.
 
-    The tails' sources sit on the columns' switched rail VDDV, a header's drop below VDD, so the rail
-    is read from each deck. rests gives per label the rest point's raw file. Returns per label the
-    current in amperes.
+    rests gives per label the rest point's raw file. Returns per label the current in amperes.
     """
     vbp = {}
     for label, path in rests.items():
         voltages = rest_voltages(path)
         try:
-            vbp[label] = (voltages["xs.vddv"], voltages["xs.vbp"])
+            vbp[label] = (voltages["vdd"], voltages["xs.vbp"])
         except KeyError as error:
             raise MeasureError(f"{Path(path).name} has no {error}") from None
     lines = ["tail current of the bump at rest", f'.include "{header}"', f'.include "{netlist}"']
@@ -403,18 +399,17 @@ def array_loads(columns=COLUMNS):
     pixels, units = columns * ROWS, columns * ROWS
     blocks = [lumped(definitions, name, copies, done) for name, copies in (
         ("colbias", columns), ("pixel", pixels), ("bumpunit", units), ("replica", columns), ("keepalive", columns),
-        ("comparator", columns), ("pwrswitch", columns))]
+        ("comparator", columns))]
     wire = WIRE_PER_COLUMN * columns
     lines = [f"* Generated by `python3 benches/array_column.py loads` from the blocks in ip/; do not edit.",
              "", *blocks, "",
-             f".subckt array_columns PB NB NBC VBP VBN VBNC A B VDD VDDV VSS",
-             f"XSW VDD VDDV VSS VSS {lumped_name('pwrswitch', columns)}",
-             f"XB PB NB NBC VBP VBN VBNC VDDV VSS {lumped_name('colbias', columns)}",
-             f"XP VDDV OUT VSS VSS VBN VDDV VSS {lumped_name('pixel', pixels)}",
-             f"XU OUT OUT OUT VSS VDDV BL VBP VBK VDDV VSS {lumped_name('bumpunit', units)}",
-             f"XR A B BLR VBP VBK VBNC VDDV VSS {lumped_name('replica', columns)}",
-             f"XK VBNC VBK VDDV VSS {lumped_name('keepalive', columns)}",
-             f"XC BL BLR VDDV VSS EDGE VSS VBNC VDDV VSS {lumped_name('comparator', columns)}",
+             f".subckt array_columns PB NB NBC VBP VBN VBNC A B VDD VSS",
+             f"XB PB NB NBC VBP VBN VBNC VDD VSS {lumped_name('colbias', columns)}",
+             f"XP VDD OUT VSS VSS VBN VDD VSS {lumped_name('pixel', pixels)}",
+             f"XU OUT OUT OUT VSS VDD BL VBP VBK VDD VSS {lumped_name('bumpunit', units)}",
+             f"XR A B BLR VBP VBK VBNC VDD VSS {lumped_name('replica', columns)}",
+             f"XK VBNC VBK VDD VSS {lumped_name('keepalive', columns)}",
+             f"XC BL BLR VDD VSS EDGE VSS VBNC VDD VSS {lumped_name('comparator', columns)}",
              f"CWVBPC VBP VSS {COLUMN_VBP_WIRE * columns:.6e}"]
     lines += [f"CW{node} {node} VSS {wire:.6e}" for node in ("PB", "NB", "NBC", "VBP", "VBN", "VBNC", "A", "B")]
     lines.append(".ends array_columns")

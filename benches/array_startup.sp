@@ -9,13 +9,11 @@ bias of a 64-column array, start-up from a 1 us and a 1 ms supply ramp
 * Every block of the 64 columns is lumped at its power-up bias (benches/array_loads.inc), its kit
 * devices multiplied, so that every bias line carries the array's gates, leakage and wires.
 .subckt array_bias VDD VREF A B TAIL LOAD PREAMP VSS
-* the bias's own header on the array's switched rail; the columns bring theirs
-xswitch VDD VDDV VSS VSS pwrswitch
-xbias PB NB NBC VBP VBN VBNC VSS VDDV VSS biasgen
-xpd VREF A B VDDV VSS VSS VBP VDDV VSS progdiff
-xcolumns PB NB NBC VBP VBN VBNC A B VDD VDDV VSS array_columns
+xbias PB NB NBC VBP VBN VBNC VSS VDD VSS biasgen
+xpd VREF A B VDD VSS VSS VBP VDD VSS progdiff
+xcolumns PB NB NBC VBP VBN VBNC A B VDD VSS array_columns
 * copies of a bump tail, a pixel load unit and a preamp tail unit, read by the bench
-xtail TAIL VBP VDDV VDDV sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtail TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload LOAD VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpreamp PREAMP VBNC VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends array_bias

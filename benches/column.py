@@ -215,7 +215,7 @@ class Column:
         lines += ["ETOP top 0 VDD 0 1", "VDD_SWEEP dd 0 0.1", "VLV lv 0 0"] + [f"VK{key} k{key} 0 0" for key in WHERE]
         upper, left = self.tails["xbu"], self.tails["xbl"]
         lines += [".control", "set num_threads=1"] + self._rest_op(f"{name}_rest.raw")
-        lines += [f"save v(xs.xcmpb.pop) v(xs.xcmpb.pon) v(xs.blb) v(xs.blrb) v(xs.xcmpb.ptail) v(vdd) v(xs.vddv) "
+        lines += [f"save v(xs.xcmpb.pop) v(xs.xcmpb.pon) v(xs.blb) v(xs.blrb) v(xs.xcmpb.ptail) v(vdd) "
                   f"v({upper}) v({left})"]
         files = {}
         for label, (sign, level) in cases.items():
@@ -229,7 +229,7 @@ class Column:
             files[label] = f"{name}_{label}.dat"
         if flat:
             lines += [f"alter @vk{key}[dc] = 0" for key in WHERE] + ["alter @vlv[dc] = 0", "op",
-                      f"let upper = v(xs.vddv) - v({upper})", f"let left = v(xs.vddv) - v({left})",
+                      f"let upper = v(vdd) - v({upper})", f"let left = v(vdd) - v({left})",
                       f"wrdata {name}_flat.dat upper left"]
         lines.append(".endc")
         self._run(name, lines, {"dc": len(cases), "op": 2 if flat else 1})
@@ -612,28 +612,23 @@ def decision_reads(bench, signs, thr, overdrive=0.02, limit=3, name="decision"):
     return found
 
 
-# The shunt that the runs timed from WORD must carry, in place of any that OPTIONS holds. Without a
-# shunt the point with the read rows' loads off fell to the transient fallback at ss_cold in 9 of 14
-# tries of held rows and nodesets; with 1e16 ohm, the 4 of those that were tried again converged, and
-# on the redrawn column 1e15 ohm did. With the row drivers behind their power switch the point failed
-# every stepping method at ss_cold with 1e15 ohm, as did the first read from it with 1e14 ohm; with
-# 1e13 ohm (0.1 pA a volt) both converged by dynamic gmin stepping. With the drivers on VDD itself the
-# point converged with 1e15 ohm.
-RSHUNT = "rshunt=1e13"
+# The shunt that the runs timed from WORD must carry, whatever OPTIONS holds. Without a shunt the
+# point with the read rows' loads off fell to the transient fallback at ss_cold in 9 of 14 tries of
+# held rows and nodesets; with 1e16 ohm, the 4 of those that were tried again converged. On the
+# redrawn column 1e16 ohm no longer did, and OPTIONS now carries 1e15 ohm for every run.
+RSHUNT = "rshunt=1e15"
 
 
 def word_rest(bench, name):
     """Sets the bench's clocked reads to turn the read rows' WORD on with EN, from their own point at rest.
 
     The point starts from the nodesets of the point with WORD on, less the rows whose WORD differs,
-    and these runs carry RSHUNT in the options. This point and every later run of the bench fail where
+    and these runs add RSHUNT to the options. This point and every later run of the bench fail where
     their operating point converged only by ngspice's transient fallback.
     """
     bench.word_ahead = False
     bench.refuse_fallback = True
-    if "rshunt=" in bench.options:
-        bench.options = re.sub(r"rshunt=\S+", RSHUNT, bench.options)
-    else:
+    if RSHUNT not in bench.options:
         bench.options = bench.options.replace(".option ", f".option {RSHUNT} ", 1)
     bench.rest_point(name)
 

@@ -35,48 +35,40 @@ cwire_blr BLR VSS 20f
 
 * BIAS SYSTEM WITH ITS LOADS
 .subckt bias_system VDD VREF VBP VBN A B TAIL VSS
-* each column and the bias on their own header, as in the slice
-xswitch_a VDD VDDV VSS VSS pwrswitch
-xswitch_b VDD VDDV VSS VSS pwrswitch
-xswitch_s VDD VDDV VSS VSS pwrswitch
-xbias PB NB NBC VBP VBN VBNC VSS VDDV VSS biasgen
-xcolumn_bias_a PB NB NBC VBP VBN VBNC VDDV VSS colbias
-xcolumn_bias_b PB NB NBC VBP VBN VBNC VDDV VSS colbias
-xpd VREF A B VDDV VSS VSS VBP VDDV VSS progdiff
+xbias PB NB NBC VBP VBN VBNC VSS VDD VSS biasgen
+xcolumn_bias_a PB NB NBC VBP VBN VBNC VDD VSS colbias
+xcolumn_bias_b PB NB NBC VBP VBN VBNC VDD VSS colbias
+xpd VREF A B VDD VSS VSS VBP VDD VSS progdiff
 xcolumn VBN VBNC VSS column_bias_load
 * bump columns of the slice, every unit idle, with the replica at the foot of each
 xcolumn_a PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS
 + PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VDDV VDDV VDDV VDDV VDDV VDDV VDDV VDDV VDDV VDDV VDDV VDDV VDDV VDDV VDDV VDDV
-+ A B BLA BLA VBP VBNC VDDV VSS bumpcol
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ A B BLA BLA VBP VBNC VDD VSS bumpcol
 xcolumn_b PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS
 + PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS PIXELS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VDDV VDDV VDDV VDDV VDDV VDDV VDDV VDDV VDDV VDDV VDDV VDDV VDDV VDDV VDDV VDDV
-+ A B BLB BLB VBP VBNC VDDV VSS bumpcol
-xline_a BLA VDDV VSS replica_line_load
-xline_b BLB VDDV VSS replica_line_load
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ A B BLB BLB VBP VBNC VDD VSS bumpcol
+xline_a BLA VDD VSS replica_line_load
+xline_b BLB VDD VSS replica_line_load
 * outputs of idle pixels, whose followers are off
 rpixels_top VDD PIXELS 2.5meg
 rpixels_bottom PIXELS VSS 7.5meg
 * copy of a bump tail
-xtail TAIL VBP VDDV VDDV sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtail TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends bias_system
 
 * RUNNING CORE
 * biasgen, the column bias cells, progdiff and the tail copy alone, for the running reference: the
 * slice's column loads are gates and move no DC value, and this copy is read only at the operating point
 .subckt bias_core VDD VREF VBP VBN A B TAIL VSS
-* each column and the bias on their own header, as in the slice
-xswitch_a VDD VDDV VSS VSS pwrswitch
-xswitch_b VDD VDDV VSS VSS pwrswitch
-xswitch_s VDD VDDV VSS VSS pwrswitch
-xbias PB NB NBC VBP VBN VBNC VSS VDDV VSS biasgen
-xcolumn_bias_a PB NB NBC VBP VBN VBNC VDDV VSS colbias
-xcolumn_bias_b PB NB NBC VBP VBN VBNC VDDV VSS colbias
-xpd VREF A B VDDV VSS VSS VBP VDDV VSS progdiff
-xtail TAIL VBP VDDV VDDV sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbias PB NB NBC VBP VBN VBNC VSS VDD VSS biasgen
+xcolumn_bias_a PB NB NBC VBP VBN VBNC VDD VSS colbias
+xcolumn_bias_b PB NB NBC VBP VBN VBNC VDD VSS colbias
+xpd VREF A B VDD VSS VSS VBP VDD VSS progdiff
+xtail TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends bias_core
 
 * The tail copy of each system drains into a node held 0.5 V under its VDD, near the working level of a bump tail.

@@ -155,7 +155,5 @@ XMQBP2 qb q qbm VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * output inverter, sized for the digital input and its wire
 XMON EDGE qb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMOP EDGE qb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* EDGE held low by PD itself, because in standby the switched rail under the inverter is down
-XMOD EDGE PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends comparator

@@ -160,12 +160,11 @@ def test_word_rest_takes_its_own_point_and_refuses_fallbacks():
     rest = RestBench()
     column.word_rest(rest, "decision_word_rest")
     assert rest.points == [("decision_word_rest", False, True)]
-    assert "rshunt=1e13" in rest.options and rest.options.count("rshunt") == 1
-    assert rest.options.replace("rshunt=1e13", "rshunt=1e15") == column.OPTIONS
+    assert "rshunt=1e15" in rest.options and rest.options.count("rshunt") == 1
     bare = RestBench()
     bare.options = ".option reltol=1e-4 method=gear"
     column.word_rest(bare, "bare")
-    assert bare.options == ".option rshunt=1e13 reltol=1e-4 method=gear"
+    assert bare.options == ".option rshunt=1e15 reltol=1e-4 method=gear"
     column.word_rest(rest, "again")
     assert rest.options.count("rshunt") == 1
 
