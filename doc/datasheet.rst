@@ -963,7 +963,7 @@ Every binding and stretch row of the specification is met, and every row of
 the project's own but one. The standby current at ff_hot is 2498 nA against
 the 50 nA of the row standby_current, which is out of reach in this design and
 stands in signoff/pending (see Modes, and Design failures, 'Standby current at
-ff_hot', for the analysis and the three attempts). The CI run used 334 CPU
+ff_hot', for the analysis and the four attempts). The CI run used 334 CPU
 minutes, over the 200 aimed at, which also stands in signoff/pending (README,
 Results). The flat dark pixel's bump tail has 88 mV at ss_cold, -40 C, 1.08 V
 and meets its 4 UT target at every point. This design target is missed:

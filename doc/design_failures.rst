@@ -730,3 +730,37 @@ it would still draw 1.8 uA, in the two drawn bump columns, whose units and
 replica have no power-down of their own. Meeting 50 nA needs a foot switch in
 each unit and on the replica's loads, with new ports and a redrawn column, so
 the row stays in signoff/pending with its figure.
+
+A fourth attempt switched the supply itself, and was taken out again (commits
+c1e32ba and e05832f, reverted). A PMOS header (a block of its own, gate on PD)
+fed each column and the bias from a shared switched rail and the 16 row
+drivers from a rail of their own, an NMOS on PD held EDGE low, and the bump
+column was unchanged. The standby bench then gave, at ff_hot:
+
+* 7.6 nA with thick-oxide headers (sg13_hv_pmos 40u by 0.45u), 1.5 nA of it
+  through the headers and 6.1 nA from the reference through progdiff's
+  open divider foot (0.84 nA at tt, 0.08 nA at ss_cold, wake-up 5.9, 8.2 and
+  16 us);
+* 20.6 nA with lv headers of 24u by 1u (wake-up 5.9 us).
+
+Both met the row, but both broke the benches at ss_cold. The header's 600 ohm
+leaves the switched rail soft, and at -40 C and 1.08 V the column's operating
+points and DC sweeps needed two to three times as many gmin and source
+stepping runs. The CI run of c1e32ba took 69 minutes and 395 CPU minutes
+against 44 and 302, the range bench's DC sweep at ss_cold took 24 minutes
+against about 1, the tolerance bench ran past its 30-minute time-out, and the
+model's agreement at 180 mV and ss_cold fell to 12.8 mV (row model_180, 10
+mV). With the lv header the model bench at ss_cold, run alone, gave 4.7 mV at
+120 mV against 0.6 mV before, and its DC sweep at 180 mV crossed zero three
+times, so the figure was not measured. By hand the decision bench's rest
+point and sweep at ss_cold took 29 s with no header, 27 s with lv headers of
+minimum length (a stiff rail, but 170 nA of leakage each) and over 10 minutes
+with thick-oxide headers on both rails; run side by side under the same load,
+the minimum-length header took 37 s and the 24u by 1u header 140 s.
+The clocked thresholds at ss_cold also moved by about 5 mV, which points to
+the latch's current pulling the soft rail during the read.
+
+The fix this needs is a stiff switched rail: a decoupling capacitor on each
+rail and a header wide enough to hold the comparator's pulse, with its
+leakage kept within the 50 nA. It has not been built, so the row stays in
+signoff/pending.

@@ -145,7 +145,7 @@ The six planted faults are the OTA's inputs swapped (stability), R2 drawn two un
 
 Outside CI, `make mismatch MISMATCH_JOBS=5` on commit ec9b861 (the redrawn unit, the same column shapes and devices as this run's) gave a threshold sigma of 7.55 mV (6.88 to 8.38 mV at 95%) over 200 seeds at tt, 8.71 mV over 40 seeds at ss_cold and 9.00 mV over 40 at ff_hot, with mean plus and minus 3 sigma inside 90 to 150 mV at each (doc/mismatch.rst). It was not run again on this commit, whose comparator has a new tail switch and whose progdiff has the tap string. The crossings (doc/crossings.rst) and the slice pattern over three mismatch seeds (doc/slice_mismatch.rst) were run on commit f837f2e and have not been run again. No mismatch run covers the 90, 150 and 180 mV settings.
 
-Every row of the specification is met, and every row of the project's own but one: the standby current at ff_hot, 2498 nA against 50 nA, is out of reach in this design and stands in signoff/pending with its reason. With the bias off, the lv devices still leak at 85 C, 1.8 uA of it in the two drawn bump columns, which have no power-down of their own (doc/design_failures.rst, 'Standby current at ff_hot', records the analysis and three attempts). The stretch rows threshold_tight (105 to 135 mV) and frames hold at every point.
+Every row of the specification is met, and every row of the project's own but one: the standby current at ff_hot, 2498 nA against 50 nA, is out of reach in this design and stands in signoff/pending with its reason. With the bias off, the lv devices still leak at 85 C, 1.8 uA of it in the two drawn bump columns, which have no power-down of their own (doc/design_failures.rst, 'Standby current at ff_hot', records the analysis and four attempts, the last of them power switches that met the row but left the switched rail too soft for the benches at ss_cold). The stretch rows threshold_tight (105 to 135 mV) and frames hold at every point.
 
 Design target missed: slice power is 23.5 uW against the 15 uW target. The flat dark pixel's tail headroom meets its 4 UT target at every point.
 
