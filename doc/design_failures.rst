@@ -764,3 +764,13 @@ The fix this needs is a stiff switched rail: a decoupling capacitor on each
 rail and a header wide enough to hold the comparator's pulse, with its
 leakage kept within the 50 nA. It has not been built, so the row stays in
 signoff/pending.
+
+Fault patch out of date
+-----------------------
+
+A change of two comments in progdiff (on the tap switches and the GATE clamp)
+left the planted tap-swap fault's patch with context lines that no longer
+matched, so CI could not apply it and failed on the faults check. The patch
+was taken again against progdiff as it now reads. Every patch in tests/faults
+must be checked with ``patch --dry-run`` after any edit of the file it patches,
+comments included.
