@@ -480,9 +480,9 @@ fits at each corner, that is 72.4 mV at tt (27 C), 54.4 mV at ss_cold (-40 C)
 and 85.4 mV at ff_hot (85 C). This is why 90 mV is the lowest setting. The
 margin at 85 C is 4.6 mV, or 7% of the bitline current. The flat and
 one-axis reads above were right at every corner without mismatch, but the
-margin at 85 C is less than one sigma of the threshold's mismatch, so some
-pixels of an array can read one-axis steps as edges at 90 mV and 85 C. No
-mismatch run covers that setting.
+margin at 85 C is less than one sigma of the threshold's mismatch, so under
+mismatch a large share of pixels read one-axis steps as edges at 90 mV and
+85 C, and the 90 mV setting is not for use near 85 C.
 
 PD high powers the column down. biasgen clamps PB and VBP to VDD and NB, NBC,
 VBN and VBNC to VSS, holds the start-up's kick and run nodes low and opens
@@ -974,8 +974,9 @@ Not simulated: noise (ngspice has none in transient), the slice's step
 pattern under mismatch in CI (three seeds outside CI, doc/slice_mismatch.rst),
 the crossings in CI (outside CI, doc/crossings.rst, on a circuit before the
 column bias), the 64-column array with its columns drawn out one by one
-(the benches lump the further columns), the threshold settings under
+(the benches lump the further columns), the thresholds of the settings under
 mismatch and over the supply and temperature box, and the standby and wake
-of a 64-column array. The unit is drawn at the pixel pitch with its matched
+of a 64-column array. Under mismatch, one-axis steps read as edges at 90 mV
+and 85 C (Modes). The unit is drawn at the pixel pitch with its matched
 pairs drawn alike, which closes R22 and R27 of the review
 (doc/design_review.rst).

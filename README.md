@@ -46,7 +46,7 @@ The sequencer runs from a 10 MHz clock, 200 cycles a row. WORD keeps exactly two
 
 A 2-bit code on SEL1 SEL0 sets the programmed difference, and so the threshold, to 90, 120, 150 or 180 mV (codes 00, 01, 10 and 11). progdiff takes B at one of four taps of its R2 string, 4.5, 6, 7.5 and 9 rppd units below A, so every setting is a ratio of rppd units applied to VREF and stays untrimmed. The ratio's current stays in the string, and each tap reaches B through a PMOS switch that carries only the gate current of the replica followers on B. The sequencer takes the code as a static input, loads it on the edge that starts each frame and holds it through the frame; its reset value is 01 (120 mV), where the specification's rows are judged.
 
-Below about 72 mV at 27 C a step along one axis alone would read as an edge, because one bump at zero difference then carries less than the replica's two sech^2 at the threshold. 90 mV is therefore the lowest setting (see the datasheet, Modes, for the margin at 85 C).
+Below about 72 mV at 27 C a step along one axis alone would read as an edge, because one bump at zero difference then carries less than the replica's two sech^2 at the threshold. 90 mV is therefore the lowest setting, and it is not for use near 85 C, where mismatch makes one-axis steps read as edges (see the datasheet, Modes, for the margin at 85 C).
 
 PD high powers the column down. biasgen clamps PB and VBP to VDD and NB, NBC, VBN and VBNC to VSS and holds its start-up ready, progdiff opens its VREF divider and clamps its OTA output, and each comparator switches its preamp tail off and clears its hold latch, so EDGE is low. The sequencer holds every row idle (in reset, WORD and EN low, EQ high, the comparator clock low) while its pd input is high, and drives col_pd to the column. When pd falls it waits 250 cycles (25 us) and then starts step 0 of a new frame, and biasgen restarts through its own start-up circuit.
 
@@ -143,7 +143,7 @@ The column threshold is lower than the slice's because it is taken at the pixel 
 
 The six planted faults are the OTA's inputs swapped (stability), R2 drawn two units long (range), row 0's U input opened in the layout (LVS), the edge bit sampled a cycle early (logic bench), the 90 and 150 mV taps swapped (programmed_codes) and the start-up's kick clamp wired to the inverted power-down (wake).
 
-Outside CI, `make mismatch MISMATCH_JOBS=5` on commit ec9b861 (the redrawn unit, the same column shapes and devices as this run's) gave a threshold sigma of 7.55 mV (6.88 to 8.38 mV at 95%) over 200 seeds at tt, 8.71 mV over 40 seeds at ss_cold and 9.00 mV over 40 at ff_hot, with mean plus and minus 3 sigma inside 90 to 150 mV at each (doc/mismatch.rst). It was not run again on this commit, whose comparator has a new tail switch and whose progdiff has the tap string. The crossings (doc/crossings.rst) and the slice pattern over three mismatch seeds (doc/slice_mismatch.rst) were run on commit f837f2e and have not been run again. No mismatch run covers the 90, 150 and 180 mV settings.
+Outside CI, `make mismatch MISMATCH_JOBS=5` on commit ec9b861 (the redrawn unit, the same column shapes and devices as this run's) gave a threshold sigma of 7.55 mV (6.88 to 8.38 mV at 95%) over 200 seeds at tt, 8.71 mV over 40 seeds at ss_cold and 9.00 mV over 40 at ff_hot, with mean plus and minus 3 sigma inside 90 to 150 mV at each (doc/mismatch.rst). It was not run again on this commit, whose comparator has a new tail switch and whose progdiff has the tap string. The crossings (doc/crossings.rst) and the slice pattern over three mismatch seeds (doc/slice_mismatch.rst) were run on commit f837f2e and have not been run again. No mismatch run covers the thresholds of the 90, 150 and 180 mV settings, and under mismatch one-axis steps read as edges at 90 mV and 85 C (datasheet, Modes).
 
 Every row of the specification is met, and every row of the project's own but one: the standby current at ff_hot, 2498 nA against 50 nA, is not met in this design and stands in signoff/pending with its reason. With the bias off, the lv devices still leak at 85 C, 1.8 uA of it in the two drawn bump columns, which have no power-down of their own (doc/design_failures.rst, 'Standby current at ff_hot', records the analysis and four attempts, the last of them power switches that met the row but left the switched rail too soft for the benches at ss_cold). The stretch rows threshold_tight (105 to 135 mV) and frames hold at every point.
 
