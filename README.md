@@ -151,4 +151,4 @@ Design target missed: slice power is 23.5 uW against the 15 uW target. The flat 
 
 The bias at 64 columns costs 250 nA a column by design (0.30 uW at 1.2 V, 19.2 uW for 64 columns) and 15 devices with 65 um^2 of gate a column, estimated at a 20 x 8 um strip at the pitch and not yet drawn; the bias generator lost its 10 pF VBN capacitor (about 6,700 um^2). The datasheet's Power section gives the array's supply in its power-up state.
 
-CI took 48 minutes on 8 cores for commit 84d3406 and used 334 CPU minutes (user plus system, as .ci/run prints them); a second clean-clone run on commit 5f935b0, whose benches are the same but for the model bench taking its sweeps from the column benches, took 44 minutes and 302 CPU minutes with nothing else simulating on the machine. Both are over the 200 CPU minutes and the 30 minutes aimed at, and this stands in signoff/pending. A third clean-clone run, on commit 193fd6d with the same benches and circuits, took 37 minutes and 242 CPU minutes with nothing else simulating, still over the 200, and a fourth, on commit c2e7028 (a change of the documents only), took 34 minutes and 236 CPU minutes, also with nothing else simulating. The three slice runs took about 33 minutes each and the tolerance bench's two slices 45, the 12 threshold runs about 3.5 each, the 40 sigma seeds about 1 each, the three array runs about 12 each and the model about 8 a corner (file times of the run folders, with CI's eight runs sharing the machine). The new benches of the modes added about 50 CPU minutes: the three settings benches 38 (3 to 7 minutes a run), the model's reads at 90 and 180 mV about 12, and the standby, codes and fault runs the rest. On the same machine, on its own, the decision bench at tt took 3.9 CPU minutes on commit 4275d33 and 4.2 on 84d3406, and the first 40 us of the slice at tt 140 and 156 CPU seconds, so the circuit changes cost about 10% a run; the earlier CI records of 158 and 169 CPU minutes were made on a faster machine, where the decision bench took about 3 minutes. The settings are run at each corner's own supply and temperature only, as the Modes section says.
+CI took 48 minutes on 8 cores for commit 84d3406 and used 334 CPU minutes (user plus system, as .ci/run prints them); a second clean-clone run on commit 5f935b0, whose benches are the same but for the model bench taking its sweeps from the column benches, took 44 minutes and 302 CPU minutes with nothing else simulating on the machine. Both are over the 200 CPU minutes and the 30 minutes aimed at, and this stands in signoff/pending. A third clean-clone run, on commit 193fd6d with the same benches and circuits, took 37 minutes and 242 CPU minutes with nothing else simulating, still over the 200, and a fourth, on commit c2e7028 (a change of the documents only), took 34 minutes and 236 CPU minutes, and a fifth, on commit aacefdd (again documents only), 37 minutes and 254 CPU minutes, both with nothing else simulating. The three slice runs took about 33 minutes each and the tolerance bench's two slices 45, the 12 threshold runs about 3.5 each, the 40 sigma seeds about 1 each, the three array runs about 12 each and the model about 8 a corner (file times of the run folders, with CI's eight runs sharing the machine). The new benches of the modes added about 50 CPU minutes: the three settings benches 38 (3 to 7 minutes a run), the model's reads at 90 and 180 mV about 12, and the standby, codes and fault runs the rest. On the same machine, on its own, the decision bench at tt took 3.9 CPU minutes on commit 4275d33 and 4.2 on 84d3406, and the first 40 us of the slice at tt 140 and 156 CPU seconds, so the circuit changes cost about 10% a run; the earlier CI records of 158 and 169 CPU minutes were made on a faster machine, where the decision bench took about 3 minutes. The settings are run at each corner's own supply and temperature only, as the Modes section says.
